@@ -1,0 +1,52 @@
+# athring build and checks
+
+LEAVES := delay_cell tail_array bias_mirror v2i band_dac cml2cmos cml2cmos_input tspc_div2
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt_025C_1v80
+PYTHON ?= python3
+
+.PHONY: all build netlists rtl sim test check sweep logic-tb clean
+
+all: build
+
+build: netlists rtl
+
+# netlist the xschem leaf cells
+netlists:
+	scripts/netlist.sh build/xschem $(LEAVES)
+
+# compile the band search for co-simulation
+rtl: build/rtl/band_search.vvp
+
+build/rtl/band_search.vvp: rtl/band_search.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# run the whole circuit at one corner and print its figures
+sim: build
+	signoff sim signoff/athring.toml top --corner $(CORNER)
+
+# measurement tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# everything CI runs
+check: build test
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# ring frequency against tail current at three corners, with its plot
+sweep: build
+	signoff sim signoff/athring.toml tail_sweep
+	$(PYTHON) scripts/plot_sweep.py
+
+# first band-search testbench, against a behavioural band model
+logic-tb:
+	mkdir -p build/tb
+	iverilog -g2012 -o build/tb/band_search_tb.vvp tests/logic/tb_band_search.sv rtl/band_search.sv
+	vvp -n build/tb/band_search_tb.vvp
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+athring band coverage at the ends of the control range
+
+.include $ROOT/spice/athring.spice
+.include $ROOT/spice/vco.spice
+.include $ROOT/spice/ring_core.spice
+.include $ROOT/spice/tspc_div16.spice
+.param bandcode=8 vc=0.9 enable_at=0
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/bits.spice
+.include $ROOT/benches/pattern.spice
+
+.control
+save clk_out div_out
+
+* sweep every band at the low end of the control range
+alterparam vc=0.5
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam bandcode=$band
+  reset
+  tran 4p 24n
+  wrdata bands_{$band}_low.txt v(clk_out)
+  destroy all
+end
+
+* and at the high end
+alterparam vc=1.3
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam bandcode=$band
+  reset
+  tran 4p 12n
+  wrdata bands_{$band}_high.txt v(clk_out)
+  destroy all
+end
+
+* run the prescaler at the top of the range
+alterparam vc=1.3
+alterparam bandcode=15
+reset
+tran 4p 36n
+wrdata prescaler.txt v(clk_out) v(div_out)
+.endc
+
+.end

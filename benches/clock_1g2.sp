@@ -1,0 +1,89 @@
+athring clock at 1.2 GHz
+
+.include $ROOT/spice/athring.spice
+.include $ROOT/spice/vco.spice
+.include $ROOT/spice/ring_core.spice
+.include $ROOT/spice/tspc_div16.spice
+.param bandcode=8 vc=0.9 enable_at=0
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/bits.spice
+.include $ROOT/benches/pattern.spice
+
+.control
+save clk_out vdd
+let target = 1.2e9
+
+* search the band at 0.9 V, as the calibration does
+let code = 0
+foreach bit 8 4 2 1
+  let trial = code + $bit
+  alterparam bandcode = $&trial
+  reset
+  tran 4p 8n
+  let half = mean(v(vdd)) / 2
+  meas tran period trig v(clk_out) val=$&half rise=4 targ v(clk_out) val=$&half rise=6
+  let freq = 2 / period
+  setplot const
+  let freq = tran.freq
+  echo trial band $&trial: $&freq Hz
+  if freq le target
+    let code = trial
+  end
+  destroy all
+end
+
+* keep the nearer of the two bracketing bands
+let best = code
+let error = 1e12
+let fbest = 0
+foreach step 0 1
+  let trial = code + $step
+  if trial le 15
+    alterparam bandcode = $&trial
+    reset
+    tran 4p 8n
+    let half = mean(v(vdd)) / 2
+    meas tran period trig v(clk_out) val=$&half rise=4 targ v(clk_out) val=$&half rise=6
+    let freq = 2 / period
+    setplot const
+    let freq = tran.freq
+    if abs(freq - target) lt error
+      let error = abs(freq - target)
+      let best = trial
+      let fbest = freq
+    end
+    destroy all
+  end
+end
+alterparam bandcode = $&best
+echo band $&best at 0.9 V: $&fbest Hz
+
+* trim the control voltage by the secant method
+let v0 = 0.9
+let f0 = fbest
+let v1 = 1.0
+foreach pass 1 2 3
+  alterparam vc = $&v1
+  reset
+  tran 4p 8n
+  let half = mean(v(vdd)) / 2
+  meas tran period trig v(clk_out) val=$&half rise=4 targ v(clk_out) val=$&half rise=6
+  let freq = 2 / period
+  setplot const
+  let f1 = tran.freq
+  echo control $&v1 V: $&f1 Hz
+  let next = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+  let v0 = v1
+  let f0 = f1
+  let v1 = next
+  destroy all
+end
+
+* measure the trimmed clock
+alterparam vc = $&v1
+reset
+tran 4p 12n
+wrdata final.txt v(clk_out) i(vdd)
+.endc
+
+.end

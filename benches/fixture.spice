@@ -1,0 +1,21 @@
+* athring bench fixture
+
+* supply and bench current
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+rbias vdd ibias 1meg
+
+* control voltage from the loop filter's output resistance
+vctrl vc_src 0 {vc}
+rctrl vc_src vctrl 1k
+
+* enable through a logic driver's output resistance
+* (decks set vc, and enable_at, the time EN rises, 0 for always high)
+ven en_src 0 pwl(0 {(enable_at > 0) ? 0 : vdd} {max(enable_at, 1p)} {(enable_at > 0) ? 0 : vdd} {max(enable_at, 1p) + 100p} {vdd})
+ren en_src en 200
+
+* device under test
+xdut vctrl b0 b1 b2 b3 en ibias clk_out div_out vdd 0 athring
+
+* estimated load of the pin that takes DIV_OUT
+cdiv div_out 0 12f

@@ -1,0 +1,34 @@
+athring ring frequency against tail current
+
+.include $ROOT/spice/ring_core.spice
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* reference current into the tail diode, from a bench source with its own resistance
+iref vdd tref 50u
+rref vdd tref 1meg
+
+xcore p1 n1 p2 n2 p3 n3 tref en vdd 0 ring_core
+
+* bias for the buffer input stages, which load every stage as in the VCO
+ibias vdd ibias 20u
+rbias vdd ibias 1meg
+xbias ibias vbn vbp vbpc vdd 0 bias_mirror
+xload1 p1 n1 vbn vdd 0 cml2cmos_input
+xload2 p2 n2 vbn vdd 0 cml2cmos_input
+xload3 p3 n3 vbn vdd 0 cml2cmos_input
+
+.ic v(p1)={vdd-0.40} v(n1)={vdd-0.65} v(p2)={vdd-0.65} v(n2)={vdd-0.40} v(p3)={vdd-0.52} v(n3)={vdd-0.52}
+
+.control
+save p3 n3
+foreach current 20u 30u 45u 60u 80u 110u 150u 200u 260u
+  alter iref dc = $current
+  tran 4p 30n
+  wrdata sweep_{$current}.txt v(p3) v(n3)
+  destroy all
+end
+.endc
+
+.end

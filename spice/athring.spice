@@ -1,0 +1,8 @@
+* athring analog top
+
+.subckt athring vctrl b0 b1 b2 b3 en ibias clk_out div_out vdd vss
+
+xvco vctrl b0 b1 b2 b3 en ibias clk_out vdd vss vco
+xdiv clk_out div_out vdd vss tspc_div16
+
+.ends athring
