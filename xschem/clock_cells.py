@@ -93,45 +93,59 @@ def symbol(path, cell, ports):
 
 # sizes
 P = dict(
-    tail_w=16, tail_nf=4,
-    pair_w=8, pair_l=0.15,
-    load_w=8, load_l=0.15,
-    i1n=1.68, i1p=3.36, rfb=10,
-    i2n=1.68, i2p=2.6,
+    tail_w=12, tail_nf=3,
+    pair_w=12, pair_l=0.15,
+    bias_w=2, diode_w=1, source_w=4, source_l=0.5,
+    i1n=1.12, i1p=2.24, rfb=20,
+    i2n=1.12, i2p=2.24,
+    cross_n=0.5, cross_p=1,
     i3n=2.5, i3p=5,
 )
 
 
 def input_stage(s, p):
-    s.text(-100, -260, 'Input stage: NMOS pair, PMOS mirror load')
+    s.text(-100, -400, 'Input stage: NMOS pair with matched PMOS current sources')
     s.mos('n', 'M1', 0, 100, 'tail', 'vbn', 'vss', 'vss', p['tail_w'], 1, p['tail_nf'],
           f"{p['tail_w'] // 4} bias units, {p['tail_w'] * 5:.0f} uA")
-    s.mos('n', 'M2', -200, -20, 'mir', 'inn', 'tail', 'vss', p['pair_w'], p['pair_l'], 1,
-          'W=8 for offset under mismatch, short L for input C')
-    s.mos('n', 'M3', 200, -20, 'pout', 'inp', 'tail', 'vss', p['pair_w'], p['pair_l'], 1,
+    s.mos('n', 'M2', -200, -20, 'pn', 'inn', 'tail', 'vss', p['pair_w'], p['pair_l'], 1,
+          'W=12 for offset under mismatch, about 13 fF per input')
+    s.mos('n', 'M3', 200, -20, 'pp', 'inp', 'tail', 'vss', p['pair_w'], p['pair_l'], 1,
           'matches M2')
-    s.mos('p', 'M4', -200, -160, 'mir', 'mir', 'vdd', 'vdd', p['load_w'], p['load_l'], 1,
-          'short L: longer skews duty')
-    s.mos('p', 'M5', 200, -160, 'pout', 'mir', 'vdd', 'vdd', p['load_w'], p['load_l'], 1,
+    s.mos('n', 'M12', -600, 100, 'vbp', 'vbn', 'vss', 'vss', p['bias_w'], 1, 1, '10 uA for the source bias')
+    s.mos('p', 'M13', -600, -160, 'vbp', 'vbp', 'vdd', 'vdd', p['diode_w'], p['source_l'], 1, 'source bias diode')
+    s.mos('p', 'M4', -200, -160, 'pn', 'vbp', 'vdd', 'vdd', p['source_w'], p['source_l'], 1,
+          'ratio set in simulation to half the tail, so R1 and R2 carry almost no DC')
+    s.mos('p', 'M5', 200, -160, 'pp', 'vbp', 'vdd', 'vdd', p['source_w'], p['source_l'], 1,
           'matches M4')
 
 
-def first_inverter(s, p):
-    s.text(500, -260, 'First inverter, self-biased by R1: pout sits at its trip point')
-    s.mos('p', 'M6', 600, -160, 'x1', 'pout', 'vdd', 'vdd', p['i1p'], 0.15, 1, 'carries I_tail through R1')
-    s.mos('n', 'M7', 600, -20, 'x1', 'pout', 'vss', 'vss', p['i1n'], 0.15, 1, 'carries I_tail through R1')
-    s.res('R1', 850, -90, 'x1', 'pout', 'vss', p['rfb'],
-          f"about {0.35 * p['rfb'] / 0.35:.0f} kOhm at 350 Ohm per square: I_tail*R1 near 0.8 V")
+def first_inverters(s, p):
+    s.text(500, -400, 'First inverters, self-biased by R1 and R2: pp and pn sit at the trip point')
+    s.mos('p', 'M6', 600, -160, 'x1p', 'pp', 'vdd', 'vdd', p['i1p'], 0.15, 1, 'same trip point as M8, M9')
+    s.mos('n', 'M7', 600, -20, 'x1p', 'pp', 'vss', 'vss', p['i1n'], 0.15, 1, 'same trip point as M8, M9')
+    s.res('R1', 850, -90, 'x1p', 'pp', 'vss', p['rfb'],
+          f"about {p['rfb']:.0f} kOhm at 350 Ohm per square: x1p swings about 1.2 V at tt")
+    s.mos('p', 'M16', 600, 160, 'x1n', 'pn', 'vdd', 'vdd', p['i1p'], 0.15, 1, 'matches M6')
+    s.mos('n', 'M17', 600, 300, 'x1n', 'pn', 'vss', 'vss', p['i1n'], 0.15, 1, 'matches M7')
+    s.res('R2', 850, 230, 'x1n', 'pn', 'vss', p['rfb'], 'matches R1')
 
 
 def cml2cmos(p):
     s = Sch()
     input_stage(s, p)
-    first_inverter(s, p)
-    s.mos('p', 'M8', 1200, -160, 'x2', 'x1', 'vdd', 'vdd', p['i2p'], 0.15, 1, 'p/n 1.55 centres the duty at tt')
-    s.mos('n', 'M9', 1200, -20, 'x2', 'x1', 'vss', 'vss', p['i2n'], 0.15, 1, 'p/n 1.55 centres the duty at tt')
-    s.mos('p', 'M10', 1600, -160, 'out', 'x2', 'vdd', 'vdd', p['i3p'], 0.15, 1, 'divider clk and 20 fF')
-    s.mos('n', 'M11', 1600, -20, 'out', 'x2', 'vss', 'vss', p['i3n'], 0.15, 1, 'divider clk and 20 fF')
+    first_inverters(s, p)
+    s.mos('p', 'M8', 1200, -160, 'x2p', 'x1p', 'vdd', 'vdd', p['i2p'], 0.15, 1, 'same ratio as M6, M7')
+    s.mos('n', 'M9', 1200, -20, 'x2p', 'x1p', 'vss', 'vss', p['i2n'], 0.15, 1, 'same ratio as M6, M7')
+    s.mos('p', 'M18', 1200, 160, 'x2n', 'x1n', 'vdd', 'vdd', p['i2p'], 0.15, 1, 'matches M8')
+    s.mos('n', 'M19', 1200, 300, 'x2n', 'x1n', 'vss', 'vss', p['i2n'], 0.15, 1, 'matches M9')
+    s.text(1500, 100, 'Cross-coupled pair: x2p and x2n cross at mid-supply')
+    s.mos('p', 'M20', 1600, 160, 'x2n', 'x2p', 'vdd', 'vdd', p['cross_p'], 0.15, 1, 'half the strength of M18')
+    s.mos('n', 'M21', 1600, 300, 'x2n', 'x2p', 'vss', 'vss', p['cross_n'], 0.15, 1, 'half the strength of M19')
+    s.mos('p', 'M22', 2000, 160, 'x2p', 'x2n', 'vdd', 'vdd', p['cross_p'], 0.15, 1, 'matches M20')
+    s.mos('n', 'M23', 2000, 300, 'x2p', 'x2n', 'vss', 'vss', p['cross_n'], 0.15, 1, 'matches M21')
+    s.mos('p', 'M10', 1600, -160, 'out', 'x2p', 'vdd', 'vdd', p['i3p'], 0.15, 1,
+          'divider clk and 20 fF. No copy on x2n, which centres the duty')
+    s.mos('n', 'M11', 1600, -20, 'out', 'x2p', 'vss', 'vss', p['i3n'], 0.15, 1, 'divider clk and 20 fF')
     ports = [('inp', 'in'), ('inn', 'in'), ('vbn', 'in'), ('out', 'out'), ('vdd', 'io'), ('vss', 'io')]
     s.ports(ports)
     s.write(f'{OUT}/cml2cmos.sch')
@@ -141,8 +155,8 @@ def cml2cmos(p):
 def cml2cmos_input(p):
     s = Sch()
     input_stage(s, p)
-    first_inverter(s, p)
-    s.text(-100, 200, 'Dummy load for ring stages 1 and 2: x1 is left open')
+    first_inverters(s, p)
+    s.text(-100, 400, 'Dummy load for ring stages 1 and 2: x1p and x1n are left open')
     ports = [('inp', 'in'), ('inn', 'in'), ('vbn', 'in'), ('vdd', 'io'), ('vss', 'io')]
     s.ports(ports)
     s.write(f'{OUT}/cml2cmos_input.sch')
