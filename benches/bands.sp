@@ -27,7 +27,7 @@ alterparam vc=1.3
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bandcode=$band
   reset
-  tran 4p 12n
+  tran 4p 20n
   wrdata bands_{$band}_high.txt v(clk_out)
   destroy all
 end

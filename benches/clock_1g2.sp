@@ -19,9 +19,9 @@ foreach bit 8 4 2 1
   let trial = code + $bit
   alterparam bandcode = $&trial
   reset
-  tran 4p 8n
+  tran 4p 12n
   let half = mean(v(vdd)) / 2
-  meas tran period trig v(clk_out) val=$&half rise=4 targ v(clk_out) val=$&half rise=6
+  meas tran period trig v(clk_out) val=$&half rise=5 targ v(clk_out) val=$&half rise=7
   let freq = 2 / period
   setplot const
   let freq = tran.freq
@@ -41,9 +41,9 @@ foreach step 0 1
   if trial le 15
     alterparam bandcode = $&trial
     reset
-    tran 4p 8n
+    tran 4p 12n
     let half = mean(v(vdd)) / 2
-    meas tran period trig v(clk_out) val=$&half rise=4 targ v(clk_out) val=$&half rise=6
+    meas tran period trig v(clk_out) val=$&half rise=5 targ v(clk_out) val=$&half rise=7
     let freq = 2 / period
     setplot const
     let freq = tran.freq
@@ -65,24 +65,27 @@ let v1 = 1.0
 foreach pass 1 2 3
   alterparam vc = $&v1
   reset
-  tran 4p 8n
+  tran 4p 12n
   let half = mean(v(vdd)) / 2
-  meas tran period trig v(clk_out) val=$&half rise=4 targ v(clk_out) val=$&half rise=6
+  meas tran period trig v(clk_out) val=$&half rise=5 targ v(clk_out) val=$&half rise=7
   let freq = 2 / period
   setplot const
   let f1 = tran.freq
   echo control $&v1 V: $&f1 Hz
-  let next = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
-  let v0 = v1
-  let f0 = f1
-  let v1 = next
+  * stop once the trim has converged, before the secant divides by zero
+  if abs(f1 - f0) gt 1e3
+    let next = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+    let v0 = v1
+    let f0 = f1
+    let v1 = next
+  end
   destroy all
 end
 
 * measure the trimmed clock
 alterparam vc = $&v1
 reset
-tran 4p 12n
+tran 4p 20n
 wrdata final.txt v(clk_out) i(vdd)
 .endc
 

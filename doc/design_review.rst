@@ -29,8 +29,10 @@ Each finding below names the fix and the run that covers it.
      - Turning the whole bias chain off with EN made start-up about 23 ns at
        ss_000C_1v71 in band 0, and a strong auxiliary path slows growth.
      - high
-     - EN only clamps the tail reference. Bias, DAC and V2I stay on. The
-       auxiliary pair is 0.3 of the primary.
+     - EN only switches the tail gates, which it clamps to VSS, while tref,
+       bias, DAC and V2I stay at their operating point, and a reservoir on
+       tref recharges the gates when EN rises. The auxiliary pair is 0.25 of
+       the primary.
      - startup bench in bands 0 and 15 at every corner
    * - R3
      - Frequency taken as proportional to tail current misses band_high and

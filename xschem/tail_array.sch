@@ -6,9 +6,9 @@ S {}
 E {}
 T {reference diode and tail units: W=10 L=0.25 each, so the largest band current leaves about 0.23 V of overdrive and the 13 gates charge in a few ns on the lowest band current} -40 -160 0 0 0.15 0.15 {}
 T {each stage tail is 4 separate units of the diode's size, drawn common-centroid} -40 -130 0 0 0.15 0.15 {}
-T {EN low: MS opens and MC clamps the tail gates to vss, so every tail is off and the ring stops with equal outputs, while tref, the DAC and V2I stay at their operating point} -40 420 0 0 0.15 0.15 {}
+T {EN low: the transmission gate MS, MSP opens and MC clamps the tail gates to vss, so every tail is off and the ring stops with equal outputs, while tref, the DAC and V2I stay at their operating point} -40 420 0 0 0.15 0.15 {}
 T {EN high: the tail gates take their charge from MR at once, so the tails start within a nanosecond instead of waiting for the band current to charge them. MR (about 0.85 pF) also filters tref; its pole stays near 30 MHz at the lowest band current} -40 450 0 0 0.15 0.15 {}
-T {MS W=4 and MC W=2 at minimum length: under 1 kOhm against the 0.3 pF of the tail gates, inverter at minimum size} -40 480 0 0 0.15 0.15 {}
+T {MS, MSP W=4 and MC W=2 at minimum length: under 1 kOhm against the 0.3 pF of the tail gates. MSP is needed because the NMOS alone is off with tref at 0.9 V on a 1.71 V supply at ss_000C_1v71; inverter at minimum size} -40 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tref}
@@ -94,6 +94,11 @@ C {lab_pin.sym} 620 520 0 1 {name=l65 lab=tref}
 C {lab_pin.sym} 580 550 0 0 {name=l66 lab=en}
 C {lab_pin.sym} 620 580 0 1 {name=l67 lab=tgate}
 C {lab_pin.sym} 620 550 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 750 550 0 0 {name=MSP W=4 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 520 0 1 {name=l73 lab=tref}
+C {lab_pin.sym} 730 550 0 0 {name=l74 lab=en_b}
+C {lab_pin.sym} 770 580 0 1 {name=l75 lab=tgate}
+C {lab_pin.sym} 770 550 0 1 {name=l76 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 550 0 0 {name=MR W=20 L=5 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 520 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 880 550 0 0 {name=l70 lab=tref}

@@ -12,6 +12,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **MIM load capacitors widened the corner spread.** A 50 fF MIM capacitor on each output follows the capacitor corner, which runs low exactly where the devices run fast, so ff_000C_1v89 ran 1.36 times typical at the lowest current. Gate-oxide capacitors (nfet_01v8 W=5 L=2) track the device corner instead and bring the fast corner back to about 1.25 times typical.
 
+**Start-up took 19.3 ns in band 0 at ss_100C_1v71, against 20 ns.** The band-0 current charged the 13 tail gates from 0 V for 5 to 6 ns before the tails conducted, and the ring then grew slowly at 0.4 GHz. EN now opens a switch between tref and the tail gates and clamps only the gates, while a 0.85 pF reservoir on tref recharges them at once (18.2 ns). The primary pair was widened to W=32, the auxiliary pair cut to 0.25 of it, and the DAC base raised to 31 uA, for 13.6 ns. Two other trials were dropped: a cross-coupled ratio of 0.85 and an auxiliary ratio of 0.2 both grew faster but lost 15% of frequency at a given current, and tail units at L=0.15 lost 8% at the top band to channel-length modulation.
+
 ## Bias, V2I and DAC
 
 **No room for a cascode on the PMOS reference branch.** An NMOS cascode on the mirror copy left it 0.14 V, because vbpc sits at only 0.19 to 0.42 V. The copy now drains straight into vbpc, and the PMOS units read 1 to 6% low at slow corners.
@@ -28,7 +30,11 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Duty 57% with a slow mirror.** An L=0.5 mirror load made the rising edge at the pair output lag the falling one. The mirror is at L=0.15.
 
-**Duty sigma 1.4% under mismatch.** The first inverter's output level set the duty. The tail was doubled to 80 uA and R1 halved, which cut sigma to 0.8% with a 0.6 V input. With the ring's real swing of 0.2 to 0.4 V it was 1.5%, so the pair and mirror were doubled to W=8, for 1.2%.
+**Duty sigma 1.4% under mismatch.** The first inverter's output level set the duty. The tail was doubled to 80 uA and R1 halved, which cut sigma to 0.8% with a 0.6 V input. With the ring's real swing of 0.2 to 0.4 V it was 1.5%. The pair is now W=12, limited by the 13 fF it adds to each ring node, and the ring's own duty spread under mismatch (about 0.6%) passes through any DC-coupled buffer.
+
+**Duty 43.6% at ff_000C_1v89 with the ring's own swing.** The single-ended pair held its output at the first inverter's trip point through R1, while the mirror diode sat near vdd - Vsg, so channel-length modulation at L=0.15 drove a DC current through R1, and the 0.2 V swing of the ring at the fast corner turned that into a large duty error. The input stage is now symmetric: matched PMOS current sources on both drains, a self-biased inverter on each, and a weak cross-coupled pair where the two sides recombine. Duty reads 49.6 to 49.8% at the four corners. A slower L=0.5 mirror had pushed the duty to 57 to 67%, and a dummy output inverter on the unused side skewed it by up to 1.7%.
+
+**Band plan fell 4% when the buffer input grew.** The symmetric input stage loads each ring node with about 13 fF against 9 fF, so the DAC step was raised to 15 uA to keep band 15 above 1.42 GHz at 1.1 V at ss_100C_1v71.
 
 **Dummy input stage loaded the ring harder than the buffer.** Without the first inverter, the dummy's open output had a large Miller effect, 9.2 fF against 5.5 fF. The dummy now holds the first inverter and its feedback resistor.
 
