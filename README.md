@@ -40,7 +40,43 @@ A search starts when RST_N is released with EN high, when EN rises, when BAND_OV
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/athring.toml` on commit 6b920f0, on the schematic netlists with junction areas and estimated wire loads. Nothing is extracted yet, because the ring core is not drawn. The figure is the worst over the corners tt_025C_1v80, ss_100C_1v71, ff_000C_1v89 and ss_000C_1v71, at the corner named, unless the row names fewer.
+
+| Row | Limit | Figure | Where | State |
+|---|---|---|---|---|
+| band_low, band 0 at 0.5 V | at most 0.8 GHz | 0.585 GHz | ff_000C_1v89 | met |
+| band_high, band 15 at 1.3 V | at least 1.4 GHz | 1.472 GHz | ss_000C_1v71 | met |
+| band_overlap | at least 10% | 64.3% | ss_100C_1v71 | met |
+| band_monotonic, step at 0.9 V | at least 0% | 2.50% | ss_000C_1v71 | met |
+| band_monotonic_mismatch, 12 samples, 3 sigma | at least 0% | 2.70% | tt_025C_1v80 | met |
+| kvco_band15 | at most 1.2 GHz/V | 0.32 GHz/V | ff_000C_1v89 | met |
+| startup_time, bands 0 and 15 | at most 20 ns | 13.8 ns | ss_100C_1v71, band 0 | met |
+| startup_latch | 0 | 0 | every corner, both bands | met |
+| duty at 1.2 GHz | 45 to 55% | 49.58 to 49.85% | tt_025C_1v80 | met |
+| duty_mismatch, 12 samples, 3 sigma | 45 to 55% | 47.2 to 52.3% | tt_025C_1v80 | met |
+| power at 1.2 GHz | at most 6 mW | 4.79 mW | tt_025C_1v80 only | met |
+| main_typical, divide ratio | 16 | 16 | tt_025C_1v80 only | met |
+| main, divide ratio | 16 | 16 | every corner | met |
+| main_band, band 7 to 8 | at least 0% | 4.98% | ff_000C_1v89 | met |
+| prescaler_band15 (project row) | 16 | 16 | every corner | met |
+| bias_settle (project row) | at most 4 us | 0.87 us | ss_100C_1v71 | met |
+| cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit | | | | model not built |
+| phase_noise (stretch) | at most -88 dBc/Hz | | | model not built |
+| logic_bench, logic_reset | | | | bench not built |
+| flow_setup, flow_hold, flow_route, flow_derate | | | | flow not built |
+
+The band frequencies at 0.9 V, from the band_steps bench of the same run:
+
+| Corner | Band 0 | Band 8 | Band 15 |
+|---|---|---|---|
+| tt_025C_1v80 | 0.665 GHz | 1.360 GHz | 1.755 GHz |
+| ss_100C_1v71 | 0.550 GHz | 1.134 GHz | 1.457 GHz |
+| ff_000C_1v89 | 0.882 GHz | 1.711 GHz | 2.190 GHz |
+| ss_000C_1v71 | 0.512 GHz | 1.109 GHz | 1.413 GHz |
+
+`doc/tail_sweep.png` shows the ring core's frequency against tail current per stage, with the buffer input stages as its load, from `make sweep` on the same commit. The DAC base (31 uA into the tail reference, four times that per stage) and step (15 uA) were set from it.
+
+The whole `signoff run` took 14 minutes 12 seconds of wall time and 97 core-minutes on 8 cores. One ngspice run of the VCO with its divider costs 0.45 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). An earlier top bench run at tt_025C_1v80, with the co-simulated logic, took about 5 minutes for its 500 ns, or 0.6 core-seconds per ns. The open items are listed in `signoff/pending`.
 
 ## Using it
 

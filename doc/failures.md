@@ -14,6 +14,10 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Start-up took 19.3 ns in band 0 at ss_100C_1v71, against 20 ns.** The band-0 current charged the 13 tail gates from 0 V for 5 to 6 ns before the tails conducted, and the ring then grew slowly at 0.4 GHz. EN now opens a switch between tref and the tail gates and clamps only the gates, while a 0.85 pF reservoir on tref recharges them at once (18.2 ns). The primary pair was widened to W=32, the auxiliary pair cut to 0.25 of it, and the DAC base raised to 31 uA, for 13.6 ns. Two other trials were dropped: a cross-coupled ratio of 0.85 and an auxiliary ratio of 0.2 both grew faster but lost 15% of frequency at a given current, and tail units at L=0.15 lost 8% at the top band to channel-length modulation.
 
+**NMOS tail gate switch was off at ss_000C_1v71.** With tref at 0.9 V and its body at VSS, the NMOS pass device had no overdrive on a 1.71 V supply, so the tail gates hung 12 mV below tref and crept up over 20 ns. The switch is now a transmission gate.
+
+**No settled period in band 15 at ss_000C_1v71.** The ring's amplitude relaxes over about 30 periods at high tail current, and the period with it, so 12 ns runs started from a 0.25 V pattern never had two spans agree within 0.2%. The start pattern now has 0.4 V of swing about vdd - 0.6 V, and frequency runs last 20 ns.
+
 ## Bias, V2I and DAC
 
 **No room for a cascode on the PMOS reference branch.** An NMOS cascode on the mirror copy left it 0.14 V, because vbpc sits at only 0.19 to 0.42 V. The copy now drains straight into vbpc, and the PMOS units read 1 to 6% low at slow corners.
@@ -47,5 +51,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 ## Measurements
 
 **Periods never agreed within 0.2%.** The first prescaler stage loads alternate clock periods differently, and successive periods differ by about 0.3% at 2.3 GHz. The settling test now compares successive spans of two periods.
+
+**Control-voltage trim divided by zero.** When the secant trim in the duty testbench hit 1.2 GHz exactly, its next pass repeated the same run and divided by a zero frequency difference (mismatch sample 12 at tt). The trim now stops once successive frequencies agree within 1 kHz.
 
 **Band change read at power-up.** The top testbench counted the buffers rising with the supply as a change of BAND[3]. The first 10 ns are ignored.
