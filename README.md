@@ -2,7 +2,7 @@
 
 athring is a self-calibrating differential ring VCO for the clock PLL of an accelerator die, in SKY130 at 1.8 V. It covers 0.8 to 1.4 GHz in 16 bands. A start-up band search picks the band whose frequency at 0.9 V of control voltage is nearest the target, so that the PLL settles with its control voltage mid-range.
 
-The oscillator is a three-stage multiple-pass ring. Each stage takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS regenerative load beside diode loads. The tail current of each stage is four times a reference current, which is the sum of a band current from a 4-bit binary-weighted DAC and a tuning current from a control-voltage-to-current converter (V2I). Both are referenced to a 20 uA bench current through a cascode bias mirror, which removes most of the process spread of a free-running ring.
+The oscillator is a three-stage multiple-pass ring. Each stage takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS regenerative load beside diode loads, as in Section II of the multiple-pass ring VCO paper. The tail current of each stage is four times a reference current, which is the sum of a band current from a 4-bit binary-weighted DAC and a tuning current from a control-voltage-to-current converter (V2I). Both are referenced to a 20 uA bench current through a cascode bias mirror, which removes most of the process spread of a free-running ring.
 
 ```
 IBIAS 20 uA -> bias_mirror --vbp/vbpc (RC filtered)--> band_dac, v2i
@@ -10,7 +10,7 @@ IBIAS 20 uA -> bias_mirror --vbp/vbpc (RC filtered)--> band_dac, v2i
 VCTRL ------------------------------> v2i ---------+ tuning current
 BAND[3:0] (kit buffers) ----------> band_dac ------+ band current
                                                    v
-                 tail_array: reference diode, 3 tails of 4 units, EN clamp
+                 tail_array: reference diode, 3 tails of 4 units, EN gate switch
                                                    v
                  ring_core: 3 x delay_cell, primary and auxiliary inputs
                  stage 3 -> cml2cmos -> CLK_OUT -> tspc_div16 -> DIV_OUT
@@ -23,7 +23,7 @@ DIV_OUT, REF_CLK, RST_N, EN, TARGET, BAND_OVR -> band_search -> BAND, CAL_BUSY, 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V, one supply for analog and logic |
-| IBIAS | input | 20 uA bench current into the bias mirror. Removing it powers the IP down. It must flow for 4 us before RST_N is released or EN rises, which the search's initial wait provides |
+| IBIAS | input | 20 uA bench current into the bias mirror. Removing it powers the IP down. The band and tuning currents settle within 1% in 0.9 us of IBIAS turning on, inside the search's 4 us initial wait, so IBIAS and EN may rise together |
 | VCTRL | input | Control voltage, 0.5 to 1.3 V, from the PLL loop filter |
 | EN | input | High releases the tails. Low stops the ring with its outputs equal, while bias, DAC and V2I stay settled |
 | RST_N | input | Asynchronous assert, synchronised release |
@@ -76,7 +76,7 @@ The band frequencies at 0.9 V, from the band_steps bench of the same run:
 
 `doc/tail_sweep.png` shows the ring core's frequency against tail current per stage, with the buffer input stages as its load, from `make sweep` on the same commit. The DAC base (31 uA into the tail reference, four times that per stage) and step (15 uA) were set from it.
 
-The whole `signoff run` took 14 minutes 12 seconds of wall time and 97 core-minutes on 8 cores. One ngspice run of the VCO with its divider costs 0.45 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). An earlier top bench run at tt_025C_1v80, with the co-simulated logic, took about 5 minutes for its 500 ns, or 0.6 core-seconds per ns. The open items are listed in `signoff/pending`.
+The whole `signoff run` took 14 minutes 12 seconds of wall time and 97 core-minutes on 8 cores. One ngspice run of the VCO with its divider costs 0.45 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). An earlier top bench run at tt_025C_1v80, with the co-simulated logic, took about 5 minutes for its 500 ns, or 0.6 core-seconds per ns. `.ci/run` on a clean clone with an empty HOME took 14 minutes 47 seconds of wall time on 8 cores, against the 30-minute aim, and ended SIGNOFF OPEN. The open items are listed in `signoff/pending`.
 
 ## Using it
 
@@ -87,6 +87,7 @@ You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice with XSPICE and its I
 | `make sim` | netlists the leaf cells, compiles the band search, and runs the whole circuit with its logic at tt_025C_1v80, printing its figures |
 | `make check` | builds from source, runs the measurement tests, then `signoff run` on each configuration in `signoff/` |
 | `make sweep` | ring frequency against tail current at every corner, and its plot `doc/tail_sweep.png` |
+| `make logic-tb` | a first band-search testbench in Icarus against a behavioural band model; it is not yet the signed-off logic bench |
 | `.ci/run` | installs what CI needs and runs `make check` |
 
 One bench at one corner, while you work: `signoff sim signoff/athring.toml BENCH --corner tt_025C_1v80`.
