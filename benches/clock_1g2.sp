@@ -13,7 +13,8 @@ athring clock at 1.2 GHz
 save clk_out vdd
 let target = 1.2e9
 
-* search the band at 0.9 V, as the calibration does
+* search the band at 0.9 V, as the calibration does, keeping each band's frequency
+let measured = vector(16) * 0
 let code = 0
 foreach bit 8 4 2 1
   let trial = code + $bit
@@ -25,6 +26,7 @@ foreach bit 8 4 2 1
   let freq = 2 / period
   setplot const
   let freq = tran.freq
+  let measured[trial] = freq
   echo trial band $&trial: $&freq Hz
   if freq le target
     let code = trial
@@ -32,27 +34,30 @@ foreach bit 8 4 2 1
   destroy all
 end
 
-* keep the nearer of the two bracketing bands
+* keep the nearer of the two bracketing bands, running only a band not yet counted
 let best = code
 let error = 1e12
 let fbest = 0
 foreach step 0 1
   let trial = code + $step
   if trial le 15
-    alterparam bandcode = $&trial
-    reset
-    tran 4p 12n
-    let half = mean(v(vdd)) / 2
-    meas tran period trig v(clk_out) val=$&half rise=5 targ v(clk_out) val=$&half rise=7
-    let freq = 2 / period
-    setplot const
-    let freq = tran.freq
+    if measured[trial] eq 0
+      alterparam bandcode = $&trial
+      reset
+      tran 4p 12n
+      let half = mean(v(vdd)) / 2
+      meas tran period trig v(clk_out) val=$&half rise=5 targ v(clk_out) val=$&half rise=7
+      let freq = 2 / period
+      setplot const
+      let measured[trial] = tran.freq
+      destroy all
+    end
+    let freq = measured[trial]
     if abs(freq - target) lt error
       let error = abs(freq - target)
       let best = trial
       let fbest = freq
     end
-    destroy all
   end
 end
 alterparam bandcode = $&best

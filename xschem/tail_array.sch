@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {reference diode and tail units: W=10 L=0.25 each, so the largest band current leaves about 0.23 V of overdrive and the 13 gates charge in a few ns on the lowest band current} -40 -160 0 0 0.15 0.15 {}
+T {reference diode and tail units: W=10 L=0.25 each, so the largest band current leaves about 0.23 V of overdrive} -40 -160 0 0 0.15 0.15 {}
 T {each stage tail is 4 separate units of the diode's size, drawn common-centroid} -40 -130 0 0 0.15 0.15 {}
 T {EN low: the transmission gate MS, MSP opens and MC clamps the tail gates to vss, so every tail is off and the ring stops with equal outputs, while tref, the DAC and V2I stay at their operating point} -40 420 0 0 0.15 0.15 {}
-T {EN high: the tail gates take their charge from MR at once, so the tails start within a nanosecond instead of waiting for the band current to charge them. MR (about 0.85 pF) also filters tref; its pole stays near 30 MHz at the lowest band current} -40 450 0 0 0.15 0.15 {}
+T {EN high: the tail gates take their charge from MR at once, so the tails start within a nanosecond instead of waiting for the band current to charge them. MR (W=20 L=5, about 0.85 pF of gate oxide) also filters tref} -40 450 0 0 0.15 0.15 {}
 T {MS, MSP W=4 and MC W=2 at minimum length: under 1 kOhm against the 0.3 pF of the tail gates. MSP is needed because the NMOS alone is off with tref at 0.9 V on a 1.71 V supply at ss_000C_1v71; inverter at minimum size} -40 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tref}

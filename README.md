@@ -52,7 +52,7 @@ Every figure below comes from `signoff run signoff/athring.toml` on commit 6b920
 | kvco_band15 | at most 1.2 GHz/V | 0.32 GHz/V | ff_000C_1v89 | met |
 | startup_time, bands 0 and 15 | at most 20 ns | 13.8 ns | ss_100C_1v71, band 0 | met |
 | startup_latch | 0 | 0 | every corner, both bands | met |
-| duty at 1.2 GHz | 45 to 55% | 49.58 to 49.85% | tt_025C_1v80 | met |
+| duty at 1.2 GHz | 45 to 55% | 49.58 to 49.85% | tt_025C_1v80 | met; the trim lands within 1.3% of 1.2 GHz (1.216 GHz at ss_000C_1v71) |
 | duty_mismatch, 12 samples, 3 sigma | 45 to 55% | 47.2 to 52.3% | tt_025C_1v80 | met |
 | power at 1.2 GHz | at most 6 mW | 4.79 mW | tt_025C_1v80 only | met |
 | main_typical, divide ratio | 16 | 16 | tt_025C_1v80 only | met |
@@ -76,7 +76,7 @@ The band frequencies at 0.9 V, from the band_steps bench of the same run:
 
 `doc/tail_sweep.png` shows the ring core's frequency against tail current per stage, with the buffer input stages as its load, from `make sweep` on the same commit. The DAC base (31 uA into the tail reference, four times that per stage) and step (15 uA) were set from it.
 
-The whole `signoff run` took 14 minutes 12 seconds of wall time and 97 core-minutes on 8 cores. One ngspice run of the VCO with its divider costs 0.45 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). An earlier top bench run at tt_025C_1v80, with the co-simulated logic, took about 5 minutes for its 500 ns, or 0.6 core-seconds per ns. `.ci/run` on a clean clone with an empty HOME took 14 minutes 47 seconds of wall time on 8 cores, against the 30-minute aim, and ended SIGNOFF OPEN. The open items are listed in `signoff/pending`.
+The whole `signoff run` took 14 minutes 12 seconds of wall time and 97 core-minutes on 8 cores. One ngspice run of the VCO with its divider costs 0.45 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). The top bench with the co-simulated logic costs 0.64 core-seconds per simulated ns (500 ns in 322 s at tt_025C_1v80, `signoff sim` on the commit after 6b920f0, whose circuit is the same). `.ci/run` on a clean clone with an empty HOME took 14 minutes 47 seconds of wall time on 8 cores, against the 30-minute aim, and ended SIGNOFF OPEN. The open items are listed in `signoff/pending`.
 
 ## Using it
 
