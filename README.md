@@ -76,7 +76,7 @@ The band frequencies at 0.9 V, from the band_steps bench of the same run:
 
 `doc/tail_sweep.png` shows the ring core's frequency against tail current per stage, with the buffer input stages as its load, from `make sweep` on the same commit. The DAC base (31 uA into the tail reference, four times that per stage) and step (15 uA) were set from it.
 
-The whole `signoff run` took 14 minutes 12 seconds of wall time and 97 core-minutes on 8 cores. One ngspice run of the VCO with its divider costs 0.45 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). The top bench with the co-simulated logic costs 0.64 core-seconds per simulated ns (500 ns in 322 s at tt_025C_1v80, `signoff sim` on the commit after 6b920f0, whose circuit is the same). `.ci/run` on a clean clone with an empty HOME took 14 minutes 47 seconds of wall time on 8 cores, against the 30-minute aim, and ended SIGNOFF OPEN. The open items are listed in `signoff/pending`.
+The whole `signoff run` took 14 minutes 12 seconds of wall time and 97 core-minutes on 8 cores. One ngspice run of the VCO with its divider costs 0.45 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). The top bench with the co-simulated logic costs 0.64 core-seconds per simulated ns (500 ns in 322 s at tt_025C_1v80, `signoff sim` on the tree of commit 16ef2cb, whose circuit is that of 6b920f0). `.ci/run` on a clean clone of commit 16ef2cb with an empty HOME took 13 minutes 57 seconds of wall time on 8 cores, against the 30-minute aim, and ended SIGNOFF OPEN. The open items are listed in `signoff/pending`.
 
 ## Using it
 
