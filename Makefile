@@ -1,6 +1,6 @@
 # athring build and checks
 
-LEAVES := delay_cell tail_array bias_mirror v2i band_dac cml2cmos cml2cmos_input tspc_div2
+LEAVES := athring_delay_cell athring_tail_array athring_bias_mirror athring_v2i athring_band_dac athring_cml2cmos athring_cml2cmos_input athring_tspc_div2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
 PYTHON ?= python3
@@ -16,9 +16,9 @@ netlists:
 	scripts/netlist.sh build/xschem $(LEAVES)
 
 # compile the band search for co-simulation
-rtl: build/rtl/band_search.vvp
+rtl: build/rtl/athring_band_search.vvp
 
-build/rtl/band_search.vvp: rtl/band_search.sv
+build/rtl/athring_band_search.vvp: rtl/athring_band_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
@@ -45,7 +45,7 @@ sweep: build
 # first band-search testbench, against a behavioural band model
 logic-tb:
 	mkdir -p build/tb
-	iverilog -g2012 -o build/tb/band_search_tb.vvp tests/logic/tb_band_search.sv rtl/band_search.sv
+	iverilog -g2012 -o build/tb/band_search_tb.vvp tests/logic/tb_band_search.sv rtl/athring_band_search.sv
 	vvp -n build/tb/band_search_tb.vvp
 
 clean:

@@ -6,19 +6,19 @@ ibias vdd ibias pulse(0 20u 0.2u 10n 10n 1 2)
 rbias vdd ibias 1meg
 
 * bias, DAC at its largest code, V2I at mid control voltage
-xbias ibias vbn vbp vbpc vdd 0 bias_mirror
+xbias ibias vbn vbp vbpc vdd 0 athring_bias_mirror
 vbit bit_src 0 {vdd}
 rbit bit_src bit 200
-xdac bit bit bit bit vbp vbpc dac_out vdd 0 band_dac
+xdac bit bit bit bit vbp vbpc dac_out vdd 0 athring_band_dac
 vctrl vc_src 0 0.9
 rctrl vc_src vctrl 1k
-xv2i vctrl vbpc v2i_out vdd 0 v2i
+xv2i vctrl vbpc v2i_out vdd 0 athring_v2i
 
 * reference current sensed into the tail array, tails parked on the supply
 vsense_dac dac_out tref 0
 vsense_v2i v2i_out tref 0
 ven en 0 {vdd}
-xtail tref vdd vdd vdd en vdd 0 tail_array
+xtail tref vdd vdd vdd en vdd 0 athring_tail_array
 
 .control
 save vsense_dac#branch vsense_v2i#branch

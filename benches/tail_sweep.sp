@@ -1,6 +1,6 @@
 athring ring frequency against tail current
 
-.include $ROOT/spice/ring_core.spice
+.include $ROOT/spice/athring_ring_core.spice
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -9,15 +9,15 @@ ven en 0 {vdd}
 iref vdd tref 50u
 rref vdd tref 1meg
 
-xcore p1 n1 p2 n2 p3 n3 tref en vdd 0 ring_core
+xcore p1 n1 p2 n2 p3 n3 tref en vdd 0 athring_ring_core
 
 * bias for the buffer input stages, which load every stage as in the VCO
 ibias vdd ibias 20u
 rbias vdd ibias 1meg
-xbias ibias vbn vbp vbpc vdd 0 bias_mirror
-xload1 p1 n1 vbn vdd 0 cml2cmos_input
-xload2 p2 n2 vbn vdd 0 cml2cmos_input
-xload3 p3 n3 vbn vdd 0 cml2cmos_input
+xbias ibias vbn vbp vbpc vdd 0 athring_bias_mirror
+xload1 p1 n1 vbn vdd 0 athring_cml2cmos_input
+xload2 p2 n2 vbn vdd 0 athring_cml2cmos_input
+xload3 p3 n3 vbn vdd 0 athring_cml2cmos_input
 
 .ic v(p1)={vdd-0.40} v(n1)={vdd-0.65} v(p2)={vdd-0.65} v(n2)={vdd-0.40} v(p3)={vdd-0.52} v(n3)={vdd-0.52}
 

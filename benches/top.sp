@@ -1,10 +1,10 @@
 athring with its band search from reset
 
 .include $ROOT/spice/athring.spice
-.include $ROOT/spice/vco.spice
-.include $ROOT/spice/ring_core.spice
-.include $ROOT/spice/tspc_div16.spice
-.include $ROOT/spice/band_search_cosim.spice
+.include $ROOT/spice/athring_vco.spice
+.include $ROOT/spice/athring_ring_core.spice
+.include $ROOT/spice/athring_tspc_div16.spice
+.include $ROOT/spice/athring_band_search_cosim.spice
 .param vc=0.9 enable_at=0
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/pattern.spice
@@ -34,7 +34,7 @@ rt0 0 t0 1k
 
 * band search driving the DAC bits through kit buffers
 xlogic ref_clk rst_n en div_out t5 t4 t3 t2 t1 t0 band_ovr bs3 bs2 bs1 bs0
-+ b3 b2 b1 b0 cal_busy cal_done cal_fail vdd 0 band_search_cosim
++ b3 b2 b1 b0 cal_busy cal_done cal_fail vdd 0 athring_band_search_cosim
 
 * estimated loads on the status outputs
 cbusy cal_busy 0 5f

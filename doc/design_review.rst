@@ -86,7 +86,7 @@ Each finding below names the fix and the run that covers it.
        only. Layout capacitance 10% above the estimate would miss band_high
        while every row passes.
      - high
-     - Once ring_core is drawn, bands, band_steps and the model's block
+     - Once athring_ring_core is drawn, bands, band_steps and the model's block
        simulations instantiate its extracted netlist inside the VCO at every
        corner, and their figures are labelled extracted.
      - not built yet (listed in ``signoff/pending``)
@@ -103,7 +103,7 @@ Each finding below names the fix and the run that covers it.
      - No bench checks the prescaler at the top of the band at the slow
        corners.
      - medium
-     - bands runs vco with tspc_div16 in band 15 at 1.3 V from a running ring
+     - bands runs athring_vco with athring_tspc_div16 in band 15 at 1.3 V from a running ring
        at every corner.
      - project row prescaler_band15
    * - S4

@@ -2,7 +2,7 @@
 
 .subckt athring vctrl b0 b1 b2 b3 en ibias clk_out div_out vdd vss
 
-xvco vctrl b0 b1 b2 b3 en ibias clk_out vdd vss vco
-xdiv clk_out div_out vdd vss tspc_div16
+xvco vctrl b0 b1 b2 b3 en ibias clk_out vdd vss athring_vco
+xdiv clk_out div_out vdd vss athring_tspc_div16
 
 .ends athring

@@ -1,7 +1,7 @@
 """Bias mirror, V2I and band DAC schematics.
 
-Types out the label-only xschem schematics and symbols of bias_mirror, v2i,
-band_dac, dac_unit and dac_base beside this script. Edit sizes here, then run
+Types out the label-only xschem schematics and symbols of athring_bias_mirror, athring_v2i,
+athring_band_dac, athring_dac_unit and athring_dac_base beside this script. Edit sizes here, then run
 `python3 xschem/bias_cells.py` and commit both.
 """
 
@@ -120,7 +120,7 @@ def symbol(path, pins):
 
 
 
-def bias_mirror():
+def athring_bias_mirror():
     s = Sch("Bias mirror")
     s.text("NMOS low-voltage cascode, biased by ibias through rcasn", -400, -520, 0.3)
     s.res("rcasn", -200, -400, "ibias", "vbn", "vss", 1, 46,
@@ -140,13 +140,13 @@ def bias_mirror():
     for i, (kind, name) in enumerate((("ipin", "ibias"), ("opin", "vbn"), ("opin", "vbp"), ("opin", "vbpc"),
                                       ("iopin", "vdd"), ("iopin", "vss"))):
         s.port(kind, name, -600, -400 + 40 * i)
-    s.write(f"{OUT}/bias_mirror.sch")
-    symbol(f"{OUT}/bias_mirror.sym", [("ibias", "in", "l"), ("vbn", "out", "r"), ("vbp", "out", "r"),
+    s.write(f"{OUT}/athring_bias_mirror.sch")
+    symbol(f"{OUT}/athring_bias_mirror.sym", [("ibias", "in", "l"), ("vbn", "out", "r"), ("vbp", "out", "r"),
                                       ("vbpc", "out", "r"), ("vdd", "inout", "l"), ("vss", "inout", "l")])
 
 
 
-def v2i():
+def athring_v2i():
     s = Sch("Control voltage to current")
     s.text("Degenerated lvt NMOS, slope set by the length of rdeg", -400, -520, 0.3)
     s.mos("n", "mv", -200, -100, "g", "vctrl", "src", "vss", 10, 1, nf=2, model="nfet_01v8_lvt",
@@ -165,8 +165,8 @@ def v2i():
     for i, (kind, name) in enumerate((("ipin", "vctrl"), ("ipin", "vbpc"), ("opin", "out"),
                                       ("iopin", "vdd"), ("iopin", "vss"))):
         s.port(kind, name, -600, -400 + 40 * i)
-    s.write(f"{OUT}/v2i.sch")
-    symbol(f"{OUT}/v2i.sym", [("vctrl", "in", "l"), ("vbpc", "in", "l"), ("out", "out", "r"),
+    s.write(f"{OUT}/athring_v2i.sch")
+    symbol(f"{OUT}/athring_v2i.sym", [("vctrl", "in", "l"), ("vbpc", "in", "l"), ("out", "out", "r"),
                               ("vdd", "inout", "l"), ("vss", "inout", "l")])
 
 
@@ -176,7 +176,7 @@ BASE_PINS = [("vbp", "in", "l"), ("vbpc", "in", "l"), ("out", "out", "r"), ("vdd
              ("vss", "inout", "l")]
 
 
-def dac_unit():
+def athring_dac_unit():
     s = Sch("Band DAC unit")
     s.code("width", -400, 200, ".param unit_w=5.8")
     s.text("unit_w sets the LSB current, 5.8 um for 15 uA", -400, 150, 0.25)
@@ -189,11 +189,11 @@ def dac_unit():
     for i, (name, direction, side) in enumerate(UNIT_PINS):
         kind = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction]
         s.port(kind, name, -500, -300 + 40 * i)
-    s.write(f"{OUT}/dac_unit.sch")
-    return symbol(f"{OUT}/dac_unit.sym", UNIT_PINS)
+    s.write(f"{OUT}/athring_dac_unit.sch")
+    return symbol(f"{OUT}/athring_dac_unit.sym", UNIT_PINS)
 
 
-def dac_base():
+def athring_dac_base():
     s = Sch("Band DAC base unit")
     s.code("width", -400, 200, ".param base_w=2.15")
     s.text("base_w sets the base unit current, 2.15 um for 6.2 uA", -400, 150, 0.25)
@@ -204,13 +204,13 @@ def dac_base():
     for i, (name, direction, side) in enumerate(BASE_PINS):
         kind = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction]
         s.port(kind, name, -500, -300 + 40 * i)
-    s.write(f"{OUT}/dac_base.sch")
-    return symbol(f"{OUT}/dac_base.sym", BASE_PINS)
+    s.write(f"{OUT}/athring_dac_base.sch")
+    return symbol(f"{OUT}/athring_dac_base.sym", BASE_PINS)
 
 
-def band_dac():
-    unit = dac_unit()
-    base = dac_base()
+def athring_band_dac():
+    unit = athring_dac_unit()
+    base = athring_dac_base()
     s = Sch("Band DAC")
     s.text("Bit inverters", -600, -720, 0.3)
     for k in range(4):
@@ -219,14 +219,14 @@ def band_dac():
         s.mos("n", f"min{k}", x, -500, f"b{k}n", f"b{k}", "vss", "vss", 0.5, 0.15)
     s.text("Minimum inverters, at most 8 switch gates each", -600, -420, 0.25)
     s.text("Base, 5 units of about 6.2 uA; change the count in the instance name xbase[4:0]", -600, -330, 0.3)
-    s.inst("dac_base.sym", "xbase[4:0]", -400, -200, base,
+    s.inst("athring_dac_base.sym", "xbase[4:0]", -400, -200, base,
            {"vbp": "vbp", "vbpc": "vbpc", "out": "out", "vdd": "vdd", "vss": "vss"})
     s.text("Switched units, 1 2 4 8 instances of 15 uA", -600, -60, 0.3)
     for k in range(4):
         x = -400 + 450 * k
         count = 1 << k
         name = f"xu{k}" if count == 1 else f"xu{k}[{count - 1}:0]"
-        s.inst("dac_unit.sym", name, x, 120, unit,
+        s.inst("athring_dac_unit.sym", name, x, 120, unit,
                {"vbp": "vbp", "vbpc": "vbpc", "sel": f"b{k}", "seln": f"b{k}n", "out": "out",
                 "dump": "dump", "vdd": "vdd"})
     s.text("Dump diode, like the tref diode", 1500, -60, 0.3)
@@ -238,11 +238,11 @@ def band_dac():
     for i, (name, direction, side) in enumerate(pins):
         kind = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction]
         s.port(kind, name, -1000, -600 + 40 * i)
-    s.write(f"{OUT}/band_dac.sch")
-    symbol(f"{OUT}/band_dac.sym", pins)
+    s.write(f"{OUT}/athring_band_dac.sch")
+    symbol(f"{OUT}/athring_band_dac.sym", pins)
 
 
 if __name__ == "__main__":
-    for cell in sys.argv[1:] or ["bias_mirror", "v2i", "band_dac"]:
+    for cell in sys.argv[1:] or ["athring_bias_mirror", "athring_v2i", "athring_band_dac"]:
         print(f"write {cell}")
         globals()[cell]()

@@ -1,7 +1,7 @@
 """CML-to-CMOS buffer and TSPC divider schematics.
 
-Types out the label-only xschem schematics and symbols of cml2cmos,
-cml2cmos_input and tspc_div2 beside this script. Edit sizes here, then run
+Types out the label-only xschem schematics and symbols of athring_cml2cmos,
+athring_cml2cmos_input and athring_tspc_div2 beside this script. Edit sizes here, then run
 `python3 xschem/clock_cells.py` and commit both.
 """
 
@@ -130,7 +130,7 @@ def first_inverters(s, p):
     s.res('R2', 850, 230, 'x1n', 'pn', 'vss', p['rfb'], 'matches R1')
 
 
-def cml2cmos(p):
+def athring_cml2cmos(p):
     s = Sch()
     input_stage(s, p)
     first_inverters(s, p)
@@ -148,25 +148,25 @@ def cml2cmos(p):
     s.mos('n', 'M11', 1600, -20, 'out', 'x2p', 'vss', 'vss', p['i3n'], 0.15, 1, 'divider clk and 20 fF')
     ports = [('inp', 'in'), ('inn', 'in'), ('vbn', 'in'), ('out', 'out'), ('vdd', 'io'), ('vss', 'io')]
     s.ports(ports)
-    s.write(f'{OUT}/cml2cmos.sch')
-    symbol(f'{OUT}/cml2cmos.sym', 'cml2cmos', ports)
+    s.write(f'{OUT}/athring_cml2cmos.sch')
+    symbol(f'{OUT}/athring_cml2cmos.sym', 'athring_cml2cmos', ports)
 
 
-def cml2cmos_input(p):
+def athring_cml2cmos_input(p):
     s = Sch()
     input_stage(s, p)
     first_inverters(s, p)
     s.text(-100, 400, 'Dummy load for ring stages 1 and 2: x1p and x1n are left open')
     ports = [('inp', 'in'), ('inn', 'in'), ('vbn', 'in'), ('vdd', 'io'), ('vss', 'io')]
     s.ports(ports)
-    s.write(f'{OUT}/cml2cmos_input.sch')
-    symbol(f'{OUT}/cml2cmos_input.sym', 'cml2cmos_input', ports)
+    s.write(f'{OUT}/athring_cml2cmos_input.sch')
+    symbol(f'{OUT}/athring_cml2cmos_input.sym', 'athring_cml2cmos_input', ports)
 
 
 T = dict(p1=1, p2=1, n1=0.5, p3=1, n2=1, n3=1, p4=1.5, n4=1, n5=1, on=0.6, op=1.2)
 
 
-def tspc_div2(t):
+def athring_tspc_div2(t):
     s = Sch()
     s.text(-100, -330, 'TSPC flip-flop, positive edge, qb fed back to D')
     s.mos('p', 'M1', 0, -220, 'a1', 'qb', 'vdd', 'vdd', t['p1'], 0.15, 1, 'series pull-up')
@@ -182,11 +182,11 @@ def tspc_div2(t):
     s.mos('n', 'M11', 1200, -20, 'out', 'qb', 'vss', 'vss', t['on'], 0.15, 1, 'next stage clk')
     ports = [('clk', 'in'), ('out', 'out'), ('vdd', 'io'), ('vss', 'io')]
     s.ports(ports)
-    s.write(f'{OUT}/tspc_div2.sch')
-    symbol(f'{OUT}/tspc_div2.sym', 'tspc_div2', ports)
+    s.write(f'{OUT}/athring_tspc_div2.sch')
+    symbol(f'{OUT}/athring_tspc_div2.sym', 'athring_tspc_div2', ports)
 
 
 if __name__ == "__main__":
-    for write, sizes in ((cml2cmos, P), (cml2cmos_input, P), (tspc_div2, T)):
+    for write, sizes in ((athring_cml2cmos, P), (athring_cml2cmos_input, P), (athring_tspc_div2, T)):
         print(f"write {write.__name__}")
         write(sizes)

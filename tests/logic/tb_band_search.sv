@@ -23,7 +23,7 @@ module tb_band_search;
   int exact_picks = 0;
   bit sweeping = 1'b0;
 
-  band_search dut (.*);
+  athring_band_search dut (.*);
 
   always #(REF_PERIOD_NS / 2) clk_ref = ~clk_ref;
 

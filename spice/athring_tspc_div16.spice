@@ -1,11 +1,11 @@
 * TSPC divide-by-16 prescaler
 
-.subckt tspc_div16 clk out vdd vss
+.subckt athring_tspc_div16 clk out vdd vss
 * ripple chain, each stage halves the clock
-x1 clk d2 vdd vss tspc_div2
-x2 d2 d4 vdd vss tspc_div2
-x3 d4 d8 vdd vss tspc_div2
-x4 d8 d16 vdd vss tspc_div2
+x1 clk d2 vdd vss athring_tspc_div2
+x2 d2 d4 vdd vss athring_tspc_div2
+x3 d4 d8 vdd vss athring_tspc_div2
+x4 d8 d16 vdd vss athring_tspc_div2
 
 * output inverter for the 10 fF route and one buf_2 input
 xmp out d16 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1

@@ -2,7 +2,7 @@
 
 `timescale 1ns / 1ps
 
-module band_search (
+module athring_band_search (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       en,

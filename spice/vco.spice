@@ -1,21 +1,0 @@
-* athring voltage-controlled oscillator
-
-.subckt vco vctrl b0 b1 b2 b3 en ibias clk_out vdd vss
-
-* bias and tail reference currents
-xbias ibias vbn vbp vbpc vdd vss bias_mirror
-xdac b0 b1 b2 b3 vbp vbpc tref vdd vss band_dac
-xv2i vctrl vbpc tref vdd vss v2i
-
-* ring
-xcore p1 n1 p2 n2 p3 n3 tref en vdd vss ring_core
-
-* output buffer on stage 3, matching dummies on stages 1 and 2
-xbuf p3 n3 vbn clk_out vdd vss cml2cmos
-xdummy1 p1 n1 vbn vdd vss cml2cmos_input
-xdummy2 p2 n2 vbn vdd vss cml2cmos_input
-
-* estimated wire load
-cw_clk clk_out vss 20f
-
-.ends vco

@@ -5,17 +5,17 @@ athring is a self-calibrating differential ring VCO for the clock PLL of an acce
 The oscillator is a three-stage multiple-pass ring. Each stage takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS regenerative load beside diode loads, as in Section II of the multiple-pass ring VCO paper. The tail current of each stage is four times a reference current, which is the sum of a band current from a 4-bit binary-weighted DAC and a tuning current from a control-voltage-to-current converter (V2I). Both are referenced to a 20 uA bench current through a cascode bias mirror, which removes most of the process spread of a free-running ring.
 
 ```
-IBIAS 20 uA -> bias_mirror --vbp/vbpc (RC filtered)--> band_dac, v2i
-                           --vbn--> cml2cmos and its two dummy input stages
-VCTRL ------------------------------> v2i ---------+ tuning current
-BAND[3:0] (kit buffers) ----------> band_dac ------+ band current
+IBIAS 20 uA -> athring_bias_mirror --vbp/vbpc (RC filtered)--> athring_band_dac, athring_v2i
+                           --vbn--> athring_cml2cmos and its two dummy input stages
+VCTRL ------------------------------> athring_v2i ---------+ tuning current
+BAND[3:0] (kit buffers) ----------> athring_band_dac ------+ band current
                                                    v
-                 tail_array: reference diode, 3 tails of 4 units, EN gate switch
+                 athring_tail_array: reference diode, 3 tails of 4 units, EN gate switch
                                                    v
-                 ring_core: 3 x delay_cell, primary and auxiliary inputs
-                 stage 3 -> cml2cmos -> CLK_OUT -> tspc_div16 -> DIV_OUT
-                 stages 1, 2 -> dummy cml2cmos input stages
-DIV_OUT, REF_CLK, RST_N, EN, TARGET, BAND_OVR -> band_search -> BAND, CAL_BUSY, CAL_DONE, CAL_FAIL
+                 athring_ring_core: 3 x athring_delay_cell, primary and auxiliary inputs
+                 stage 3 -> athring_cml2cmos -> CLK_OUT -> athring_tspc_div16 -> DIV_OUT
+                 stages 1, 2 -> dummy athring_cml2cmos input stages
+DIV_OUT, REF_CLK, RST_N, EN, TARGET, BAND_OVR -> athring_band_search -> BAND, CAL_BUSY, CAL_DONE, CAL_FAIL
 ```
 
 ## Ports
@@ -97,7 +97,7 @@ One bench at one corner, while you work: `signoff sim signoff/athring.toml BENCH
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols. `bias_cells.py` and `clock_cells.py` type out the regular ones, and are committed beside their output |
-| `spice/` | hand-written levels above the leaves: ring_core, vco, athring, tspc_div16, and the co-simulation harness of the band search |
+| `spice/` | hand-written levels above the leaves: athring_ring_core, athring_vco, athring, athring_tspc_div16, and the co-simulation harness of the band search |
 | `rtl/` | band search in SystemVerilog |
 | `benches/` | ngspice testbenches, their shared fixture, and `post.py`, which turns their waveforms into figures |
 | `athring/` | waveform measurements |
