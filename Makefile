@@ -5,15 +5,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
 PYTHON ?= python3
 
-.PHONY: all build netlists rtl sim test check sweep logic-tb clean
+.PHONY: all build netlists core rtl sim test check sweep logic-tb clean
 
 all: build
 
-build: netlists rtl
+build: netlists core rtl
 
 # netlist the xschem leaf cells
 netlists:
 	scripts/netlist.sh build/xschem $(LEAVES)
+
+# ring core schematic for LVS and simulation: the hand-written level and its two leaves
+core: build/netlist/athring_ring_core.spice
+
+build/netlist/athring_ring_core.spice: spice/athring_ring_core.spice netlists
+	mkdir -p build/netlist
+	cat spice/athring_ring_core.spice build/xschem/athring_delay_cell.spice build/xschem/athring_tail_array.spice > $@
 
 # compile the band search for co-simulation
 rtl: build/rtl/athring_band_search.vvp

@@ -2,7 +2,6 @@ athring band frequencies at mid control voltage
 
 .include $ROOT/spice/athring.spice
 .include $ROOT/spice/athring_vco.spice
-.include $ROOT/spice/athring_ring_core.spice
 .include $ROOT/spice/athring_tspc_div16.spice
 .param bandcode=8 vc=0.9 enable_at=0
 .include $ROOT/benches/fixture.spice

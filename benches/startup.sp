@@ -2,7 +2,6 @@ athring start-up by enable
 
 .include $ROOT/spice/athring.spice
 .include $ROOT/spice/athring_vco.spice
-.include $ROOT/spice/athring_ring_core.spice
 .include $ROOT/spice/athring_tspc_div16.spice
 .param bandcode={band} vc={0.5 + 0.8 * band / 15} enable_at=2n
 .include $ROOT/benches/fixture.spice

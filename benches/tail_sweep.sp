@@ -1,6 +1,5 @@
 athring ring frequency against tail current
 
-.include $ROOT/spice/athring_ring_core.spice
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}

@@ -2,7 +2,6 @@ athring with its band search from reset
 
 .include $ROOT/spice/athring.spice
 .include $ROOT/spice/athring_vco.spice
-.include $ROOT/spice/athring_ring_core.spice
 .include $ROOT/spice/athring_tspc_div16.spice
 .include $ROOT/spice/athring_band_search_cosim.spice
 .param vc=0.9 enable_at=0

@@ -10,13 +10,4 @@ xs3 p2 n2 n1 p1 p3 n3 tail3 vdd vss athring_delay_cell
 * tails and enable clamp
 xtail tref tail1 tail2 tail3 en vdd vss athring_tail_array
 
-* estimated wire loads
-cw_p1 p1 vss 10f
-cw_n1 n1 vss 10f
-cw_p2 p2 vss 10f
-cw_n2 n2 vss 10f
-cw_p3 p3 vss 10f
-cw_n3 n3 vss 10f
-cw_tref tref vss 10f
-
 .ends athring_ring_core

@@ -15,7 +15,15 @@ xbuf p3 n3 vbn clk_out vdd vss athring_cml2cmos
 xdummy1 p1 n1 vbn vdd vss athring_cml2cmos_input
 xdummy2 p2 n2 vbn vdd vss athring_cml2cmos_input
 
-* estimated wire load
+* estimated wire loads of the routes outside the drawn core: each ring node to
+* its buffer input stage, tref to the DAC and V2I outputs, and the clock output
+cw_p1 p1 vss 5f
+cw_n1 n1 vss 5f
+cw_p2 p2 vss 5f
+cw_n2 n2 vss 5f
+cw_p3 p3 vss 5f
+cw_n3 n3 vss 5f
+cw_tref tref vss 10f
 cw_clk clk_out vss 20f
 
 .ends athring_vco
