@@ -5,11 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
 PYTHON ?= python3
 
-.PHONY: all build netlists core rtl sim test check sweep logic-tb clean
+.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim test check crossings sweep logic-tb clean
 
 all: build
 
-build: netlists core rtl
+build: netlists core rtl layout
 
 # netlist the xschem leaf cells
 netlists:
@@ -21,6 +21,14 @@ core: build/netlist/athring_ring_core.spice
 build/netlist/athring_ring_core.spice: spice/athring_ring_core.spice netlists
 	mkdir -p build/netlist
 	cat spice/athring_ring_core.spice build/xschem/athring_delay_cell.spice build/xschem/athring_tail_array.spice > $@
+
+# ring core layout, drawn in Magic from the kit's device generators
+layout:
+	magic -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/athring_ring_core.tcl < /dev/null
+
+# picture of the drawn ring core for the documentation
+layout-png: layout
+	klayout -zz -r scripts/plot_layout.py
 
 # compile the band search for co-simulation
 rtl: build/rtl/athring_band_search.vvp
@@ -44,10 +52,23 @@ check: build test
 	  signoff run $$config || exit 1; \
 	done
 
+# each block's shortest bench at the crossing corners, outside CI
+crossings: build
+	$(PYTHON) scripts/crossings.py
+
 # ring frequency against tail current at three corners, with its plot
-sweep: build
-	signoff sim signoff/athring.toml tail_sweep
+sweep: build plot-tools
+	signoff sim signoff/athring.toml tail_sweep --corner ss_100C_1v71,tt_025C_1v80,ff_000C_1v89
 	$(PYTHON) scripts/plot_sweep.py
+
+# band 15 with 15 fF more on every ring node, and band 0, at every corner
+margin: build
+	signoff sim signoff/athring.toml load_margin --corner tt_025C_1v80,ss_100C_1v71,ff_000C_1v89,ss_000C_1v71
+
+# install matplotlib for the plots, which CI does not make
+plot-tools:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  (apt-get update -qq && apt-get install -y -qq python3-matplotlib)
 
 # first band-search testbench, against a behavioural band model
 logic-tb:

@@ -1,6 +1,7 @@
 """Waveform measurements for the athring testbenches."""
 
 import math
+from collections import namedtuple
 
 import numpy as np
 
@@ -109,25 +110,99 @@ def divide_ratios(clock_edges, divided_edges):
     return [edges_between(clock_edges, a, b) for a, b in zip(divided_edges[:-1], divided_edges[1:])]
 
 
-def startup(time, differential, start, settle_fraction=0.9, tail=5e-9):
-    """Time from `start` until the differential swing reaches its final size.
+def single_crossing(time, value, level, edge="rise"):
+    """The one time where `value` crosses `level` on `edge`."""
+    found = crossings(time, value, level, edge)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} {edge} crossings of {level:.4g}, expected one")
+    return found[0]
 
-    Returns (seconds, latched). The final amplitude is the mean peak over the
-    last `tail` of the record. A ring with fewer than two zero crossings in
-    that tail has latched or stopped, and no start-up time is given.
+
+def ring_swing(time, differential, periods=3, tolerance=0.03):
+    """Settled peak differential of a running ring, and its period.
+
+    The last 2 * `periods` whole periods, bounded by rising zero crossings,
+    form two windows whose peaks must agree within `tolerance`.
     """
-    if time[-1] - tail <= start:
-        raise MeasureError("record shorter than the settling tail")
-    late = time >= time[-1] - tail
-    zeros = len(crossings(time[late], differential[late], 0.0, "rise")) + len(
-        crossings(time[late], differential[late], 0.0, "fall")
-    )
-    if zeros < 2:
-        return math.nan, 1
-    final = np.max(np.abs(differential[late]))
+    rises = crossings(time, differential, 0.0, "rise")
+    if len(rises) < 2 * periods + 1:
+        raise MeasureError(f"{len(rises)} rising zero crossings, fewer than {2 * periods + 1}")
+    edges = rises[-(2 * periods + 1):]
+    period = (edges[-1] - edges[0]) / (2 * periods)
+    if time[-1] - edges[-1] > 2 * period:
+        raise MeasureError(f"no zero crossing in the last {(time[-1] - edges[-1]) * 1e9:.3g} ns")
+
+    # compare the peaks of the two windows
+    peaks = []
+    for start, stop in ((edges[0], edges[periods]), (edges[periods], edges[-1])):
+        window = (time >= start) & (time <= stop)
+        peaks.append(np.max(np.abs(differential[window])))
+    if not peaks[0] > 0 or abs(peaks[1] - peaks[0]) > tolerance * max(peaks):
+        raise MeasureError(f"peaks of {peaks[0] * 1e3:.4g} and {peaks[1] * 1e3:.4g} mV in successive windows")
+    return peaks[1], period
+
+
+Startup = namedtuple("Startup", "seconds latched swing reason")
+
+
+def startup(time, differential, clock, enable, vdd, reference, kick,
+            periods=3, tolerance=0.03, match=0.1, settle_fraction=0.9):
+    """Time from EN rising until the differential reaches the running ring's swing.
+
+    `reference` is the (swing, period) of a ring started from the running
+    pattern, and `kick` the differential at time zero. Returns a Startup whose
+    `seconds` is None unless the ring ends settled at the reference swing,
+    at least 100 times the kick, with CLK_OUT toggling rail to rail.
+    """
+    swing, period = reference
+    if not (math.isfinite(swing) and swing > 0 and math.isfinite(period) and period > 0):
+        raise MeasureError(f"reference swing {swing!r} and period {period!r} are not positive numbers")
+    if not (math.isfinite(kick) and kick > 0):
+        raise MeasureError(f"kick {kick!r} is not a positive number")
+    start = single_crossing(time, enable, vdd / 2, "rise")
+    span = 2 * periods * period
+    if time[-1] - span <= start:
+        raise MeasureError("record shorter than the settling windows after EN rises")
+    floor = 100 * kick
+
+    # judge a ring with no zero crossing in the last two windows as latched or stopped
+    late = time >= time[-1] - span
+    tail = differential[late]
+    if np.all(tail > 0) or np.all(tail < 0):
+        halves = np.array_split(tail, 2)
+        first, second = np.mean(halves[0]), np.mean(halves[1])
+        steady = abs(second - first) <= tolerance * abs(second)
+        if steady and np.min(np.abs(tail)) >= floor:
+            return Startup(None, 1, abs(second), f"latched at {second * 1e3:.4g} mV")
+        return Startup(None, 0, abs(second), f"stopped at {second * 1e3:.4g} mV")
+
+    # check the settled end swing against the kick and the running ring
     after = time >= start
-    reached = np.where(after & (np.abs(differential) >= settle_fraction * final))[0]
-    return time[reached[0]] - start, 0
+    try:
+        end, _ = ring_swing(time[after], differential[after], periods, tolerance)
+    except MeasureError as error:
+        return Startup(None, 0, None, f"not settled at the end, {error}")
+    if end < floor:
+        return Startup(None, 0, end, f"ends at {end * 1e3:.4g} mV, below 100 times the kick")
+    if abs(end / swing - 1) > match:
+        return Startup(None, 0, end, f"ends at {end * 1e3:.4g} mV against {swing * 1e3:.4g} mV running")
+
+    # check that CLK_OUT swings rail to rail in each of the last periods
+    rises = crossings(time, differential, 0.0, "rise")[-(periods + 1):]
+    for begin, finish in zip(rises[:-1], rises[1:]):
+        window = (time >= begin) & (time <= finish)
+        if clock[window].min() > 0.2 * vdd or clock[window].max() < 0.8 * vdd:
+            return Startup(None, 0, end, f"CLK_OUT short of full swing in the period at {begin * 1e9:.4g} ns")
+
+    # time the first reach of the running swing
+    level = settle_fraction * swing
+    magnitude = np.abs(differential[after])
+    if magnitude[0] >= level:
+        return Startup(None, 0, end, "already at full swing when EN rose")
+    reached = crossings(time[after], magnitude, level, "rise")
+    if len(reached) == 0:
+        return Startup(None, 0, end, f"never reached {level * 1e3:.4g} mV")
+    return Startup(reached[0] - start, 0, end, "")
 
 
 def worst_ratio(ratios, nominal):

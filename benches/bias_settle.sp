@@ -1,9 +1,10 @@
 athring bias settling from power-down
 
-* supply, and the bench current switched on at 0.2 us with a 10 ns edge
+* supply, and the bench current switched on at 0.2 us with a 10 ns edge, sensed at the pin
 vdd vdd 0 {vdd}
-ibias vdd ibias pulse(0 20u 0.2u 10n 10n 1 2)
-rbias vdd ibias 1meg
+ibias vdd ibias_src pulse(0 20u 0.2u 10n 10n 1 2)
+rbias vdd ibias_src 100meg
+vsense_bias ibias_src ibias 0
 
 * bias, DAC at its largest code, V2I at mid control voltage
 xbias ibias vbn vbp vbpc vdd 0 athring_bias_mirror
@@ -21,10 +22,11 @@ ven en 0 {vdd}
 xtail tref vdd vdd vdd en vdd 0 athring_tail_array
 
 .control
-save vsense_dac#branch vsense_v2i#branch
+save vsense_dac#branch vsense_v2i#branch vsense_bias#branch
 tran 2n 4u 0 5n
 let reference = vsense_dac#branch + vsense_v2i#branch
-wrdata settle.txt reference
+let bench = vsense_bias#branch
+wrdata settle.txt reference bench
 .endc
 
 .end

@@ -1,9 +1,11 @@
 * athring bench fixture
 
-* supply and bench current
+* supply, and the 20 uA bench current sensed at the pin
+* The source's 100 MOhm output resistance adds under 15 nA at any corner.
 vdd vdd 0 {vdd}
-ibias vdd ibias 20u
-rbias vdd ibias 1meg
+ibias vdd ibias_src 20u
+rbias vdd ibias_src 100meg
+vsense_bias ibias_src ibias 0
 
 * control voltage from the loop filter's output resistance
 vctrl vc_src 0 {vc}

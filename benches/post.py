@@ -1,6 +1,7 @@
 """Figures from the waveforms that a testbench wrote into its run folder."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -8,10 +9,55 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from athring import measure  # noqa: E402
 
-BANDS = range(16)
+BAND_COUNT = 16
+KVCO_CONTROLS = 5
+SWEEP_MINIMUM = 5
 
-# EN rises at this time in startup.sp
-ENABLE_AT = 2e-9
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 0.5, 20u or 1e-3."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise measure.MeasureError(f"{text!r} is not a number")
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    # round off the scaling so that 20u and 20e-6 compare equal
+    return float(f"{float(match.group(1)) * scale:.12g}")
+
+
+def runs(folder, prefix, suffix):
+    """Files of one sweep by the value that each name carries, in order of value."""
+    found = {}
+    for path in Path(folder).glob(f"{prefix}*{suffix}"):
+        value = spice_number(path.name[len(prefix):len(path.name) - len(suffix)])
+        if value in found:
+            raise measure.MeasureError(f"{path.name} and {found[value].name} carry the same value")
+        found[value] = path
+    return dict(sorted(found.items()))
+
+
+def band_runs(folder, prefix, suffix):
+    """One file for every band, in band order."""
+    found = runs(folder, prefix, suffix)
+    if list(found) != list(range(BAND_COUNT)):
+        raise measure.MeasureError(f"{prefix}*{suffix} runs for bands {list(found)}, not 0 to {BAND_COUNT - 1}")
+    return list(found.values())
+
+
+def kvco_runs(folder):
+    found = runs(folder, "kvco_", ".txt")
+    if len(found) < KVCO_CONTROLS:
+        raise measure.MeasureError(f"{len(found)} control voltages, fewer than {KVCO_CONTROLS}")
+    return found
+
+
+def sweep_runs(folder):
+    found = runs(folder, "sweep_", ".txt")
+    if len(found) < SWEEP_MINIMUM:
+        raise measure.MeasureError(f"{len(found)} reference currents, fewer than {SWEEP_MINIMUM}")
+    return found
 
 
 def run_folder():
@@ -33,13 +79,13 @@ def clock_frequency(path, vdd):
 
 
 def bands(folder, vdd):
-    low = {band: clock_frequency(folder / f"bands_{band}_low.txt", vdd) for band in BANDS}
-    high = {band: clock_frequency(folder / f"bands_{band}_high.txt", vdd) for band in BANDS}
-    for band in BANDS:
+    low = [clock_frequency(path, vdd) for path in band_runs(folder, "bands_", "_low.txt")]
+    high = [clock_frequency(path, vdd) for path in band_runs(folder, "bands_", "_high.txt")]
+    for band in range(BAND_COUNT):
         print(f"band {band}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz")
-    overlap = measure.smallest_overlap_pct([low[band] for band in BANDS], [high[band] for band in BANDS])
+    overlap = measure.smallest_overlap_pct(low, high)
     print(f"f_low_ghz = {low[0] / 1e9:.5g}")
-    print(f"f_high_ghz = {high[15] / 1e9:.5g}")
+    print(f"f_high_ghz = {high[-1] / 1e9:.5g}")
     print(f"overlap_min_pct = {overlap:.4g}")
 
     # prescaler at the top of the range
@@ -52,15 +98,16 @@ def bands(folder, vdd):
 
 
 def band_steps(folder, vdd):
-    frequency = [clock_frequency(folder / f"steps_{band}.txt", vdd) for band in BANDS]
-    for band in BANDS:
+    frequency = [clock_frequency(path, vdd) for path in band_runs(folder, "steps_", ".txt")]
+    for band in range(BAND_COUNT):
         print(f"band {band}: {frequency[band] / 1e9:.4f} GHz")
     print(f"step_min_pct = {measure.smallest_step_pct(frequency):.4g}")
 
 
 def kvco(folder, vdd):
-    controls = [0.5, 0.7, 0.9, 1.1, 1.3]
-    frequency = [clock_frequency(folder / f"kvco_{control}.txt", vdd) for control in controls]
+    found = kvco_runs(folder)
+    controls = list(found)
+    frequency = [clock_frequency(path, vdd) for path in found.values()]
     for k in range(len(controls) - 1):
         slope = (frequency[k + 1] - frequency[k]) / (controls[k + 1] - controls[k]) / 1e9
         print(f"{controls[k]:.1f} to {controls[k + 1]:.1f} V: {slope:.4f} GHz/V")
@@ -68,11 +115,20 @@ def kvco(folder, vdd):
 
 
 def startup(folder, vdd):
-    time, (positive, negative) = measure.read_wrdata(folder / "startup.txt", 2)
-    seconds, latched = measure.startup(time, positive - negative, ENABLE_AT)
-    if not latched:
-        print(f"full_swing_ns = {seconds * 1e9:.4g}")
-    print(f"latched = {latched}")
+    time, (positive, negative) = measure.read_wrdata(folder / "reference.txt", 2)
+    reference = measure.ring_swing(time, positive - negative)
+    print(f"running ring: {reference[0] * 1e3:.4g} mV peak differential, {reference[1] * 1e9:.4g} ns period")
+
+    # read the kick as the differential that the deck set at time zero
+    time, (enable, positive, negative, clock) = measure.read_wrdata(folder / "startup.txt", 4)
+    differential = positive - negative
+    result = measure.startup(time, differential, clock, enable, vdd, reference, abs(differential[0]))
+    if result.seconds is None:
+        print(f"no start-up time: {result.reason}")
+    else:
+        print(f"ends at {result.swing * 1e3:.4g} mV peak differential")
+        print(f"full_swing_ns = {result.seconds * 1e9:.4g}")
+    print(f"latched = {result.latched}")
 
 
 def clock_1g2(folder, vdd):
@@ -113,27 +169,23 @@ def top(folder, vdd):
     print(f"band_step_pct = {step:.4g}")
 
 
-# IBIAS turns on at this time in bias_settle.sp
-BIAS_ON_AT = 0.2e-6
-
-
 def bias_settle(folder, vdd):
-    time, (reference,) = measure.read_wrdata(folder / "settle.txt", 1)
-    print(f"reference current {reference[-1] * 1e6:.2f} uA")
-    seconds = measure.settle_time(time, reference, BIAS_ON_AT)
+    time, (reference, bench) = measure.read_wrdata(folder / "settle.txt", 2)
+    print(f"bench current {bench[-1] * 1e6:.4f} uA, reference current {reference[-1] * 1e6:.2f} uA")
+    switched_on = measure.single_crossing(time, bench, bench[-1] / 2, "rise")
+    print(f"bench current on at {switched_on * 1e6:.4g} us")
+    seconds = measure.settle_time(time, reference, switched_on)
     print(f"settle_us = {seconds * 1e6:.4g}")
 
 
-SWEEP_CURRENTS = ["20u", "30u", "45u", "60u", "80u", "110u", "150u", "200u", "260u"]
-
-
 def tail_sweep(folder, vdd):
-    for current in SWEEP_CURRENTS:
-        time, (positive, negative) = measure.read_wrdata(folder / f"sweep_{current}.txt", 2)
+    found = sweep_runs(folder)
+    for current, path in found.items():
+        time, (positive, negative) = measure.read_wrdata(path, 2)
         edges = measure.settled_edges(time, positive - negative, -0.05, 0.05)
-        print(f"reference {current}A, tail {4 * float(current[:-1]):g} uA per stage: "
+        print(f"reference {current * 1e6:g} uA, tail {4 * current * 1e6:g} uA per stage: "
               f"{measure.frequency(edges) / 1e9:.4f} GHz")
-    print(f"sweep_points = {len(SWEEP_CURRENTS)}")
+    print(f"sweep_points = {len(found)}")
 
 
 BENCHES = {

@@ -7,25 +7,36 @@ athring start-up by enable
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/bits.spice
 
-* stage 3 outputs 1 mV apart about their rest level
-.param rest=1.4
-.ic v(xdut.xvco.p3)={rest + 0.5m} v(xdut.xvco.n3)={rest - 0.5m}
+* set the ring state at time zero
+* The .ic lines can't be dropped between runs, so they hold both states: every
+* output at its rest level with stage 3 split by the kick, or, with running=1,
+* the running-ring pattern that the frequency decks include.
+.param running=0 rest=1.4 kick=1m
+.ic v(xdut.xvco.p1)={running ? vdd-0.40 : rest} v(xdut.xvco.n1)={running ? vdd-0.80 : rest}
+.ic v(xdut.xvco.p2)={running ? vdd-0.80 : rest} v(xdut.xvco.n2)={running ? vdd-0.40 : rest}
+.ic v(xdut.xvco.p3)={running ? vdd-0.60 : rest + kick/2} v(xdut.xvco.n3)={running ? vdd-0.60 : rest - kick/2}
 
 .control
-save xdut.xvco.p3 xdut.xvco.n3
+save xdut.xvco.p3 xdut.xvco.n3 clk_out en
 
 * find the rest level with EN low
-alterparam rest=0
-reset
 op
 let level = v(xdut.xvco.n3)
 print level
 alterparam rest = $&level
 reset
 
-* release the tails and watch the ring grow
-tran 4p 30n
-wrdata startup.txt v(xdut.xvco.p3) v(xdut.xvco.n3)
+* release the tails and watch the ring grow from the kick
+tran 4p 42n
+wrdata startup.txt v(en) v(xdut.xvco.p3) v(xdut.xvco.n3) v(clk_out)
+destroy all
+
+* run the same band from the running pattern with EN high throughout
+alterparam enable_at=0
+alterparam running=1
+reset
+tran 4p 36n
+wrdata reference.txt v(xdut.xvco.p3) v(xdut.xvco.n3)
 .endc
 
 .end

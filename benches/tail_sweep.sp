@@ -6,13 +6,13 @@ ven en 0 {vdd}
 
 * reference current into the tail diode, from a bench source with its own resistance
 iref vdd tref 50u
-rref vdd tref 1meg
+rref vdd tref 100meg
 
 xcore p1 n1 p2 n2 p3 n3 tref en vdd 0 athring_ring_core
 
 * bias for the buffer input stages, which load every stage as in the VCO
 ibias vdd ibias 20u
-rbias vdd ibias 1meg
+rbias vdd ibias 100meg
 xbias ibias vbn vbp vbpc vdd 0 athring_bias_mirror
 xload1 p1 n1 vbn vdd 0 athring_cml2cmos_input
 xload2 p2 n2 vbn vdd 0 athring_cml2cmos_input

@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it, working
 concrete cases by hand. A second reading of the plan added the cases S1 to S4.
-Each finding below names the fix and the run that covers it.
+A second round, P1 to P5, read the plan's sections on the ring core layout,
+the model, the logic bench and flow, and the faults against the landed band
+tables. Each finding below names the fix and the run that covers it, or the
+later step that will.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +114,57 @@ Each finding below names the fix and the run that covers it.
        lines settle.
      - medium
      - The band and tuning currents settle within 1% in under 1.1 us at every
-       corner, inside the search's 4 us initial wait. The README states that
-       IBIAS must flow for 4 us before RST_N is released or EN rises, which
-       that wait provides.
+       corner, inside the search's 4 us initial wait, so IBIAS and EN may
+       rise together, as the README's port table states.
      - project row bias_settle at every corner
+   * - P1
+     - Kvco in the top bands at ss_000C_1v71 is about 0.15 GHz/V. Half a band
+       step plus one count then needs 0.23 V of VCTRL against the 0.2 V
+       window, so a target can be placed outside 0.7 to 1.1 V once extraction
+       moves the bands.
+     - high
+     - The model's calibration takes every count one low and one high, and
+       aims at a final VCTRL of 0.75 to 1.05 V at every corner. Where it is
+       missed, the V2I gain is raised at the slow corners, or the bracketing
+       bands are recounted with a 64-cycle window.
+     - model rows cal_targets, cal_vctrl_low and cal_vctrl_high on the
+       extracted core, not built yet (listed in ``signoff/pending``)
+   * - P2
+     - One DAC unit missing from the MSB only repeats a band, so every target
+       is still placed and the model, which shares the fault, still matches.
+       That planted fault catches nothing.
+     - high
+     - The fault that must move a model figure is confirmed outside CI to
+       fail a model row before it is committed. BAND[2] and BAND[3] swapped at
+       the DAC, or the V2I degeneration resistor four times too long, are the
+       candidates.
+     - fault_circuit_model, not built yet (listed in ``signoff/pending``)
+   * - P3
+     - Listing the ring core in place of its leaves voids bias_settle and the
+       .noise of one delay cell, and a deck that still includes the
+       hand-written core may simulate the schematic under an extracted label.
+     - high
+     - The models configuration lists athring_ring_core with its layout and
+       keeps athring_delay_cell and athring_tail_array listed for the block
+       benches. No deck includes the hand-written core, and the netlist of
+       one extracted run was read to see the extracted core in it.
+     - bias_settle at every corner, and the run netlist of bands (README)
+   * - P4
+     - Removing every estimated load once the core is extracted leaves 3 to
+       12 fF per ring node unmodelled on the routes to the buffer and
+       dummies, against a band_high margin of about 5%.
+     - medium
+     - Estimated loads stay on the port nets' runs outside the core (5 fF on
+       each ring node, 10 fF on tref) in ``spice/athring_vco.spice``, and
+       band_high is shown to hold with 15 fF more on every ring node.
+     - bands at ss_000C_1v71 on the extracted core, and ``make margin``
+   * - P5
+     - With only the typical band table, the logic bench never runs the
+       all-rejected and all-kept branches, counter saturation or a tie, and
+       one expected band in five is wrong because the count phase decides.
+     - medium
+     - The logic bench uses tables for all four corners and edge tables,
+       accepts any band that the model's search allows over both count
+       phases, and runs each target at two start phases. The flow's SDC
+       declares REF_CLK and DIV_OUT asynchronous.
+     - logic bench and flow, not built yet (listed in ``signoff/pending``)

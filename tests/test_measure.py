@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from athring import measure  # noqa: E402
+from benches import post as post_module  # noqa: E402
 
 VDD = 1.8
 CASES = ROOT / "tests" / "cases"
@@ -157,24 +158,252 @@ def test_largest_slope_in_both_orders():
 
 # start-up
 
+def ring_run(envelope, frequency=1e9, stop=42e-9, enable_at=2.05e-9, step=2e-12, clock_until=None):
+    """EN, stage 3 differential and CLK_OUT of one start-up run.
+
+    The differential starts at its envelope, as the kick sets it, and EN crosses half the supply at `enable_at`, and CLK_OUT follows the sign of
+    the differential until `clock_until`, then stays high.
+    """
+    time = np.arange(0, stop, step)
+    enable = VDD * np.clip((time - enable_at) / 100e-12 + 0.5, 0, 1)
+    differential = envelope(time) * np.cos(2 * math.pi * frequency * time)
+    clock = np.where(differential > 0, VDD, 0.0)
+    if clock_until is not None:
+        clock[time > clock_until] = VDD
+    return time, differential, clock, enable
+
+
+def growing(rate, limit, enable_at=2.05e-9, kick=1e-3):
+    """Envelope that holds `kick` until EN, then grows by e every `rate`, up to `limit`."""
+    def envelope(time):
+        return np.minimum(kick * np.exp(np.clip(time - enable_at, 0, None) / rate), limit)
+    return envelope
+
+
+RUNNING = (0.4, 1e-9)
+
+
+def test_ring_swing_of_a_known_ring():
+    time = np.arange(0, 20e-9, 2e-12)
+    swing, period = measure.ring_swing(time, 0.4 * np.sin(2 * math.pi * 1e9 * time))
+    assert swing == pytest.approx(0.4, rel=1e-3)
+    assert period == pytest.approx(1e-9, rel=1e-3)
+    swing, period = measure.ring_swing(time, 0.2 * np.sin(2 * math.pi * 0.5e9 * time))
+    assert swing == pytest.approx(0.2, rel=1e-3)
+    assert period == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_ring_swing_still_moving_fails_in_both_directions():
+    time = np.arange(0, 20e-9, 2e-12)
+    carrier = np.sin(2 * math.pi * 1e9 * time)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_swing(time, 0.4 * np.exp(time / 50e-9) * carrier)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_swing(time, 0.4 * np.exp(-time / 50e-9) * carrier)
+
+
+def test_ring_swing_of_a_stopped_or_flat_ring_fails():
+    time = np.arange(0, 20e-9, 2e-12)
+    stopped = np.where(time < 12e-9, 0.4 * np.sin(2 * math.pi * 1e9 * time), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_swing(time, stopped)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_swing(time, np.full_like(time, 0.3))
+
+
 def test_startup_of_a_growing_ring():
-    time = np.arange(0, 30e-9, 2e-12)
-    start = 2e-9
-    growth = 1e-3 * np.exp((time - start) / 1e-9)
-    amplitude = np.where(time < start, 1e-3, np.minimum(growth, 0.4))
-    differential = amplitude * np.sin(2 * math.pi * 1e9 * time)
-    seconds, latched = measure.startup(time, differential, start)
-    # reaches 0.36 V at ln(360) ns after enable, within one quarter period
-    assert latched == 0
-    assert seconds == pytest.approx(math.log(360) * 1e-9, abs=0.3e-9)
+    time, differential, clock, enable = ring_run(growing(1e-9, 0.4))
+    result = measure.startup(time, differential, clock, enable, VDD, RUNNING, 1e-3)
+    # 0.36 V is reached ln(360) ns after EN, or within half a period of it
+    assert result.latched == 0
+    assert math.log(360) * 1e-9 - 0.01e-9 < result.seconds < math.log(360) * 1e-9 + 0.5e-9
+    assert result.swing == pytest.approx(0.4, rel=1e-3)
+
+
+def test_startup_takes_the_time_from_en():
+    early = ring_run(growing(1e-9, 0.4, enable_at=2.05e-9), enable_at=2.05e-9)
+    late = ring_run(growing(1e-9, 0.4, enable_at=6.05e-9), enable_at=6.05e-9)
+    first = measure.startup(*early, VDD, RUNNING, 1e-3).seconds
+    second = measure.startup(*late, VDD, RUNNING, 1e-3).seconds
+    assert second == pytest.approx(first, abs=0.5e-9)
+
+
+def test_startup_against_a_reference_of_half_or_twice_the_swing_gives_no_time():
+    run = ring_run(growing(1e-9, 0.4))
+    assert measure.startup(*run, VDD, (0.2, 1e-9), 1e-3).seconds is None
+    assert measure.startup(*run, VDD, (0.8, 1e-9), 1e-3).seconds is None
+
+
+def test_startup_of_a_kick_that_dies_away_gives_no_time():
+    def envelope(time):
+        return 1e-3 * np.exp(-np.clip(time - 2.05e-9, 0, None) / 2e-9)
+    run = ring_run(envelope, frequency=0.5e9)
+    result = measure.startup(*run, VDD, RUNNING, 1e-3)
+    assert result.seconds is None
+    assert result.latched == 0
+    assert "not settled" in result.reason
+
+
+def test_startup_of_a_ring_that_only_grows_to_20_mv_gives_no_time():
+    run = ring_run(growing(1e-9, 20e-3))
+    result = measure.startup(*run, VDD, RUNNING, 1e-3)
+    assert result.seconds is None
+    assert "kick" in result.reason
+    # short of 100 times the kick even against a reference of its own size
+    assert measure.startup(*run, VDD, (20e-3, 1e-9), 1e-3).seconds is None
+
+
+def test_startup_of_a_ring_still_growing_at_the_end_gives_no_time():
+    # reaches 0.4 V only as the record ends
+    run = ring_run(growing(40e-9 / math.log(400), 1.0))
+    result = measure.startup(*run, VDD, RUNNING, 1e-3)
+    assert result.seconds is None
+    assert result.latched == 0
+    assert "not settled" in result.reason
 
 
 def test_startup_of_a_latched_ring():
-    time = np.arange(0, 30e-9, 2e-12)
-    differential = np.where(time < 4e-9, 1e-3, 0.4)
-    seconds, latched = measure.startup(time, differential, 2e-9)
-    assert latched == 1
-    assert math.isnan(seconds)
+    time = np.arange(0, 42e-9, 2e-12)
+    enable = VDD * np.clip((time - 2.05e-9) / 100e-12 + 0.5, 0, 1)
+    for sign in (1, -1):
+        differential = sign * np.where(time < 4e-9, 1e-3, 0.3)
+        clock = np.full_like(time, VDD)
+        result = measure.startup(time, differential, clock, enable, VDD, RUNNING, 1e-3)
+        assert result.latched == 1
+        assert result.seconds is None
+
+
+def test_startup_with_clk_out_stopped_at_the_end_gives_no_time():
+    run = ring_run(growing(1e-9, 0.4), clock_until=39e-9)
+    result = measure.startup(*run, VDD, RUNNING, 1e-3)
+    assert result.seconds is None
+    assert "CLK_OUT" in result.reason
+
+
+def test_startup_without_a_usable_reference_fails():
+    run = ring_run(growing(1e-9, 0.4))
+    for reference in [(math.nan, 1e-9), (0.0, 1e-9), (-0.4, 1e-9), (0.4, math.nan), (0.4, 0.0)]:
+        with pytest.raises(measure.MeasureError):
+            measure.startup(*run, VDD, reference, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(*run, VDD, RUNNING, 0.0)
+
+
+def test_startup_with_en_falling_or_never_rising_fails():
+    time, differential, clock, enable = ring_run(growing(1e-9, 0.4))
+    with pytest.raises(measure.MeasureError):
+        measure.startup(time, differential, clock, VDD - enable, VDD, RUNNING, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(time, differential, clock, np.full_like(time, VDD), VDD, RUNNING, 1e-3)
+
+
+def post(bench, folder):
+    """Run the post script on a run folder, returning its exit code and figures."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "post.py"), bench],
+        env=environment, capture_output=True, text=True,
+    )
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result.returncode, figures
+
+
+def write_startup_run(folder, reference_swing=0.4):
+    time = np.arange(0, 24e-9, 2e-12)
+    carrier = reference_swing * np.sin(2 * math.pi * 1e9 * time)
+    write_wrdata(folder / "reference.txt", time, 0.6 + carrier / 2, 0.6 - carrier / 2)
+    time, differential, clock, enable = ring_run(growing(1e-9, 0.4))
+    write_wrdata(folder / "startup.txt", time, enable, 0.6 + differential / 2, 0.6 - differential / 2, clock)
+
+
+def test_post_script_reads_a_known_startup_run(tmp_path):
+    write_startup_run(tmp_path)
+    code, figures = post("startup", tmp_path)
+    assert code == 0
+    assert figures["latched"] == "0"
+    assert math.log(360) - 0.01 < float(figures["full_swing_ns"]) < math.log(360) + 0.5
+
+
+def test_post_script_prints_no_time_against_a_different_reference(tmp_path):
+    write_startup_run(tmp_path, reference_swing=0.2)
+    code, figures = post("startup", tmp_path)
+    assert code == 0
+    assert "full_swing_ns" not in figures
+    assert figures["latched"] == "0"
+
+
+def test_post_script_fails_without_the_reference_run(tmp_path):
+    write_startup_run(tmp_path)
+    (tmp_path / "reference.txt").unlink()
+    code, figures = post("startup", tmp_path)
+    assert code != 0
+    assert "full_swing_ns" not in figures
+
+
+def test_post_script_fails_on_a_garbled_reference_run(tmp_path):
+    write_startup_run(tmp_path)
+    time = np.arange(0, 24e-9, 2e-12)
+    write_wrdata(tmp_path / "reference.txt", time, np.full_like(time, 1.2), np.full_like(time, 1.2))
+    code, figures = post("startup", tmp_path)
+    assert code != 0
+    assert "full_swing_ns" not in figures
+
+
+def test_post_script_times_bias_settling_from_the_bench_current(tmp_path):
+    # bench current ramps on from 0.3 to 0.31 us, so it is half on at 0.305 us
+    time = np.linspace(0, 4e-6, 4001)
+    bench = 20e-6 * np.clip((time - 0.3e-6) / 10e-9, 0, 1)
+    start = 0.305e-6
+    reference = np.where(time < start, 0.0, 100e-6 * (1 - np.exp(-(time - start) / 0.2e-6)))
+    write_wrdata(tmp_path / "settle.txt", time, reference, bench)
+    code, figures = post("bias_settle", tmp_path)
+    assert code == 0
+    assert float(figures["settle_us"]) == pytest.approx(0.2 * math.log(100), rel=0.02)
+
+
+# run lists from file names
+
+def touch(folder, *names):
+    for name in names:
+        (folder / name).write_text("")
+
+
+def test_runs_are_read_back_in_order_of_value(tmp_path):
+    touch(tmp_path, "sweep_260u.txt", "sweep_20u.txt", "sweep_45u.txt")
+    found = post_module.runs(tmp_path, "sweep_", ".txt")
+    assert list(found) == pytest.approx([20e-6, 45e-6, 260e-6])
+    assert [path.name for path in found.values()] == ["sweep_20u.txt", "sweep_45u.txt", "sweep_260u.txt"]
+
+
+def test_a_run_name_that_does_not_parse_fails(tmp_path):
+    touch(tmp_path, "kvco_0.5.txt", "kvco_0.7.txt", "kvco_0.9.txt", "kvco_1.1.txt", "kvco_1.3.txt", "kvco_x.txt")
+    with pytest.raises(measure.MeasureError):
+        post_module.kvco_runs(tmp_path)
+
+
+def test_fewer_than_five_controls_fail(tmp_path):
+    touch(tmp_path, "kvco_0.5.txt", "kvco_0.7.txt", "kvco_0.9.txt", "kvco_1.1.txt")
+    with pytest.raises(measure.MeasureError):
+        post_module.kvco_runs(tmp_path)
+    touch(tmp_path, "kvco_1.3.txt")
+    assert list(post_module.kvco_runs(tmp_path)) == pytest.approx([0.5, 0.7, 0.9, 1.1, 1.3])
+
+
+def test_a_missing_or_extra_band_fails(tmp_path):
+    touch(tmp_path, *[f"steps_{band}.txt" for band in range(15)])
+    with pytest.raises(measure.MeasureError):
+        post_module.band_runs(tmp_path, "steps_", ".txt")
+    touch(tmp_path, "steps_15.txt")
+    assert len(post_module.band_runs(tmp_path, "steps_", ".txt")) == 16
+    touch(tmp_path, "steps_16.txt")
+    with pytest.raises(measure.MeasureError):
+        post_module.band_runs(tmp_path, "steps_", ".txt")
+
+
+def test_the_same_value_twice_fails(tmp_path):
+    touch(tmp_path, "sweep_20u.txt", "sweep_20e-6.txt")
+    with pytest.raises(measure.MeasureError):
+        post_module.runs(tmp_path, "sweep_", ".txt")
 
 
 # inputs

@@ -42,7 +42,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Dummy input stage loaded the ring harder than the buffer.** Without the first inverter, the dummy's open output had a large Miller effect, 9.2 fF against 5.5 fF. The dummy now holds the first inverter and its feedback resistor.
 
-**High-resistance poly feedback resistor.** The buffer's feedback resistor was drawn in res_xhigh_po, which loses its temperature coefficient in ngspice. It is res_high_po_0p35 at L=10, about 10 kOhm.
+**High-resistance poly feedback resistor.** The buffer's feedback resistor was drawn in res_xhigh_po, which loses its temperature coefficient in ngspice. It is res_high_po_0p35 at L=20, about 20 kOhm.
 
 ## Band search
 
