@@ -145,6 +145,17 @@ def ring_swing(time, differential, periods=3, tolerance=0.03):
 Startup = namedtuple("Startup", "seconds latched swing reason")
 
 
+def latched(time, differential, window, floor, tolerance=0.03):
+    """1 where the last `window` of the record holds a steady differential of one sign above `floor`."""
+    if time[-1] - window <= time[0]:
+        raise MeasureError("record shorter than the latch window")
+    tail = differential[time >= time[-1] - window]
+    if not (np.all(tail > 0) or np.all(tail < 0)):
+        return 0
+    first, second = (np.mean(half) for half in np.array_split(tail, 2))
+    return int(abs(second - first) <= tolerance * abs(second) and np.min(np.abs(tail)) >= floor)
+
+
 def startup(time, differential, clock, enable, vdd, reference, kick,
             periods=3, tolerance=0.03, match=0.1, settle_fraction=0.9):
     """Time from EN rising until the differential reaches the running ring's swing.
@@ -169,12 +180,10 @@ def startup(time, differential, clock, enable, vdd, reference, kick,
     late = time >= time[-1] - span
     tail = differential[late]
     if np.all(tail > 0) or np.all(tail < 0):
-        halves = np.array_split(tail, 2)
-        first, second = np.mean(halves[0]), np.mean(halves[1])
-        steady = abs(second - first) <= tolerance * abs(second)
-        if steady and np.min(np.abs(tail)) >= floor:
-            return Startup(None, 1, abs(second), f"latched at {second * 1e3:.4g} mV")
-        return Startup(None, 0, abs(second), f"stopped at {second * 1e3:.4g} mV")
+        level = np.mean(tail[len(tail) // 2:])
+        if latched(time, differential, span, floor, tolerance):
+            return Startup(None, 1, abs(level), f"latched at {level * 1e3:.4g} mV")
+        return Startup(None, 0, abs(level), f"stopped at {level * 1e3:.4g} mV")
 
     # check the settled end swing against the kick and the running ring
     after = time >= start

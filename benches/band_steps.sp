@@ -14,7 +14,7 @@ alterparam vc=0.9
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bandcode=$band
   reset
-  tran 4p 20n
+  tran 10p 20n
   wrdata steps_{$band}.txt v(clk_out)
   destroy all
 end

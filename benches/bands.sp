@@ -16,7 +16,7 @@ alterparam vc=0.5
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bandcode=$band
   reset
-  tran 4p 24n
+  tran 10p 24n
   wrdata bands_{$band}_low.txt v(clk_out)
   destroy all
 end
@@ -26,7 +26,7 @@ alterparam vc=1.3
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bandcode=$band
   reset
-  tran 4p 20n
+  tran 10p 20n
   wrdata bands_{$band}_high.txt v(clk_out)
   destroy all
 end
@@ -35,7 +35,7 @@ end
 alterparam vc=1.3
 alterparam bandcode=15
 reset
-tran 4p 36n
+tran 10p 36n
 wrdata prescaler.txt v(clk_out) v(div_out)
 .endc
 

@@ -19,7 +19,7 @@ foreach bit 8 4 2 1
   let trial = code + $bit
   alterparam bandcode = $&trial
   reset
-  tran 4p 12n
+  tran 10p 12n
   let half = mean(v(vdd)) / 2
   meas tran period trig v(clk_out) val=$&half rise=5 targ v(clk_out) val=$&half rise=7
   let freq = 2 / period
@@ -43,7 +43,7 @@ foreach step 0 1
     if measured[trial] eq 0
       alterparam bandcode = $&trial
       reset
-      tran 4p 12n
+      tran 10p 12n
       let half = mean(v(vdd)) / 2
       meas tran period trig v(clk_out) val=$&half rise=5 targ v(clk_out) val=$&half rise=7
       let freq = 2 / period
@@ -69,7 +69,7 @@ let v1 = 1.0
 foreach pass 1 2 3
   alterparam vc = $&v1
   reset
-  tran 4p 12n
+  tran 10p 12n
   let half = mean(v(vdd)) / 2
   meas tran period trig v(clk_out) val=$&half rise=5 targ v(clk_out) val=$&half rise=7
   let freq = 2 / period
@@ -89,7 +89,7 @@ end
 * measure the trimmed clock
 alterparam vc = $&v1
 reset
-tran 4p 20n
+tran 10p 20n
 wrdata final.txt v(clk_out) i(vdd)
 .endc
 

@@ -14,7 +14,7 @@ alterparam bandcode=15
 foreach control 0.5 0.7 0.9 1.1 1.3
   alterparam vc=$control
   reset
-  tran 4p 20n
+  tran 10p 20n
   wrdata kvco_{$control}.txt v(clk_out)
   destroy all
 end

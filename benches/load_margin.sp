@@ -8,19 +8,14 @@ athring band ends against extra load on the ring nodes
 .include $ROOT/benches/bits.spice
 .include $ROOT/benches/pattern.spice
 
-* wiring inside the core, estimated while it is a schematic (zero once extracted,
-* and given by --at coreload= and tailload=),
-* and the extra load whose margin is shown
+* extra load on every ring node, on top of the extracted core and the route estimates
 .param extra=0
-cl_p1 xdut.xvco.p1 0 {coreload + extra + 1e-18}
-cl_n1 xdut.xvco.n1 0 {coreload + extra + 1e-18}
-cl_p2 xdut.xvco.p2 0 {coreload + extra + 1e-18}
-cl_n2 xdut.xvco.n2 0 {coreload + extra + 1e-18}
-cl_p3 xdut.xvco.p3 0 {coreload + extra + 1e-18}
-cl_n3 xdut.xvco.n3 0 {coreload + extra + 1e-18}
-cl_tail1 xdut.xvco.xcore.tail1 0 {tailload + 1e-18}
-cl_tail2 xdut.xvco.xcore.tail2 0 {tailload + 1e-18}
-cl_tail3 xdut.xvco.xcore.tail3 0 {tailload + 1e-18}
+cl_p1 xdut.xvco.p1 0 {extra + 1e-18}
+cl_n1 xdut.xvco.n1 0 {extra + 1e-18}
+cl_p2 xdut.xvco.p2 0 {extra + 1e-18}
+cl_n2 xdut.xvco.n2 0 {extra + 1e-18}
+cl_p3 xdut.xvco.p3 0 {extra + 1e-18}
+cl_n3 xdut.xvco.n3 0 {extra + 1e-18}
 
 .control
 save clk_out

@@ -114,15 +114,28 @@ def kvco(folder, vdd):
     print(f"kvco_max_ghz_v = {measure.largest_slope(controls, frequency) / 1e9:.4g}")
 
 
-def startup(folder, vdd):
-    time, (positive, negative) = measure.read_wrdata(folder / "reference.txt", 2)
-    reference = measure.ring_swing(time, positive - negative)
-    print(f"running ring: {reference[0] * 1e3:.4g} mV peak differential, {reference[1] * 1e9:.4g} ns period")
+# end of the start-up record judged for a latch when there is no reference
+LATCH_WINDOW = 10e-9
 
+
+def startup(folder, vdd):
     # read the kick as the differential that the deck set at time zero
     time, (enable, positive, negative, clock) = measure.read_wrdata(folder / "startup.txt", 4)
     differential = positive - negative
-    result = measure.startup(time, differential, clock, enable, vdd, reference, abs(differential[0]))
+    kick = abs(differential[0])
+
+    # A ring that can't run from the pattern either gives no reference and no
+    # start-up time, so only its latch state is reported.
+    reference_time, (reference_positive, reference_negative) = measure.read_wrdata(folder / "reference.txt", 2)
+    try:
+        reference = measure.ring_swing(reference_time, reference_positive - reference_negative)
+    except measure.MeasureError as error:
+        print(f"no start-up time: the ring does not run from the pattern, {error}")
+        print(f"latched = {measure.latched(time, differential, LATCH_WINDOW, 100 * kick)}")
+        return
+    print(f"running ring: {reference[0] * 1e3:.4g} mV peak differential, {reference[1] * 1e9:.4g} ns period")
+
+    result = measure.startup(time, differential, clock, enable, vdd, reference, kick)
     if result.seconds is None:
         print(f"no start-up time: {result.reason}")
     else:

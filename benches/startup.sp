@@ -27,7 +27,7 @@ alterparam rest = $&level
 reset
 
 * release the tails and watch the ring grow from the kick
-tran 4p 42n
+tran 10p 42n
 wrdata startup.txt v(en) v(xdut.xvco.p3) v(xdut.xvco.n3) v(clk_out)
 destroy all
 
@@ -35,7 +35,7 @@ destroy all
 alterparam enable_at=0
 alterparam running=1
 reset
-tran 4p 36n
+tran 10p 36n
 wrdata reference.txt v(xdut.xvco.p3) v(xdut.xvco.n3)
 .endc
 

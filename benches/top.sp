@@ -42,7 +42,7 @@ cfail cal_fail 0 5f
 
 .control
 save clk_out div_out b3
-tran 4p 500n
+tran 10p 500n
 wrdata top.txt v(clk_out) v(div_out) v(b3)
 .endc
 

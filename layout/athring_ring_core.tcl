@@ -4,7 +4,7 @@
 set pair_w 32
 set pair_l 0.15
 set pair_nf 8
-set aux_w 8
+set aux_w 6.4
 set aux_l 0.15
 set aux_nf 4
 set cross_w 24
@@ -13,11 +13,11 @@ set cross_nf 8
 set load_w 32
 set load_l 0.35
 set load_nf 8
-set cap_w 5
-set cap_l 2
-set tail_w 10
+set cap_w 4
+set cap_l 0.5
+set tail_w 20
 set tail_l 0.25
-set tail_nf 2
+set tail_nf 4
 set reservoir_w 20
 set reservoir_l 5
 set reservoir_nf 2
@@ -311,6 +311,11 @@ proc stage {index x0 taps} {
             via via1 $sx $tie
             vwire m2 $sx $tie [expr {$y_n2 - 2.0}] 0.26
         }
+        # Merge the two ties into one strap, because a short capacitor leaves
+        # them closer than the metal2 spacing
+        set left [expr {min([strip_x $d 0], [strip_x $d 1])}]
+        set right [expr {max([strip_x $d 0], [strip_x $d 1])}]
+        rect m2 [expr {$left - 0.13}] [expr {$y_n2 - 2.13}] [expr {$right + 0.13}] [expr {$tie + 0.13}]
     }
     # Output spines from the auxiliary row to the top load row
     set y_low [expr {$y_n2 - $s_n2}]

@@ -340,13 +340,51 @@ def test_post_script_fails_without_the_reference_run(tmp_path):
     assert "full_swing_ns" not in figures
 
 
-def test_post_script_fails_on_a_garbled_reference_run(tmp_path):
+def test_post_script_gives_no_time_against_a_reference_that_does_not_run(tmp_path):
     write_startup_run(tmp_path)
     time = np.arange(0, 24e-9, 2e-12)
     write_wrdata(tmp_path / "reference.txt", time, np.full_like(time, 1.2), np.full_like(time, 1.2))
     code, figures = post("startup", tmp_path)
+    assert code == 0
+    assert "full_swing_ns" not in figures
+    assert figures["latched"] == "0"
+
+
+def test_post_script_fails_on_a_garbled_reference_run(tmp_path):
+    write_startup_run(tmp_path)
+    (tmp_path / "reference.txt").write_text("0.0 1.2 0.0 1.2\n1e-12 nan 1e-12 1.2\n")
+    code, figures = post("startup", tmp_path)
     assert code != 0
     assert "full_swing_ns" not in figures
+    (tmp_path / "reference.txt").write_text("0.0 1.2 0.0\n1e-12 1.2 1e-12\n")
+    code, figures = post("startup", tmp_path)
+    assert code != 0
+
+
+def test_post_script_reports_a_latched_ring_without_a_reference(tmp_path):
+    time = np.arange(0, 24e-9, 2e-12)
+    write_wrdata(tmp_path / "reference.txt", time, np.full_like(time, 1.5), np.full_like(time, 1.1))
+    time = np.arange(0, 42e-9, 2e-12)
+    enable = VDD * np.clip((time - 2.05e-9) / 100e-12 + 0.5, 0, 1)
+    differential = np.where(time < 4e-9, 1e-3, 0.3)
+    write_wrdata(tmp_path / "startup.txt", time, enable, 1.3 + differential / 2, 1.3 - differential / 2,
+                 np.full_like(time, VDD))
+    code, figures = post("startup", tmp_path)
+    assert code == 0
+    assert figures["latched"] == "1"
+    assert "full_swing_ns" not in figures
+
+
+def test_latch_needs_one_sign_held_steady_above_the_floor():
+    time = np.arange(0, 20e-9, 2e-12)
+    for sign in (1, -1):
+        assert measure.latched(time, sign * np.full_like(time, 0.3), 10e-9, 0.1) == 1
+        # below the floor, still settling, or crossing zero
+        assert measure.latched(time, sign * np.full_like(time, 0.05), 10e-9, 0.1) == 0
+        assert measure.latched(time, sign * 0.3 * time / time[-1], 10e-9, 0.1) == 0
+        assert measure.latched(time, sign * 0.3 * np.sin(2 * math.pi * 1e9 * time), 10e-9, 0.1) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.latched(time, np.full_like(time, 0.3), 30e-9, 0.1)
 
 
 def test_post_script_times_bias_settling_from_the_bench_current(tmp_path):

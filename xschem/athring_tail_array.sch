@@ -4,72 +4,72 @@ K {}
 V {}
 S {}
 E {}
-T {reference diode and tail units: W=10 L=0.25 each, so the largest band current leaves about 0.23 V of overdrive} -40 -160 0 0 0.15 0.15 {}
+T {reference diode and tail units: W=20 L=0.25 each. The width leaves the tail in saturation at band 15 and ss_000C_1v71, where W=10 lost 5% of frequency; L=0.18 lost 8% to channel-length modulation} -40 -160 0 0 0.15 0.15 {}
 T {each stage tail is 4 separate units of the diode's size, drawn common-centroid} -40 -130 0 0 0.15 0.15 {}
 T {EN low: the transmission gate MS, MSP opens and MC clamps the tail gates to vss, so every tail is off and the ring stops with equal outputs, while tref, the DAC and V2I stay at their operating point} -40 420 0 0 0.15 0.15 {}
 T {EN high: the tail gates take their charge from MR at once, so the tails start within a nanosecond instead of waiting for the band current to charge them. MR (W=20 L=5, about 0.85 pF of gate oxide) also filters tref} -40 450 0 0 0.15 0.15 {}
-T {MS, MSP W=4 and MC W=2 at minimum length: under 1 kOhm against the 0.3 pF of the tail gates. MSP is needed because the NMOS alone is off with tref at 0.9 V on a 1.71 V supply at ss_000C_1v71; inverter at minimum size} -40 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+T {MS, MSP W=4 and MC W=2 at minimum length: under 1 kOhm against the 0.6 pF of the tail gates. MSP is needed because the NMOS alone is off with tref at 0.9 V on a 1.71 V supply at ss_000C_1v71; inverter at minimum size} -40 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MD W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MT1 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MT1 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=tail1}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=tgate}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MT2 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MT2 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=tail1}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=tgate}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT3 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MT3 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=tail1}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=tgate}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MT4 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MT4 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=tail1}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=tgate}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MT5 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MT5 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l21 lab=tail2}
 C {lab_pin.sym} 180 150 0 0 {name=l22 lab=tgate}
 C {lab_pin.sym} 220 180 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 220 150 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MT6 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=MT6 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l25 lab=tail2}
 C {lab_pin.sym} 380 150 0 0 {name=l26 lab=tgate}
 C {lab_pin.sym} 420 180 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 420 150 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MT7 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MT7 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l29 lab=tail2}
 C {lab_pin.sym} 580 150 0 0 {name=l30 lab=tgate}
 C {lab_pin.sym} 620 180 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MT8 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MT8 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 120 0 1 {name=l33 lab=tail2}
 C {lab_pin.sym} 780 150 0 0 {name=l34 lab=tgate}
 C {lab_pin.sym} 820 180 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 820 150 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MT9 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MT9 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l37 lab=tail3}
 C {lab_pin.sym} 180 300 0 0 {name=l38 lab=tgate}
 C {lab_pin.sym} 220 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 220 300 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MT10 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MT10 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l41 lab=tail3}
 C {lab_pin.sym} 380 300 0 0 {name=l42 lab=tgate}
 C {lab_pin.sym} 420 330 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 420 300 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MT11 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MT11 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l45 lab=tail3}
 C {lab_pin.sym} 580 300 0 0 {name=l46 lab=tgate}
 C {lab_pin.sym} 620 330 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MT12 W=10 L=0.25 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MT12 W=20 L=0.25 nf=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l49 lab=tail3}
 C {lab_pin.sym} 780 300 0 0 {name=l50 lab=tgate}
 C {lab_pin.sym} 820 330 0 1 {name=l51 lab=vss}

@@ -178,8 +178,8 @@ BASE_PINS = [("vbp", "in", "l"), ("vbpc", "in", "l"), ("out", "out", "r"), ("vdd
 
 def athring_dac_unit():
     s = Sch("Band DAC unit")
-    s.code("width", -400, 200, ".param unit_w=5.8")
-    s.text("unit_w sets the LSB current, 5.8 um for 15 uA", -400, 150, 0.25)
+    s.code("width", -400, 200, ".param unit_w=6.2")
+    s.text("unit_w sets the LSB current, 6.2 um for 16 uA", -400, 150, 0.25)
     s.mos("p", "mu", 0, -300, "a", "vbp", "vdd", "vdd", "unit_w", 1, note="half the vbp unit")
     s.mos("p", "mc", 0, -180, "d", "vbpc", "a", "vdd", "unit_w", 0.5, note="half the vbpc unit")
     s.mos("p", "mso", -100, 0, "out", "seln", "d", "vdd", 2, 0.35, model="pfet_01v8_lvt",
@@ -195,10 +195,10 @@ def athring_dac_unit():
 
 def athring_dac_base():
     s = Sch("Band DAC base unit")
-    s.code("width", -400, 200, ".param base_w=2.15")
-    s.text("base_w sets the base unit current, 2.15 um for 6.2 uA", -400, 150, 0.25)
-    s.mos("p", "mu", 0, -300, "a", "vbp", "vdd", "vdd", "base_w", 1, note="quarter of the vbp unit")
-    s.mos("p", "mc", 0, -180, "d", "vbpc", "a", "vdd", "base_w", 0.5, note="quarter of the vbpc unit")
+    s.code("width", -400, 200, ".param base_w=2.8")
+    s.text("base_w sets the base unit current, 2.8 um for 8.1 uA", -400, 150, 0.25)
+    s.mos("p", "mu", 0, -300, "a", "vbp", "vdd", "vdd", "base_w", 1, note="0.35 of the vbp unit")
+    s.mos("p", "mc", 0, -180, "d", "vbpc", "a", "vdd", "base_w", 0.5, note="0.35 of the vbpc unit")
     s.mos("p", "mso", 0, 0, "out", "vss", "d", "vdd", 2, 0.35, model="pfet_01v8_lvt",
           note="always on, same drop as the unit switch")
     for i, (name, direction, side) in enumerate(BASE_PINS):
@@ -218,10 +218,10 @@ def athring_band_dac():
         s.mos("p", f"mip{k}", x, -600, f"b{k}n", f"b{k}", "vdd", "vdd", 1, 0.15)
         s.mos("n", f"min{k}", x, -500, f"b{k}n", f"b{k}", "vss", "vss", 0.5, 0.15)
     s.text("Minimum inverters, at most 8 switch gates each", -600, -420, 0.25)
-    s.text("Base, 5 units of about 6.2 uA; change the count in the instance name xbase[4:0]", -600, -330, 0.3)
+    s.text("Base, 5 units of about 8.1 uA; change the count in the instance name xbase[4:0]", -600, -330, 0.3)
     s.inst("athring_dac_base.sym", "xbase[4:0]", -400, -200, base,
            {"vbp": "vbp", "vbpc": "vbpc", "out": "out", "vdd": "vdd", "vss": "vss"})
-    s.text("Switched units, 1 2 4 8 instances of 15 uA", -600, -60, 0.3)
+    s.text("Switched units, 1 2 4 8 instances of 16 uA", -600, -60, 0.3)
     for k in range(4):
         x = -400 + 450 * k
         count = 1 << k
