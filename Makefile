@@ -4,6 +4,8 @@ LEAVES := athring_delay_cell athring_tail_array athring_bias_mirror athring_v2i 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
 PYTHON ?= python3
+# Debian's interpreter, where the plots find Debian's matplotlib
+PLOT_PYTHON ?= /usr/bin/python3
 
 .PHONY: all build netlists core layout layout-png rtl margin plot-tools sim test check crossings sweep logic-tb clean
 
@@ -59,7 +61,7 @@ crossings: build
 # ring frequency against tail current at three corners, with its plot
 sweep: build plot-tools
 	signoff sim signoff/athring.toml tail_sweep --corner ss_100C_1v71,tt_025C_1v80,ff_000C_1v89
-	$(PYTHON) scripts/plot_sweep.py
+	$(PLOT_PYTHON) scripts/plot_sweep.py
 
 # band 15 with 15 fF more on every ring node, and band 0, at every corner
 margin: build
@@ -67,8 +69,8 @@ margin: build
 
 # install matplotlib for the plots, which CI does not make
 plot-tools:
-	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
-	  (apt-get update -qq && apt-get install -y -qq python3-matplotlib)
+	$(PLOT_PYTHON) -c "import matplotlib, numpy" 2>/dev/null || \
+	  (apt-get update -qq && apt-get install -y -qq python3-matplotlib python3-numpy)
 
 # first band-search testbench, against a behavioural band model
 logic-tb:

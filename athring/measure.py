@@ -163,7 +163,8 @@ def startup(time, differential, clock, enable, vdd, reference, kick,
     `reference` is the (swing, period) of a ring started from the running
     pattern, and `kick` the differential at time zero. Returns a Startup whose
     `seconds` is None unless the ring ends settled at the reference swing,
-    at least 100 times the kick, with CLK_OUT toggling rail to rail.
+    at least 100 times the kick, with CLK_OUT toggling rail to rail (not checked
+    where `clock` is None, for a ring core without its buffer).
     """
     swing, period = reference
     if not (math.isfinite(swing) and swing > 0 and math.isfinite(period) and period > 0):
@@ -198,7 +199,7 @@ def startup(time, differential, clock, enable, vdd, reference, kick,
 
     # check that CLK_OUT swings rail to rail in each of the last periods
     rises = crossings(time, differential, 0.0, "rise")[-(periods + 1):]
-    for begin, finish in zip(rises[:-1], rises[1:]):
+    for begin, finish in zip(rises[:-1], rises[1:]) if clock is not None else ():
         window = (time >= begin) & (time <= finish)
         if clock[window].min() > 0.2 * vdd or clock[window].max() < 0.8 * vdd:
             return Startup(None, 0, end, f"CLK_OUT short of full swing in the period at {begin * 1e9:.4g} ns")

@@ -118,9 +118,14 @@ def kvco(folder, vdd):
 LATCH_WINDOW = 10e-9
 
 
-def startup(folder, vdd):
+def startup(folder, vdd, clocked=True):
     # read the kick as the differential that the deck set at time zero
-    time, (enable, positive, negative, clock) = measure.read_wrdata(folder / "startup.txt", 4)
+    if clocked:
+        time, (enable, positive, negative, clock) = measure.read_wrdata(folder / "startup.txt", 4)
+    else:
+        time, (enable, positive, negative) = measure.read_wrdata(folder / "startup.txt", 3)
+        clock = None
+        print("the core alone has no CLK_OUT, so its toggling is not checked")
     differential = positive - negative
     kick = abs(differential[0])
 
@@ -142,6 +147,10 @@ def startup(folder, vdd):
         print(f"ends at {result.swing * 1e3:.4g} mV peak differential")
         print(f"full_swing_ns = {result.seconds * 1e9:.4g}")
     print(f"latched = {result.latched}")
+
+
+def core_startup(folder, vdd):
+    startup(folder, vdd, clocked=False)
 
 
 def clock_1g2(folder, vdd):
@@ -208,6 +217,7 @@ BENCHES = {
     "band_steps": band_steps,
     "kvco": kvco,
     "startup": startup,
+    "core_startup": core_startup,
     "clock_1g2": clock_1g2,
     "top": top,
 }

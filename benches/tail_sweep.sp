@@ -22,7 +22,7 @@ xload3 p3 n3 vbn vdd 0 athring_cml2cmos_input
 
 .control
 save p3 n3
-foreach current 20u 30u 45u 60u 80u 110u 150u 200u 260u
+foreach current 30u 45u 60u 80u 110u 150u 200u 260u 360u
   alter iref dc = $current
   tran 10p 30n
   wrdata sweep_{$current}.txt v(p3) v(n3)

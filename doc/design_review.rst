@@ -34,9 +34,10 @@ later step that will.
      - high
      - EN only switches the tail gates, which it clamps to VSS, while tref,
        bias, DAC and V2I stay at their operating point, and a reservoir on
-       tref recharges the gates when EN rises. The auxiliary pair is 0.25 of
+       tref recharges the gates when EN rises. The auxiliary pair is 0.2 of
        the primary.
-     - startup bench in bands 0 and 15 at every corner
+     - startup bench in bands 0 and 15 at every corner, on the extracted
+       core, and core_startup on the drawn core alone
    * - R3
      - Frequency taken as proportional to tail current misses band_high and
        the calibration at slow-hot.
@@ -89,10 +90,12 @@ later step that will.
        only. Layout capacitance 10% above the estimate would miss band_high
        while every row passes.
      - high
-     - Once athring_ring_core is drawn, bands, band_steps and the model's block
-       simulations instantiate its extracted netlist inside the VCO at every
-       corner, and their figures are labelled extracted.
-     - not built yet (listed in ``signoff/pending``)
+     - athring_ring_core is drawn, and every transistor bench instantiates
+       its extracted netlist inside the VCO at every corner, with mismatch.
+       The figures are labelled extracted. The model's block simulations will
+       do the same.
+     - bands, band_steps, kvco, startup, duty, power and top on the extracted
+       core; ``make margin`` for 15 fF more on every ring node
    * - S2
      - The first search trial counts before the loop filter has brought
        VCTRL to 0.9 V, keeps a wrong top bit and ends outside 0.7 to 1.1 V.

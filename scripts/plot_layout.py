@@ -28,8 +28,7 @@ def add_note(path, text):
 # Load the layout with the kit's layer colours
 view = pya.LayoutView()
 view.load_layout(GDS, True)
-if os.path.exists(LAYERS):
-    view.load_layer_props(LAYERS)
+view.load_layer_props(LAYERS)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")

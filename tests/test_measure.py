@@ -280,6 +280,15 @@ def test_startup_with_clk_out_stopped_at_the_end_gives_no_time():
     assert "CLK_OUT" in result.reason
 
 
+def test_startup_of_a_core_without_its_clock_skips_only_the_clock_check():
+    time, differential, clock, enable = ring_run(growing(1e-9, 0.4), clock_until=39e-9)
+    result = measure.startup(time, differential, None, enable, VDD, RUNNING, 1e-3)
+    assert result.seconds == pytest.approx(math.log(360) * 1e-9, abs=0.5e-9)
+    # the swing and settling checks still apply
+    time, differential, clock, enable = ring_run(growing(40e-9 / math.log(400), 1.0))
+    assert measure.startup(time, differential, None, enable, VDD, RUNNING, 1e-3).seconds is None
+
+
 def test_startup_without_a_usable_reference_fails():
     run = ring_run(growing(1e-9, 0.4))
     for reference in [(math.nan, 1e-9), (0.0, 1e-9), (-0.4, 1e-9), (0.4, math.nan), (0.4, 0.0)]:

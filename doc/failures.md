@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and its fix. Figures are from the schematic.
+Each entry is a failure met while designing, with its cause and its fix. Figures are from the schematic unless an entry says extracted. Figures of sizing trials come from `signoff sim` at the corner named, on the trial's copy of the tree, and are not rerun by CI.
 
 ## Ring core
 
@@ -15,6 +15,14 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 **Start-up took 19.3 ns in band 0 at ss_100C_1v71, against 20 ns.** The band-0 current charged the 13 tail gates from 0 V for 5 to 6 ns before the tails conducted, and the ring then grew slowly at 0.4 GHz. EN now opens a switch between tref and the tail gates and clamps only the gates, while a 0.85 pF reservoir on tref recharges them at once (18.2 ns). The primary pair was widened to W=32, the auxiliary pair cut to 0.25 of it, and the DAC base raised to 31 uA, for 13.6 ns. Two other trials were dropped: a cross-coupled ratio of 0.85 and an auxiliary ratio of 0.2 both grew faster but lost 15% of frequency at a given current, and tail units at L=0.15 lost 8% at the top band to channel-length modulation.
 
 **NMOS tail gate switch was off at ss_000C_1v71.** With tref at 0.9 V and its body at VSS, the NMOS pass device had no overdrive on a 1.71 V supply, so the tail gates hung 12 mV below tref and crept up over 20 ns. The switch is now a transmission gate.
+
+**Band 15 missed its load margin before drawing.** With the wire estimates raised to 20 fF on each ring node and 10 fF on each tail net, band 15 at 1.3 V ran 1.430 GHz at ss_000C_1v71, and 1.349 GHz with 15 fF more on each ring node, against 1.4 GHz (load_margin bench, with the in-core estimates as parameters). The tail node sat near 0.23 V, so the tails were out of saturation. Tail units of W=20 gave 1.503 and 1.418 GHz. W=15 gave 1.389 GHz with the extra load, and L=0.18 at W=14 lost 8% to channel-length modulation.
+
+**Band 15 fell 14% with the core drawn.** The extracted core carries about 64 fF on each ring node, against the 20 fF estimate: about 41 fF of a stage's own output wiring and device metal, 8 to 9 fF from each gate line it drives, and 10.5 fF from its partner output. Band 15 at 1.3 V fell to 1.226 GHz at ss_000C_1v71 (extracted). The MOS load caps were cut from W=5 L=2 to W=4 L=0.5 (about 85 to 17 fF), since they exist only to set the frequency, and the DAC step was raised from 15 to 16 uA. Band 15 now runs 1.526 GHz there, and 1.439 GHz with 15 fF more on every ring node (extracted, `make margin`).
+
+**Wider tails slowed start-up in band 0.** When EN rises, the tail gates (about 0.6 pF at W=20) share charge with the tref reservoir, and tref fell from 0.66 to 0.50 V at ss_100C_1v71 in band 0. The 31 uA band current then took about 10 ns to restore it, so start-up went from 13.8 to 16.9 ns on the schematic and to 19.95 ns extracted. A reservoir twice as large made it worse (17.8 ns), because it slows the recovery by as much as it shrinks the dip, and half the size changed nothing. The DAC base was raised from 31 to 40 uA, which recharges the gates sooner and adds loop gain in band 0, for 14.3 ns extracted. A base of 46 uA gave 14.9 ns but put band 0 at 0.5 V at ff_100C_1v71 at 0.79 GHz, too near the 0.8 GHz limit.
+
+**No start-up in 20 ns in band 0 at ff_100C_1v71.** At this crossing the low-Vt PMOS loads have a threshold near 0.06 V, and the drain conductances of the four devices on each output make up most of the load conductance. The stage gain fell from 4.2 at ff_000C_1v89 to 3.0, the ring grew with a time constant of 4.4 to 5.2 ns, and full swing came at about 36 ns (schematic). Three trials are recorded: a cross-coupled pair of W=28 and W=30 (30.6 and 26.5 ns extracted, but band 15 lost 15 to 20% at ss_000C_1v71), a DAC base raised by 30% and 50% (no settled swing, and 28.6 ns), and an auxiliary pair cut from 0.25 to 0.2 of the primary (18.8 ns). The last is kept, and the frequency that it gives up is taken back by the smaller load caps. Load devices at L=0.5 were not tried through to the end, because the drawn cell shorts its ring nets at that length.
 
 **No settled period in band 15 at ss_000C_1v71.** The ring's amplitude relaxes over about 30 periods at high tail current, and the period with it, so 12 ns runs started from a 0.25 V pattern never had two spans agree within 0.2%. The start pattern now has 0.4 V of swing about vdd - 0.6 V, and frequency runs last 20 ns.
 
@@ -48,7 +56,31 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Outputs unknown until the first clock edge under co-simulation.** The Icarus bridge sets inputs to 0 before any process waits, so RST_N low at time 0 gave no falling edge. The internal resets are gated with RST_N in combinational logic that evaluates at time 0.
 
+## Layout
+
+**Lone gate contacts broke metal1 minimum area.** The kit's generator puts a contact at both ends of every finger, and the unused ones were lone metal islands (met1.6). Gates are contacted only on the side that the gate line uses, where the generator allows it (L of at least 0.26 um, or one finger). Short multi-finger devices, whose contacts alternate, are strapped on both sides and linked.
+
+**Guard ring corners broke contact and metal1 rules.** Vias on all four sides at full coverage overlapped at the corners (mcon.1, mcon.2, met1.1). The rings use 90% via coverage.
+
+**VDD rail too close to the PMOS ring.** The rail overlapped the side metal of the ring (met1.2). It now overlaps only the ring's top side.
+
+**Metal3 spacing at the shield-track via stacks.** The stacks sat on an input riser. They are placed between the stages and padded.
+
+**Ring ports shorted to vss with narrow load caps.** At W=4 the capacitor's gate via landed on the vss line, and LVS found every ring port shorted. The via sits at a fixed height above that line.
+
+**Metal2 spacing with short load caps.** At L=0.5 the two ties of a load cap came closer than 0.14 um. They are merged into one strap. Auxiliary fingers narrower than about 1.55 um bring the three source and drain straps of a row within 0.14 um of each other, so the auxiliary pair is W=6.4 with 1.6 um fingers, not W=6.
+
+**p and n of a stage differed by 1 to 3 fF.** A vss line ran on one side of the auxiliary row only, the inner halves shared one gate link against two for the outer ones, input risers started at different heights, and the end tracks of the bus had one neighbour. The cell has vss lines on both sides, a link on every half, risers from each row's bottom line to the top track, and a vss shield track below and a vdd shield track above the bus. The six ring nets now agree within 0.2 fF.
+
+**Device cells placed off centre.** Magic places a generated cell by its bounding box, which one-sided gate contacts make asymmetric, and it refuses a second copy of a cell at the same place. Devices are placed by the centre of their diffusion.
+
+**Layout not written whole.** `writeall` tried to write Magic's start-up cell, `(UNNAMED)`. The script deletes that cell first.
+
 ## Measurements
+
+**Start-up figure could not fail.** Full swing was taken as 90% of the largest differential in the record's own last 5 ns, so a 1 mV kick that died away, a ring that stopped at 20 mV and a ring still growing at the end of a 30 ns record all returned a time. Full swing is now the settled swing of a run of the same band, control voltage and corner started from the running-ring pattern with EN high, in the same deck. A time is given only where the end of the record is settled (two windows of three periods within 3%), at least 100 times the kick, within 10% of that reference, and CLK_OUT swings below 20% and above 80% of the supply in each of the last three periods. The record runs 40 ns after EN.
+
+**Bench current 3% high.** A 1 MOhm resistor beside the 20 uA source put 20.5 to 20.7 uA into IBIAS. It is 100 MOhm, for 20.007 uA at tt_025C_1v80.
 
 **Periods never agreed within 0.2%.** The first prescaler stage loads alternate clock periods differently, and successive periods differ by about 0.3% at 2.3 GHz. The settling test now compares successive spans of two periods.
 
