@@ -28,10 +28,11 @@ cl_n3 n3 0 18f
 cl_tref tref 0 10f
 
 * set the ring state at time zero, as in the startup bench
+.include $ROOT/benches/ring_levels.spice
 .param running=0 rest=1.4 kick=1m
-.ic v(p1)={running ? vdd-0.40 : rest} v(n1)={running ? vdd-0.80 : rest}
-.ic v(p2)={running ? vdd-0.80 : rest} v(n2)={running ? vdd-0.40 : rest}
-.ic v(p3)={running ? vdd-0.60 : rest + kick/2} v(n3)={running ? vdd-0.60 : rest - kick/2}
+.ic v(p1)={running ? ring_p1 : rest} v(n1)={running ? ring_n1 : rest}
+.ic v(p2)={running ? ring_p2 : rest} v(n2)={running ? ring_n2 : rest}
+.ic v(p3)={running ? ring_p3 : rest + kick/2} v(n3)={running ? ring_n3 : rest - kick/2}
 
 .control
 save p3 n3 en

@@ -11,10 +11,11 @@ athring start-up by enable
 * The .ic lines can't be dropped between runs, so they hold both states: every
 * output at its rest level with stage 3 split by the kick, or, with running=1,
 * the running-ring pattern that the frequency decks include.
+.include $ROOT/benches/ring_levels.spice
 .param running=0 rest=1.4 kick=1m
-.ic v(xdut.xvco.p1)={running ? vdd-0.40 : rest} v(xdut.xvco.n1)={running ? vdd-0.80 : rest}
-.ic v(xdut.xvco.p2)={running ? vdd-0.80 : rest} v(xdut.xvco.n2)={running ? vdd-0.40 : rest}
-.ic v(xdut.xvco.p3)={running ? vdd-0.60 : rest + kick/2} v(xdut.xvco.n3)={running ? vdd-0.60 : rest - kick/2}
+.ic v(xdut.xvco.p1)={running ? ring_p1 : rest} v(xdut.xvco.n1)={running ? ring_n1 : rest}
+.ic v(xdut.xvco.p2)={running ? ring_p2 : rest} v(xdut.xvco.n2)={running ? ring_n2 : rest}
+.ic v(xdut.xvco.p3)={running ? ring_p3 : rest + kick/2} v(xdut.xvco.n3)={running ? ring_n3 : rest - kick/2}
 
 .control
 save xdut.xvco.p3 xdut.xvco.n3 clk_out en

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {primary pair: W=32 sets the loop gain with the loads; low Vt keeps the tail above 0.3 V at ss_000C_1v71} -40 360 0 0 0.15 0.15 {}
-T {auxiliary pair: W=6.4 is 0.2 of the primary, for growth from rest in band 0 at ff_100C_1v71, where the hot low-Vt loads leave little gain. 0.25 took 28 ns there, and the frequency it gave up is taken back by smaller load caps} 560 360 0 0 0.15 0.15 {}
+T {auxiliary pair: W=6.4 is 0.2 of the primary, for growth from rest in band 0 at ff_100C_1v71, where the hot low-Vt loads leave little gain. 0.25 gave no settled swing within 20 ns there (about 36 ns), and the frequency that 0.2 gives up is taken back by smaller load caps} 560 360 0 0 0.15 0.15 {}
 T {cross-coupled pair: W=24 is 0.75 of the diode load, for gain without latching. 0.85 grew faster but swung wider and lost 15% of frequency at a given current} -40 -80 0 0 0.15 0.15 {}
 T {diode loads: W=32 L=0.35 low Vt set the output common mode near 1.3 V} 560 -80 0 0 0.15 0.15 {}
-T {MOS load caps W=4 L=0.5, about 17 fF, trim the ring into the band plan beside about 64 fF of drawn wiring; gate oxide tracks the device corner, unlike a MIM load} 1160 -80 0 0 0.15 0.15 {}
+T {MOS load caps W=4 L=0.5, about 17 fF, trim the ring into the band plan beside about 62 fF of drawn wiring; gate oxide tracks the device corner, unlike a MIM load} 1160 -80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 W=32 L=0.15 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

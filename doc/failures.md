@@ -80,6 +80,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Start-up figure could not fail.** Full swing was taken as 90% of the largest differential in the record's own last 5 ns, so a 1 mV kick that died away, a ring that stopped at 20 mV and a ring still growing at the end of a 30 ns record all returned a time. Full swing is now the settled swing of a run of the same band, control voltage and corner started from the running-ring pattern with EN high, in the same deck. A time is given only where the end of the record is settled (two windows of three periods within 3%), at least 100 times the kick, within 10% of that reference, and CLK_OUT swings below 20% and above 80% of the supply in each of the last three periods. The record runs 40 ns after EN.
 
+**Tail sweep found no settled period at its lowest current.** At 20 uA into the tail reference (80 uA per stage) at ss_100C_1v71, the extracted core runs near 0.25 GHz and was still settling when the 30 ns record ended, so `make sweep` failed. That point lies below band 0 (40 uA), so the sweep now runs from 30 to 360 uA, which spans band 0 at 0.5 V to band 15 at 1.3 V.
+
 **Bench current 3% high.** A 1 MOhm resistor beside the 20 uA source put 20.5 to 20.7 uA into IBIAS. It is 100 MOhm, for 20.007 uA at tt_025C_1v80.
 
 **Periods never agreed within 0.2%.** The first prescaler stage loads alternate clock periods differently, and successive periods differ by about 0.3% at 2.3 GHz. The settling test now compares successive spans of two periods.
