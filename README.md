@@ -132,7 +132,7 @@ The ring nodes carry about three times the 20 fF estimated before drawing. The M
 
 ### Cost
 
-`.ci/run` on a clean clone of commit ad74de1 with an empty HOME passed in 17 minutes 30 seconds of wall time and 113 core-minutes on 8 cores, against the 30-minute aim. Its `signoff run signoff/athring.toml` gave exactly the figures above and ended SIGNOFF OPEN, with the open items of `signoff/pending`. `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, the planted faults were both caught, and the 50 measurement tests passed. On a machine with 2 cores the same 113 core-minutes should take about an hour (not run here). One ngspice run of the VCO with its divider and the extracted core costs 0.46 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). The extracted core would cost twice that at the 4 ps time step used before. The benches now step at most 10 ps, which moved band 15 by 0.02% and duty by at most 0.02%.
+`.ci/run` on a clean clone of commit 0c9ca82 with an empty HOME passed in 16 minutes 54 seconds of wall time and 108 core-minutes on 8 cores, against the 30-minute aim. Its `signoff run signoff/athring.toml` gave exactly the figures above and ended SIGNOFF OPEN, with the open items of `signoff/pending`. `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, the planted faults were both caught, and the 52 tests passed. On a machine with 2 cores the same 108 core-minutes should take about an hour (not run here). One ngspice run of the VCO with its divider and the extracted core costs 0.46 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). The extracted core would cost twice that at the 4 ps time step used before. The benches now step at most 10 ps, which moved band 15 by 0.02% and duty by at most 0.02%.
 
 ## Using it
 
