@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Debian's interpreter, where the plots find Debian's matplotlib
 PLOT_PYTHON ?= /usr/bin/python3
 
-.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim test check crossings sweep logic-tb clean
+.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim test check crossings sweep logic logic-tables clean
 
 all: build
 
@@ -47,8 +47,23 @@ sim: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# band DAC schematics from their writer, and the check that the committed ones match it
+.PHONY: schematics schematics-check
+schematics:
+	$(PYTHON) xschem/band_dac_cells.py
+
+schematics-check:
+	@tmp=$$(mktemp -d); trap 'rm -rf $$tmp' EXIT; \
+	$(PYTHON) xschem/band_dac_cells.py --out $$tmp >/dev/null || exit 1; \
+	ls $$tmp/*.sch >/dev/null 2>&1 || { echo "schematics-check: the writer wrote nothing" >&2; exit 1; }; \
+	for file in $$tmp/*.sch; do \
+	  name=$$(basename $$file); \
+	  diff -u xschem/$$name $$file || { echo "schematics-check: xschem/$$name differs from its writer, run make schematics" >&2; exit 1; }; \
+	  echo "schematics-check: xschem/$$name matches its writer"; \
+	done
+
 # everything CI runs
-check: build test
+check: schematics-check build test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -67,16 +82,32 @@ sweep: build plot-tools
 margin: build
 	signoff sim signoff/athring.toml load_margin --corner tt_025C_1v80,ss_100C_1v71,ff_000C_1v89,ss_000C_1v71
 
+# model tables and calibration at every corner, read by python3 -m athring.model
+.PHONY: model
+model: build
+	signoff sim signoff/athring.toml model --corner tt_025C_1v80,ss_100C_1v71,ff_000C_1v89,ss_000C_1v71 -j 2
+
 # install matplotlib for the plots, which CI does not make
 plot-tools:
 	$(PLOT_PYTHON) -c "import matplotlib, numpy" 2>/dev/null || \
 	  (apt-get update -qq && apt-get install -y -qq python3-matplotlib python3-numpy)
 
-# first band-search testbench, against a behavioural band model
-logic-tb:
-	mkdir -p build/tb
-	iverilog -g2012 -o build/tb/band_search_tb.vvp tests/logic/tb_band_search.sv rtl/athring_band_search.sv
-	vvp -n build/tb/band_search_tb.vvp
+# band search bench in Icarus, with the reset test and the behavioural view
+logic:
+	$(PYTHON) benches/logic.py --out build/logic
+
+# band tables of the logic bench and the behavioural view, from the Python
+# model, or from the band_steps runs in build/ with LOGIC_SOURCE=runs
+LOGIC_SOURCE ?= model
+logic-tables:
+	$(PYTHON) scripts/logic_tables.py corners --source $(LOGIC_SOURCE)
+	$(PYTHON) scripts/logic_tables.py grid --source $(LOGIC_SOURCE)
+	$(PYTHON) scripts/logic_tables.py edges
+
+# band search through the OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

@@ -21,9 +21,10 @@ vsense_v2i v2i_out tref 0
 ven en 0 {vdd}
 xtail tref vdd vdd vdd en vdd 0 athring_tail_array
 
+* record twice the 4 us limit, so that the final value is read well after it
 .control
 save vsense_dac#branch vsense_v2i#branch vsense_bias#branch
-tran 2n 4u 0 5n
+tran 2n 8u 0 5n
 let reference = vsense_dac#branch + vsense_v2i#branch
 let bench = vsense_bias#branch
 wrdata settle.txt reference bench

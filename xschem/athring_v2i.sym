@@ -7,24 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -100 60 -100 {}
-L 4 -60 100 60 100 {}
-L 4 -60 -100 -60 100 {}
-L 4 60 -100 60 100 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=vctrl dir=in}
-L 4 -80 -60 -60 -60 {}
-T {vctrl} -55 -66 0 0 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=vbpc dir=in}
-L 4 -80 -20 -60 -20 {}
-T {vbpc} -55 -26 0 0 0.2 0.2 {}
-B 5 77.5 -62.5 82.5 -57.5 {name=out dir=out}
-L 4 60 -60 80 -60 {}
-T {out} 55 -66 0 1 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
-L 4 -80 20 -60 20 {}
-T {vdd} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vss dir=inout}
-L 4 -80 60 -60 60 {}
-T {vss} -55 54 0 0 0.2 0.2 {}
-T {@symname} -40 105 0 0 0.25 0.25 {}
-T {@name} -40 -125 0 0 0.25 0.25 {}
+B 4 -80 -60 80 60 {fill=false}
+L 4 -100 -20 -80 -20 {}
+L 4 -100 20 -80 20 {}
+L 4 80 -20 100 -20 {}
+L 4 60 -80 60 -60 {}
+L 4 60 60 60 80 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=vctrl dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=vbpc dir=in}
+B 5 97.5 -22.5 102.5 -17.5 {name=out dir=out}
+B 5 57.5 -82.5 62.5 -77.5 {name=vdd dir=inout}
+B 5 57.5 77.5 62.5 82.5 {name=vss dir=inout}
+T {vctrl} -75 -27 0 0 0.25 0.25 {}
+T {vbpc} -75 13 0 0 0.25 0.25 {}
+T {out} 75 -27 0 1 0.25 0.25 {}
+T {vdd} 60 -56 0 0 0.25 0.25 {hcenter=true}
+T {vss} 60 41 0 0 0.25 0.25 {hcenter=true}
+T {@symname} -80 -79 0 0 0.25 0.25 {}
+T {@name} -80 64 0 0 0.25 0.25 {}

@@ -4,320 +4,504 @@
 
 module tb_band_search;
 
-  localparam real REF_PERIOD_NS = 40.0;
-  localparam int  CYCLE_LIMIT   = 355;
+  localparam real REF_PERIOD_NS   = 40.0;
+  localparam real RELEASE_NS      = 7.0;
+  localparam int  SYNC_EDGES      = 3;
+  localparam int  START_EDGES     = 6;
+  localparam int  PREWAIT_MIN     = 100;
+  localparam int  REPLY_LIMIT     = 16;
+  localparam int  END_LIMIT       = 1000;
+  localparam int  WATCHDOG_CYCLES = 2000000;
+  localparam int  UNKNOWNS_SHOWN  = 20;
+
+  localparam logic [3:0] BAND_START = 4'b1000;
 
   logic       clk_ref = 1'b0;
   logic       rst_n = 1'b0;
   logic       en = 1'b0;
-  logic       div_out = 1'b0;
   logic [5:0] target = 6'd40;
   logic       band_ovr = 1'b0;
   logic [3:0] band_set = 4'b0000;
+  logic       div_out;
   logic [3:0] band;
   logic       cal_busy, cal_done, cal_fail;
-
-  int failures = 0;
-  int reset_unknowns = 0;
-  int cycles_max = 0;
-  int exact_picks = 0;
-  bit sweeping = 1'b0;
 
   athring_band_search dut (.*);
 
   always #(REF_PERIOD_NS / 2) clk_ref = ~clk_ref;
 
-  // Model the VCO and prescaler
-  bit vco_running = 1'b1;
+  // Divider, or an unknown level for the reset test
+  logic divider_run = 1'b0;
+  logic divider_unknown = 1'b0;
+  real  divider_start_ns = 0.0;
+  logic vco_div_out;
 
-  real vco_base = 0.7e9;
+  vco_model vco (.run(divider_run), .band, .start_ns(divider_start_ns), .div_out(vco_div_out));
 
-  function automatic real band_freq(input logic [3:0] code);
-    return vco_base + 76.0e6 * code;
-  endfunction
+  assign div_out = divider_unknown ? 1'bx : vco_div_out;
 
-  initial begin
-    #($urandom_range(1000, 0) / 100.0);
-    forever begin
-      if (vco_running) begin
-        #(8.0e9 / band_freq(band)) div_out = ~div_out;
-      end else begin
-        #1 div_out = 1'b0;
-      end
-    end
-  end
+  // Log the trials of the running search
+  search_probe probe (
+      .clk_ref,
+      .restart(dut.state == dut.PREWAIT && dut.timer == 0),
+      .gate(dut.gate),
+      .band,
+      .count_taken(dut.state == dut.COLLECT && dut.ack_sync[1]),
+      .count(dut.count_held)
+  );
 
-  // Count reference cycles
+  // Count reference edges
   int cycle = 0;
   always @(posedge clk_ref) cycle++;
 
-  task automatic wait_cycles(input int n);
-    repeat (n) @(posedge clk_ref);
-  endtask
+  // Checks
+  int checks = 0;
+  int failed = 0;
 
   task automatic check(input bit ok, input string what);
+    checks++;
     if (!ok) begin
-      failures++;
-      $display("FAIL %0t: %s (band %b busy %b done %b fail %b)",
-               $time, what, band, cal_busy, cal_done, cal_fail);
+      failed++;
+      $display("FAIL %t: %s (band %b busy %b done %b fail %b)", $realtime, what, band, cal_busy, cal_done,
+               cal_fail);
     end
   endtask
 
-  // Watch for unknown outputs once reset has been asserted
+  // Count unknown outputs on every reference edge once reset has been asserted.
+  // Each output is tested alone, because Icarus misjudges $isunknown on a concatenation.
   bit watching = 1'b0;
+  int unknowns = 0;
 
-  // Gather the outputs first, since Icarus misjudges $isunknown on a concatenation
-  logic [6:0] outputs;
-  assign outputs = {band, cal_busy, cal_done, cal_fail};
+  task automatic count_unknowns();
+    int found;
+    found = int'($isunknown(band)) + int'($isunknown(cal_busy)) + int'($isunknown(cal_done))
+          + int'($isunknown(cal_fail));
+    if (found && unknowns < UNKNOWNS_SHOWN)
+      $display("UNKNOWN %t: band %b busy %b done %b fail %b", $realtime, band, cal_busy, cal_done, cal_fail);
+    unknowns += found;
+  endtask
 
   always @(posedge clk_ref or negedge clk_ref)
-    if (watching && $isunknown(outputs)) begin
-      reset_unknowns++;
-      $display("FAIL %0t: unknown output %b %b %b %b", $time, band, cal_busy, cal_done, cal_fail);
-    end
+    if (watching) count_unknowns();
 
-  // Watch every search for its timing rules
-  int  busy_start, first_change, trials, gate_open, band_change;
-  bit  in_search = 1'b0;
+  // Hold the first count of every search to the initial wait
+  int busy_rise = 0;
+  bit first_pending = 1'b0;
 
-  always @(posedge clk_ref) begin
-    #1;
-    if (cal_busy && in_search && dut.state == dut.PREWAIT && dut.timer == 0) begin
-      busy_start   = cycle;
-      first_change = -1;
-      trials       = 0;
-      band_change  = cycle;
-    end else if (cal_busy && !in_search) begin
-      in_search    = 1'b1;
-      busy_start   = cycle;
-      first_change = -1;
-      trials       = 0;
-      band_change  = cycle;
-      check(band == 4'b1000, "search does not start from 1000");
-    end else if (!cal_busy && in_search) begin
-      in_search = 1'b0;
-      if (cal_done) begin
-        if (cycle - busy_start > cycles_max) cycles_max = cycle - busy_start;
-        check(cycle - busy_start <= CYCLE_LIMIT, $sformatf("search took %0d cycles", cycle - busy_start));
-        check(trials <= 6, $sformatf("search took %0d trials", trials));
-      end
-    end
+  always @(posedge cal_busy) begin
+    busy_rise = cycle;
+    first_pending = 1'b1;
   end
 
-  always @(band)
-    if (in_search) begin
-      band_change = cycle;
-      if (first_change < 0) begin
-        first_change = cycle;
-        check(cycle - busy_start >= 100 + 4 + 32, $sformatf("band moved %0d cycles into the search", cycle - busy_start));
-      end
+  int first_count = 0;
+
+  always @(posedge dut.gate)
+    if (first_pending) begin
+      first_pending = 1'b0;
+      first_count = cycle - busy_rise;
+      check(cycle - busy_rise >= PREWAIT_MIN,
+            $sformatf("first count %0d reference cycles after CAL_BUSY rose", cycle - busy_rise));
+      check(band == BAND_START, "first count not in band 1000");
     end
 
-  always @(posedge dut.gate) begin
-    gate_open = cycle;
-    trials++;
-    check(cycle - band_change >= 4, "gate opened before the band settled");
+  // Stop a run that hangs
+  initial begin
+    #(REF_PERIOD_NS * WATCHDOG_CYCLES);
+    $fatal(1, "watchdog: no end after %0d reference cycles", WATCHDOG_CYCLES);
   end
 
-  always @(negedge dut.gate)
-    if (dut.req) check(cycle - gate_open == 32, $sformatf("gate open for %0d cycles", cycle - gate_open));
+  // Waits
 
-  // Wait for a search to end
-  task automatic wait_search(output int taken);
-    int start = cycle;
-    while (!cal_busy && cycle - start < 10) @(posedge clk_ref);
-    while (cal_busy && cycle - start < 1000) @(posedge clk_ref);
-    taken = cycle - start;
+  task automatic wait_cycles(input int count);
+    repeat (count) @(posedge clk_ref);
     #1;
   endtask
 
-  // Run one target and judge the band against the nearest
-  task automatic run_target(input logic [5:0] value);
-    real ft, err, best_err;
-    int  best, taken, low_distance, high_distance;
+  // Wait for the gate to open or close, within a number of reference edges
+  task automatic wait_gate(input logic level, input int limit, output bit seen);
+    int   from;
+    logic last;
+    from = cycle;
+    last = dut.gate;
+    seen = 1'b0;
+    while (!seen && cycle - from < limit) begin
+      @(posedge clk_ref);
+      #1;
+      seen = dut.gate === level && last !== level;
+      last = dut.gate;
+    end
+  endtask
 
-    target = value;
-    wait_search(taken);
-    ft = value * 25.0e6;
-    best = 0;
-    best_err = 1.0e12;
-    for (int code = 0; code < 16; code++) begin
-      err = (band_freq(code) > ft) ? band_freq(code) - ft : ft - band_freq(code);
-      if (err < best_err) begin
-        best_err = err;
-        best = code;
+  task automatic wait_gates(input int count, input string what);
+    bit seen;
+    for (int k = 0; k < count; k++) begin
+      wait_gate(1'b1, END_LIMIT, seen);
+      if (!seen) begin
+        check(1'b0, $sformatf("%s: count window %0d never opened", what, k + 1));
+        return;
       end
     end
-    err = (band_freq(band) > ft) ? band_freq(band) - ft : ft - band_freq(band);
-    if (sweeping && band == best) exact_picks++;
-    $display("target %0d (%.3f GHz): band %0d at %.3f GHz, nearest %0d, %0d cycles, counts %0d and %0d against %0d",
-             value, ft / 1.0e9, band, band_freq(band) / 1.0e9, best, taken,
-             dut.low_count, dut.high_count, dut.count_target);
-    check(cal_done && !cal_fail && !cal_busy, "search did not finish");
-    // Accept the other bracket band only when its distance is within two counts (25 MHz) of the
-    // nearest, because each of the two compared counts can be one off.
-    check(band == best || err - best_err <= 25.0e6, $sformatf("band %0d is not the nearest (%0d)", band, best));
+  endtask
 
-    // Check the pick against the two bracket counts, lower band on a tie
-    low_distance  = dut.low_count - 2 * value;
-    high_distance = dut.high_count - 2 * value;
-    if (low_distance < 0) low_distance = -low_distance;
-    if (high_distance < 0) high_distance = -high_distance;
-    if (dut.high_valid && high_distance < low_distance)
-      check(band == dut.result + 1, "upper bracket band not taken");
-    else
-      check(band == dut.result, "lower bracket band not taken");
+  // Wait for CAL_DONE or CAL_FAIL to rise, giving the reference edges since an event
+  task automatic wait_end(input int from, output int waited);
+    logic done_last, fail_last;
+    done_last = cal_done;
+    fail_last = cal_fail;
+    forever begin
+      @(posedge clk_ref);
+      #1;
+      if ((cal_done && !done_last) || (cal_fail && !fail_last) || cycle - from >= END_LIMIT) break;
+      done_last = cal_done;
+      fail_last = cal_fail;
+    end
+    waited = cycle - from;
+  endtask
+
+  // Wait for CAL_FAIL after the gate closes
+  task automatic wait_fail(input string what);
+    bit seen;
+    int closed;
+    wait_gate(1'b0, END_LIMIT, seen);
+    closed = cycle;
+    check(seen, $sformatf("%s: count window never closed", what));
+    while (!cal_fail && cycle - closed < 2 * REPLY_LIMIT) wait_cycles(1);
+    check(cal_fail && cycle - closed <= REPLY_LIMIT,
+          $sformatf("%s: CAL_FAIL %0d reference cycles after the gate closed", what, cycle - closed));
+    $display("note: %s, CAL_FAIL %0d reference cycles after the gate closed", what, cycle - closed);
+    check(band == BAND_START && !cal_busy && !cal_done, $sformatf("%s: failed search left band 1000", what));
+  endtask
+
+  // Print a finished search for the driver to judge
+  task automatic report(input string name, input string targets, input string cause, input int waited);
+    $display("result case=%s targets=%s event=%s wait=%0d done=%0b fail=%0b busy=%0b band=%0d taken=%0d trials=%s counts=%s",
+             name, targets, cause, waited, cal_done, cal_fail, cal_busy, band, dut.target_taken,
+             probe.bands_text(), probe.counts_text());
+  endtask
+
+  // Hold everything in reset, start the divider at a phase from a reference
+  // edge, and release reset part-way into that cycle
+  task automatic start_from_reset(input int value, input real phase_ns, input bit enable, output int from);
+    rst_n = 1'b0;
+    divider_run = 1'b0;
+    divider_unknown = 1'b0;
+    en = enable;
+    band_ovr = 1'b0;
+    target = value;
+    repeat (4) @(posedge clk_ref);
+    divider_start_ns = phase_ns;
+    divider_run = 1'b1;
+    #(RELEASE_NS);
+    rst_n = 1'b1;
+    from = cycle;
+  endtask
+
+  // Restart a stopped divider
+  task automatic restart_divider(input real phase_ns);
+    divider_run = 1'b0;
+    #1;
+    divider_start_ns = phase_ns;
+    divider_run = 1'b1;
+  endtask
+
+  // Searches from reset, one a line of the plan: target and divider phase in ns
+  task automatic sweep(input string plan);
+    int  file, value, from, waited;
+    real phase_ns;
+
+    file = $fopen(plan, "r");
+    if (file == 0) $fatal(1, "can't open %s", plan);
+    while ($fscanf(file, "%d %f\n", value, phase_ns) == 2) begin
+      start_from_reset(value, phase_ns, 1'b1, from);
+      wait_end(from, waited);
+      report("sweep", $sformatf("%0d", value), "reset", waited);
+    end
+    $fclose(file);
+  endtask
+
+  // Event sequences
+
+  task automatic reset_release();
+    int from, waited;
+    $display("sequence: RST_N released with EN high");
+    start_from_reset(44, 0.0, 1'b1, from);
+    wait_cycles(START_EDGES);
+    check(cal_busy && band == BAND_START && !cal_done && !cal_fail, "no search after reset release");
+    wait_end(from, waited);
+    report("reset_release", "44", "reset", waited);
+    $display("note: first count %0d reference cycles after CAL_BUSY rose", first_count);
+  endtask
+
+  task automatic en_low_in_count();
+    int from, moved;
+    $display("sequence: EN low in a count window");
+    start_from_reset(40, 0.0, 1'b1, from);
+    wait_gates(2, "EN low");
+    wait_cycles(10);
+    check(dut.gate, "EN low: not inside a count window");
+    #5 en = 1'b0;
+    wait_cycles(SYNC_EDGES);
+    check(band == BAND_START && !cal_busy && !cal_done, "EN low did not abort the search");
+    moved = 0;
+    repeat (400) begin
+      wait_cycles(1);
+      if (band != BAND_START || cal_busy || cal_done) moved++;
+    end
+    check(moved == 0, $sformatf("search went on with EN low for %0d cycles", moved));
+  endtask
+
+  task automatic en_after_release();
+    int from, waited;
+    $display("sequence: EN raised after reset release");
+    start_from_reset(46, 17.0, 1'b0, from);
+    wait_cycles(30);
+    check(!cal_busy && !cal_done && band == BAND_START, "search started with EN low");
+    #5 en = 1'b1;
+    from = cycle;
+    wait_cycles(SYNC_EDGES);
+    check(cal_busy && band == BAND_START, "EN rising did not start a search");
+    wait_end(from, waited);
+    report("en_after_release", "46", "en", waited);
+  endtask
+
+  task automatic divider_still();
+    int from, waited;
+    $display("sequence: DIV_OUT held still from the start");
+    start_from_reset(40, 0.0, 1'b1, from);
+    divider_run = 1'b0;
+    wait_gates(1, "DIV_OUT still");
+    wait_fail("DIV_OUT still");
+
+    // Keep CAL_FAIL until the next start
+    wait_cycles(20);
+    #5 en = 1'b0;
+    wait_cycles(20);
+    check(cal_fail, "CAL_FAIL cleared before the next start");
+    restart_divider(3.0);
+    #5 en = 1'b1;
+    from = cycle;
+    wait_cycles(SYNC_EDGES);
+    check(cal_busy && !cal_fail, "next start did not clear CAL_FAIL");
+    wait_end(from, waited);
+    report("after_fail", "40", "en", waited);
+
+    $display("sequence: DIV_OUT held still in the third count window");
+    start_from_reset(48, 17.0, 1'b1, from);
+    wait_gates(3, "DIV_OUT stopped");
+    wait_cycles(10);
+    divider_run = 1'b0;
+    wait_fail("DIV_OUT stopped");
+    restart_divider(0.0);
+  endtask
+
+  task automatic override();
+    int from, waited;
+    $display("sequence: BAND_OVR toggled in a search");
+    start_from_reset(44, 0.0, 1'b1, from);
+    wait_gates(2, "BAND_OVR");
+    wait_cycles(5);
+    #5;
+    band_set = 4'b0101;
+    band_ovr = 1'b1;
+    wait_cycles(SYNC_EDGES);
+    check(band == 4'b0101 && !cal_busy && !cal_done, "BAND_OVR did not apply BAND_SET");
+    #5 band_set = 4'b1110;
+    wait_cycles(1);
+    check(band == 4'b1110, "BAND_OVR did not follow BAND_SET");
+    wait_cycles(50);
+    check(band == 4'b1110 && !cal_busy && !cal_done, "search went on under BAND_OVR");
+    #5 band_ovr = 1'b0;
+    from = cycle;
+    wait_cycles(SYNC_EDGES);
+    check(cal_busy && band == BAND_START, "BAND_OVR falling did not start a search from 1000");
+    wait_end(from, waited);
+    report("override", "44", "ovr", waited);
+
+    $display("sequence: BAND_OVR with EN low");
+    #5 en = 1'b0;
+    wait_cycles(SYNC_EDGES);
+    #5;
+    band_set = 4'b0011;
+    band_ovr = 1'b1;
+    wait_cycles(SYNC_EDGES);
+    check(band == 4'b0011 && !cal_busy, "BAND_OVR ignored with EN low");
+    #5 band_ovr = 1'b0;
+    wait_cycles(SYNC_EDGES);
+    check(band == BAND_START && !cal_busy, "BAND_OVR falling with EN low left band 1000");
+    wait_cycles(30);
+    check(!cal_busy && !cal_done, "BAND_OVR falling with EN low started a search");
+  endtask
+
+  // 34 is 100010 and 53 is 110101. Bits 1:0 change 1 ns before a sampling
+  // edge, bits 3:2 on it and bits 5:4 1 ns after, so that 33 (100001) or 37
+  // (100101) can be sampled once on the way.
+  task automatic target_on_edge();
+    int from, waited;
+    $display("sequence: TARGET changed on a sampling edge in a search");
+    start_from_reset(34, 0.0, 1'b1, from);
+    wait_gates(1, "TARGET on an edge");
+    wait_cycles(5);
+    @(negedge clk_ref);
+    #(REF_PERIOD_NS / 2 - 1.0);
+    target[1:0] = 2'b01;
+    #1 target[3:2] = 2'b01;
+    #1 target[5:4] = 2'b11;
+    from = cycle;
+    wait_end(from, waited);
+    report("target_on_edge", "34,53", "skew", waited);
+
+    $display("sequence: TARGET held for one sample");
+    wait_cycles(10);
+    @(negedge clk_ref) target = 6'd38;
+    @(negedge clk_ref) target = 6'd53;
+    wait_cycles(20);
+    check(cal_done && !cal_busy, "a single sample of TARGET started a search");
+
+    $display("sequence: TARGET glitch between sampling edges");
+    @(posedge clk_ref);
+    #5 target = 6'd38;
+    #10 target = 6'd53;
+    wait_cycles(20);
+    check(cal_done && !cal_busy, "a TARGET glitch started a search");
+
+    $display("sequence: TARGET changed after CAL_DONE");
+    #5 target = 6'd50;
+    from = cycle;
+    wait_cycles(SYNC_EDGES + 1);
+    check(cal_busy && !cal_done && band == BAND_START, "TARGET change after CAL_DONE did not start a search");
+    wait_end(from, waited);
+    report("target_after_done", "50", "target", waited);
+
+    $display("sequence: TARGET changed on a sampling edge after CAL_DONE");
+    @(posedge clk_ref) target = 6'd41;
+    from = cycle;
+    wait_end(from, waited);
+    report("target_edge_after_done", "50,41", "skew", waited);
+  endtask
+
+  task automatic reset_in_search();
+    int from, waited;
+    $display("sequence: RST_N asserted in a search");
+    start_from_reset(42, 17.0, 1'b1, from);
+    wait_gates(2, "reset in a search");
+    #5 rst_n = 1'b0;
+    #1 check(band == BAND_START && !cal_busy && !cal_done && !cal_fail, "reset did not clear the outputs at once");
+    wait_cycles(3);
+    #3 rst_n = 1'b1;
+    from = cycle;
+    wait_end(from, waited);
+    report("reset_in_search", "42", "reset", waited);
+  endtask
+
+  // Reset test: inputs through unknown and both levels around reset
+  task automatic check_reset_values(input string what);
+    check(band == BAND_START && !cal_busy && !cal_done && !cal_fail, $sformatf("%s: outputs not at reset", what));
+  endtask
+
+  task automatic reset_test();
+    logic levels [3] = '{1'bx, 1'b0, 1'b1};
+    int   from, waited;
+
+    $display("reset: inputs unknown, then reset asserted");
+    rst_n = 1'bx;
+    en = 1'bx;
+    target = 'x;
+    band_ovr = 1'bx;
+    band_set = 'x;
+    divider_unknown = 1'b1;
+    wait_cycles(3);
+    #5 rst_n = 1'b0;
+    #1 watching = 1'b1;
+    count_unknowns();
+    check_reset_values("reset asserted");
+
+    $display("reset: inputs unknown, low and high in reset");
+    for (int step = 0; step < 9; step++) begin
+      en = levels[step % 3];
+      band_ovr = levels[(step / 3) % 3];
+      target = {6{levels[(step + 1) % 3]}};
+      band_set = {4{levels[(step + 2) % 3]}};
+      divider_unknown = step % 3 == 0;
+      divider_run = step % 3 == 2;
+      wait_cycles(2);
+      check_reset_values($sformatf("reset step %0d", step));
+    end
+
+    $display("reset: released with EN high, inputs known within the synchroniser");
+    @(posedge clk_ref);
+    en = 1'bx;
+    target = 'x;
+    band_ovr = 1'bx;
+    divider_unknown = 1'b1;
+    #(RELEASE_NS) rst_n = 1'b1;
+    from = cycle;
+    #5;
+    en = 1'b1;
+    target = 6'd44;
+    band_ovr = 1'b0;
+    band_set = 4'b0000;
+    restart_divider(0.0);
+    divider_unknown = 1'b0;
+    wait_end(from, waited);
+    report("reset_unknown_inputs", "44", "reset", waited);
+
+    $display("reset: asserted in a search with inputs unknown");
+    #5 target = 6'd40;
+    wait_gates(1, "reset test");
+    #5 rst_n = 1'b0;
+    en = 1'bx;
+    target = 'x;
+    band_ovr = 1'bx;
+    band_set = 'x;
+    #1 check_reset_values("reset asserted in a search");
+    wait_cycles(4);
+    check_reset_values("reset held with inputs unknown");
+
+    $display("reset: released with EN low and BAND_OVR high");
+    en = 1'b0;
+    target = 6'd40;
+    band_ovr = 1'b1;
+    band_set = 4'b0110;
+    #5 rst_n = 1'b1;
+    wait_cycles(START_EDGES);
+    check(band == 4'b0110 && !cal_busy && !cal_done && !cal_fail, "BAND_SET not applied after reset release");
+    #5 band_ovr = 1'b0;
+    wait_cycles(START_EDGES);
+    check(band == BAND_START && !cal_busy && !cal_done, "band 1000 not restored with EN low");
+    #5 en = 1'b1;
+    from = cycle;
+    wait_end(from, waited);
+    report("reset_then_en", "40", "en", waited);
   endtask
 
   initial begin
-    int taken;
+    string mode, table_path, plan;
 
-    $timeformat(-9, 0, " ns", 0);
+    $timeformat(-9, 1, " ns", 10);
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode=");
+    if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table=");
+    vco.load(table_path);
 
-    // Check outputs while reset is held
-    // Start with rst_n low and no edge on it, as d_cosim does
-    $display("reset");
-    #1 watching = 1'b1;
-    check(band == 4'b1000 && !cal_busy && !cal_done && !cal_fail, "outputs not reset");
-    wait_cycles(5);
-    check(band == 4'b1000 && !cal_busy && !cal_done && !cal_fail, "outputs moved in reset");
+    if (mode != "reset") #1 watching = 1'b1;
 
-    // Start on reset release with en high
-    $display("reset release with en high");
-    en = 1'b1;
-    target = 6'd44;
-    wait_cycles(3);
-    #7 rst_n = 1'b1;
-    wait_cycles(8);
-    check(cal_busy && band == 4'b1000 && !cal_done, "no search after reset release");
-    wait_search(taken);
-    check(cal_done && !cal_fail, "first search did not finish");
-    $display("first search done in %0d cycles, band %0d", taken, band);
-
-    // Sweep every target
-    $display("targets 34 to 54");
-    sweeping = 1'b1;
-    for (int value = 34; value <= 54; value++) begin
-      run_target(value[5:0]);
-      wait_cycles(3);
+    if (mode == "sweep") begin
+      if (!$value$plusargs("plan=%s", plan)) $fatal(1, "no +plan=");
+      sweep(plan);
+    end else if (mode == "sequences") begin
+      reset_release();
+      en_low_in_count();
+      en_after_release();
+      divider_still();
+      override();
+      target_on_edge();
+      reset_in_search();
+    end else if (mode == "reset") begin
+      reset_test();
+    end else begin
+      $fatal(1, "unknown mode %s", mode);
     end
-    sweeping = 1'b0;
 
-    // Reach both ends of the band range
-    $display("targets beyond the bands");
-    vco_base = 0.3e9;
-    run_target(6'd63);
-    check(band == 4'b1111, "target above band 15 did not give band 15");
-    vco_base = 0.7e9;
-    run_target(6'd20);
-    check(band == 4'b0000, "target below band 0 did not give band 0");
-
-    // Run the divider near its fastest
-    $display("fast divider");
-    vco_base = 1.5e9;
-    run_target(6'd63);
-    vco_base = 0.7e9;
-
-    // Drop en during a search
-    $display("en falling");
-    target = 6'd40;
-    wait_cycles(120);
-    check(cal_busy, "target change did not start a search");
-    en = 1'b0;
-    wait_cycles(4);
-    check(band == 4'b1000 && !cal_busy && !cal_done, "en falling did not abort");
-    wait_cycles(20);
-    check(band == 4'b1000 && !cal_busy && !cal_done, "search went on with en low");
-
-    // Raise en
-    $display("en rising");
-    en = 1'b1;
-    wait_cycles(4);
-    check(cal_busy && band == 4'b1000, "en rising did not start a search");
-    run_target(6'd40);
-
-    // Override during a search
-    $display("band_ovr rising");
-    en = 1'b0;
-    wait_cycles(4);
-    en = 1'b1;
-    wait_cycles(200);
-    band_set = 4'b0101;
-    band_ovr = 1'b1;
-    wait_cycles(4);
-    check(band == 4'b0101 && !cal_busy && !cal_done, "override did not apply band_set");
-    band_set = 4'b1110;
-    wait_cycles(4);
-    check(band == 4'b1110, "override did not follow band_set");
-
-    // Release the override
-    $display("band_ovr falling");
-    band_ovr = 1'b0;
-    wait_cycles(4);
-    check(cal_busy && band == 4'b1000, "override release did not start a search");
-    run_target(6'd40);
-
-    // Change the target during a search
-    $display("target change during a search");
-    target = 6'd50;
-    wait_cycles(150);
-    check(cal_busy, "no search after target change");
-    run_target(6'd36);
-
-    // Ignore a target glitch shorter than a reference cycle
-    $display("target glitch");
-    wait_cycles(5);
-    target = 6'd52;
-    #10 target = 6'd36;
-    wait_cycles(10);
-    check(cal_done && !cal_busy, "target glitch started a search");
-
-    // Change the target after a search
-    $display("target change after a search");
-    run_target(6'd48);
-
-    // Stop the divider
-    $display("no divider clock");
-    vco_running = 1'b0;
-    target = 6'd42;
-    wait_cycles(6);
-    check(cal_busy && !cal_fail, "no search for the stopped divider");
-    wait_cycles(100 + 4 + 32 + 16 + 4);
-    check(cal_fail && !cal_busy && !cal_done && band == 4'b1000, "missing count did not fail");
-    en = 1'b0;
-    wait_cycles(10);
-    check(cal_fail, "cal_fail cleared before the next start");
-    vco_running = 1'b1;
-    en = 1'b1;
-    wait_cycles(4);
-    check(cal_busy && !cal_fail, "next start did not clear cal_fail");
-    run_target(6'd42);
-
-    // Override while disabled
-    $display("band_ovr with en low");
-    en = 1'b0;
-    band_set = 4'b0011;
-    band_ovr = 1'b1;
-    wait_cycles(4);
-    check(band == 4'b0011 && !cal_busy, "override ignored with en low");
-    band_ovr = 1'b0;
-    wait_cycles(4);
-    check(band == 4'b1000 && !cal_busy, "override release with en low started a search");
-
-    // Assert reset during a search
-    $display("reset during a search");
-    en = 1'b1;
-    wait_cycles(150);
-    #5 rst_n = 1'b0;
-    #1 check(band == 4'b1000 && !cal_busy && !cal_done && !cal_fail, "reset did not clear outputs at once");
-    wait_cycles(3);
-    #3 rst_n = 1'b1;
-    run_target(6'd42);
-
-    $display("targets_nearest = %0d", exact_picks);
-    $display("cycles_max = %0d", cycles_max);
-    $display("reset_unknowns = %0d", reset_unknowns);
-    $display("failures = %0d", failures);
+    $display("summary checks=%0d failed=%0d unknowns=%0d", checks, failed, unknowns);
     $finish;
   end
 

@@ -1,0 +1,238 @@
+"""Model bench of the athring VCO"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from athring import measure, model, phase_noise, search  # noqa: E402
+from benches import post  # noqa: E402
+
+CORE_POINTS = 12
+# the core table reaches this far beyond the band currents at each end
+CURRENT_MARGIN = 1.1
+# length of the first core run, at the lowest current, in seconds
+FIRST_STOP = 30e-9
+# length of each later core run in periods of the run before it, plus 1 ns
+CORE_PERIODS = 8
+# differential thresholds of a ring period, as in the tail sweep
+RING_LEVEL = 0.05
+FIT_BAND = 8
+VCTRL_POINTS = 101
+
+SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+ERROR = re.compile(r"^\s*(error\b|.*\bmeas\b.*\bfailed|.*timestep too small|.*aborted)", re.IGNORECASE)
+ROUTE = re.compile(r"^(cw_\S+)\s+(\S+)\s+vss\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+ROUTED_NODES = {"p1", "n1", "p2", "n2", "p3", "n3", "tref", "clk_out"}
+
+
+class BenchError(Exception):
+    """A simulation or a table that failed."""
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def route_loads(path=ROOT / "spice" / "athring_vco.spice"):
+    """The VCO's estimated route capacitors, to ground."""
+    found = ROUTE.findall(Path(path).read_text())
+    nodes = {node for _, node, _ in found}
+    if nodes != ROUTED_NODES:
+        raise BenchError(f"{path}: route loads on {sorted(nodes)}, expected {sorted(ROUTED_NODES)}")
+    return "\n".join(f"{name} {node} 0 {value}" for name, node, value in found)
+
+
+def write_deck(folder, template, values=None):
+    """The template with its includes resolved and its placeholders filled."""
+    text = (ROOT / "benches" / template).read_text()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        text = text.replace(f"${name}", setting(name))
+    text = text.replace("$ROOT", str(ROOT))
+    for key, value in (values or {}).items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"{template}: placeholders {left} left unfilled")
+    deck = folder / template
+    deck.write_text(text)
+    return deck
+
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if ERROR.match(line)]
+
+
+class Runner:
+    """Runs ngspice decks in the run folder and keeps their cost."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.core_seconds = 0.0
+        (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+
+    def __call__(self, deck):
+        log = deck.with_suffix(".log")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.core_seconds += seconds
+        print(f"{deck.name}: {seconds:.1f} core-seconds, {time.monotonic() - start:.1f} s of wall time")
+
+        # fail on the exit code or on any error that ngspice printed
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
+        errors = log_errors(log.read_text(errors="replace"))
+        if errors:
+            raise BenchError(f"{deck.name}: {errors[0]} ({len(errors)} error lines); see {log}")
+
+
+def reference_table(folder):
+    """I_ref against band and VCTRL, in uA, from the DC sweeps."""
+    grid = None
+    currents = []
+    tref = []
+    for band in range(model.BANDS):
+        vctrl, (dac, v2i, level) = measure.read_wrdata(folder / f"iref_{band}.txt", 3)
+        if len(vctrl) != VCTRL_POINTS:
+            raise BenchError(f"iref_{band}.txt: {len(vctrl)} control voltages, expected {VCTRL_POINTS}")
+        if grid is None:
+            grid = vctrl
+        elif np.max(np.abs(vctrl - grid)) > model.VOLT_TOLERANCE:
+            raise BenchError(f"iref_{band}.txt: control voltages differ from band 0")
+        currents.append((dac + v2i) * 1e6)
+        tref += [level.min(), level.max()]
+    table = model.ReferenceTable(np.round(grid, 6), currents)
+    return table, (min(tref), max(tref))
+
+
+def core_currents(reference):
+    """Log-spaced currents from below the lowest to above the highest I_ref, in uA."""
+    low = reference.currents.min() / CURRENT_MARGIN
+    high = reference.currents.max() * CURRENT_MARGIN
+    return [float(f"{current:.4g}") for current in np.geomspace(low, high, CORE_POINTS)]
+
+
+def core_table(folder, currents):
+    """F_core against I_ref from the core runs, each run's settled common mode, and the simulated time."""
+    found = post.runs(folder, "core_", ".txt")
+    wanted = [post.spice_number(f"{current:g}u") for current in currents]
+    if list(found) != wanted:
+        raise BenchError(f"core runs at {[f'{c * 1e6:g}' for c in found]} uA, expected {currents} uA")
+    frequencies = []
+    levels = []
+    simulated = 0.0
+    for current, path in found.items():
+        time_points, (positive, negative) = measure.read_wrdata(path, 2)
+        edges = measure.settled_edges(time_points, positive - negative, -RING_LEVEL, RING_LEVEL)
+        frequencies.append(measure.frequency(edges) / 1e9)
+        levels.append(measure.average(time_points, (positive + negative) / 2, edges[0], edges[-1]))
+        simulated += time_points[-1]
+        print(f"core at {current * 1e6:.4g} uA: {frequencies[-1]:.4f} GHz over {len(edges) - 1} settled periods"
+              f" of {time_points[-1] * 1e9:.3g} ns, common mode from {(positive[0] + negative[0]) / 2:.3f}"
+              f" to {levels[-1]:.3f} V")
+    return model.CoreTable(currents, frequencies), levels, simulated
+
+
+def pattern_level(folder, current):
+    """Common mode of the running-ring pattern, from the first core run, which starts on it unmoved."""
+    time_points, (positive, negative) = measure.read_wrdata(folder / f"core_{current:g}u.txt", 2)
+    return (positive[0] + negative[0]) / 2
+
+
+def fit_frequency(folder, vdd):
+    time_points, (clock,) = measure.read_wrdata(folder / "fit.txt", 1)
+    edges = measure.settled_edges(time_points, clock, 0.2 * vdd, 0.8 * vdd)
+    return measure.frequency(edges) / 1e9, time_points[-1], len(edges) - 1
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    run = Runner(folder)
+
+    # sweep the reference current over every band and VCTRL
+    print(f"model bench at {corner}")
+    run(write_deck(folder, "model_iref.sp"))
+    reference, tref = reference_table(folder)
+    model.write_reference(folder / "iref.csv", reference)
+    print(f"I_ref {reference.currents.min():.4g} to {reference.currents.max():.4g} uA, "
+          f"tref {tref[0]:.3f} to {tref[1]:.3f} V")
+
+    # time the ring core against reference current
+    currents = core_currents(reference)
+    run(write_deck(folder, "model_core.sp", {
+        "ROUTES": route_loads(),
+        "FIRST_STOP": f"{FIRST_STOP * 1e9:g}n",
+        "PERIODS": str(CORE_PERIODS),
+        "CURRENTS": " ".join(f"{current:g}u" for current in currents),
+    }))
+    core, levels, core_time = core_table(folder, currents)
+    model.write_core(folder / "fcore.csv", core)
+    behaviour = model.Model(reference, core)
+
+    # run the whole VCO, started at the core's common mode for its current
+    current = reference(FIT_BAND, model.VCTRL_HOLD)
+    shift = np.interp(np.log(current), np.log(currents), levels) - pattern_level(folder, currents[0])
+    run(write_deck(folder, "model_fit.sp", {"SHIFT": f"{shift:.4f}"}))
+    measured, fit_time, periods = fit_frequency(folder, vdd)
+    predicted = behaviour.frequency(FIT_BAND, model.VCTRL_HOLD)
+    error = 100 * abs(predicted - measured) / measured
+    print(f"band {FIT_BAND} at {model.VCTRL_HOLD} V: transistors {measured:.4f} GHz over {periods} settled periods, "
+          f"model {predicted:.4f} GHz")
+
+    # place every target
+    print("band frequencies at 0.9 V: " + " ".join(f"{f:.4f}" for f in behaviour.frequencies_at(model.VCTRL_HOLD)))
+    targets = model.calibrate(behaviour)
+    for target in targets:
+        print(model.describe(target))
+    model.write_calibration(folder / "calibration.csv", targets)
+
+    # estimate the phase noise at 1.2 GHz, in the first band that reaches it
+    target = model.place(behaviour, model.target_code(phase_noise.F0 / 1e9))
+    solved = [placement for placement in target.placements if placement.vctrl is not None]
+    if not solved:
+        raise BenchError("no band reaches 1.2 GHz for the phase-noise estimate")
+    band, vctrl = solved[0].band, solved[0].vctrl
+    current_ua = behaviour.reference(band, vctrl)
+    noise = phase_noise.estimate(folder, band, vctrl, current_ua * 1e-6,
+                                 phase_noise.core_slope(behaviour.core, current_ua))
+    for line in noise.lines():
+        print(line)
+
+    # report the cost and the figures
+    print(f"simulated {(core_time + fit_time) * 1e9:.4g} ns of transient "
+          f"({core_time * 1e9:.4g} ns core, {fit_time * 1e9:.4g} ns VCO) and a DC sweep "
+          f"in {run.core_seconds:.1f} core-seconds")
+    for name, value in model.figures(targets).items():
+        print(f"{name} = {value:.6g}")
+    print(f"freq_error_pct = {error:.4g}")
+    print("the phase-noise figures below are estimates from .noise and a transient, not a periodic noise analysis")
+    for name, value in noise.figures().items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, model.ModelError, measure.MeasureError, search.SearchError,
+            phase_noise.PhaseNoiseError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -52,6 +52,12 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **High-resistance poly feedback resistor.** The buffer's feedback resistor was drawn in res_xhigh_po, which loses its temperature coefficient in ngspice. It is res_high_po_0p35 at L=20, about 20 kOhm.
 
+**Duty sigma 1.34% under mismatch with the core extracted, against an aim of 0.7%.** The 12-sample duty_mismatch run gave 45.55 to 53.58% at 3 sigma, which meets the 45 to 55% limit with only 0.55% to spare. A gate-offset sensitivity run of the buffer alone (5 mV on each gate in turn, mismatch off, driven by a 1.2 GHz sine with the ring's swing) and a 40-device Vgs spread of each size showed where the spread came from: the input pair (0.28% each), the PMOS source bias diode M13 at W=1 L=0.5 (0.37%), the source pair M4 and M5 (0.15 and 0.32%), the bias NMOS M12 (0.19%), and the minimum-size inverters behind the pair (0.1 to 0.3% each). The ring's own differential crossing adds 0.34%. Three trials are recorded, with sigma from 40 seeds of the extracted ring and buffer at 1.29 GHz (decks outside the repository) unless named:
+1. M13, M4 and M5 at L=2 (W=4, 16, 16), every inverter after the pair twice as wide. Sigma 0.75% on the bench, and 0.94% in the 12-sample duty run at tt_025C_1v80 (mean 48.8%, 3 sigma 46.0 to 51.6%). This is the design now, for 0.27 mW more across the buffer and its two dummies.
+2. As trial 1 with M12 at W=8 and M13 at W=16 L=2. Sigma 0.76%, no gain, and the mean fell to 47.5%.
+3. As trial 2 with the inverters three times as wide. Sigma 0.69% on the bench, about 0.85% expected in the duty run, for 0.54 mW more than the first design.
+The remaining spread is set by the input pair and the ring, about 0.52% together, so the aim needs either a wider pair, which loads every ring node and costs band 15 its load margin, or a duty-cycle correction loop. The aim stays open in the pending list with the figure of trial 1.
+
 ## Band search
 
 **Outputs unknown until the first clock edge under co-simulation.** The Icarus bridge sets inputs to 0 before any process waits, so RST_N low at time 0 gave no falling edge. The internal resets are gated with RST_N in combinational logic that evaluates at time 0.
