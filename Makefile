@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Debian's interpreter, where the plots find Debian's matplotlib
 PLOT_PYTHON ?= /usr/bin/python3
 
-.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim test check crossings sweep logic logic-tables clean
+.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim test check crossings sweep logic logic-tables datasheet clean
 
 all: build
 
@@ -108,6 +108,12 @@ logic-tables:
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# datasheet tables and plots, and the README's results and bench tables, from
+# the runs under build/signoff; RUN_NAME names that run in the documents
+datasheet: plot-tools
+	@test -n "$(RUN_NAME)" || { echo "name the run: make datasheet RUN_NAME='...'" >&2; exit 1; }
+	$(PLOT_PYTHON) scripts/datasheet.py --run "$(RUN_NAME)"
 
 clean:
 	rm -rf build

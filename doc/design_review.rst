@@ -5,8 +5,7 @@ The plan was reviewed before design by readers who had no part in it, working
 concrete cases by hand. A second reading of the plan added the cases S1 to S4.
 A second round, P1 to P5, read the plan's sections on the ring core layout,
 the model, the logic bench and flow, and the faults against the landed band
-tables. Each finding below names the fix and the run that covers it, or the
-later step that will.
+tables. Each finding below names the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -62,14 +61,17 @@ later step that will.
      - EN is synchronised, EN rising starts a search, EN falling aborts it, a
        trial with no count 16 cycles after the gate closes aborts with
        CAL_FAIL, and the counter is cleared while the gate is closed.
-     - logic bench, not built yet (listed in ``signoff/pending``)
+     - logic bench sequences: EN low in a count window, EN raised after
+       reset release, DIV_OUT held still (CAL_FAIL 16 reference cycles after
+       the gate closes)
    * - R6
      - BAND_OVR raised mid-search, or TARGET changing on a sampling edge,
        corrupts the search.
      - medium
      - BAND_OVR is synchronised and aborts any search. TARGET is taken when
        two successive samples agree, and a change restarts the search.
-     - logic bench, not built yet
+     - logic bench sequences: BAND_OVR toggled mid-search, TARGET changed
+       on a sampling edge and after CAL_DONE
    * - R7
      - The CPU budget missed the extracted core and the core's own
        configuration, about 39 minutes against 30.
@@ -82,9 +84,14 @@ later step that will.
      - Mirror noise reaches all three tails with a gain of 4, near
        -81 dBc/Hz at 1 MHz.
      - medium (stretch row)
-     - The lines from the bias mirror to the DAC and V2I are RC filtered
-       (about 2 MHz). The model's estimate will add the tail-current term.
-     - model bench, not built yet
+     - The lines from the bias mirror to the DAC and V2I are RC filtered,
+       with the pole lowered from about 2 MHz to about 0.5 MHz (3.9 pF), which
+       gains 1.5 dB and slows the bias settling to 3.1 us at ss_100C_1v71.
+       The estimate's tail term is dominated by the flicker noise of the tail
+       array's own reference diode, which no filter reaches, so the stretch
+       row stays unmet near -77 dBc/Hz.
+     - model bench, which prints the ring term, the tail term and their sum
+       at every corner; bias_settle at every corner
    * - S1
      - Coverage, overlap and monotonic bands are judged on the schematic ring
        only. Layout capacitance 10% above the estimate would miss band_high
@@ -92,8 +99,8 @@ later step that will.
      - high
      - athring_ring_core is drawn, and every transistor bench instantiates
        its extracted netlist inside the VCO at every corner, with mismatch.
-       The figures are labelled extracted. The model's block simulations will
-       do the same.
+       The figures are labelled extracted. The model's block simulations do
+       the same.
      - bands, band_steps, kvco, startup, duty, power and top on the extracted
        core; ``make margin`` for 15 fF more on every ring node
    * - S2
@@ -103,8 +110,8 @@ later step that will.
      - The search waits 100 reference cycles (4 us) with CAL_BUSY high and
        band 1000 before its first count. VCTRL must be within 10 mV of 0.9 V
        by then (port table in the README). The search takes at most 14.2 us.
-     - logic bench, not built yet; the first count's start is printed by the
-       logic's own testbench
+     - logic bench sequence that checks the first count starts 100
+       reference cycles after CAL_BUSY rises
    * - S3
      - No bench checks the prescaler at the top of the band at the slow
        corners.
@@ -116,9 +123,10 @@ later step that will.
      - A search started together with IBIAS counts before the filtered bias
        lines settle.
      - medium
-     - The band and tuning currents settle within 1% in under 1.1 us at every
-       corner, inside the search's 4 us initial wait, so IBIAS and EN may
-       rise together, as the README's port table states.
+     - The band and tuning currents settle within 1% in under 3.2 us at every
+       corner with the slower bias filter, inside the search's 4 us initial
+       wait, so IBIAS and EN may rise together, as the README's port table
+       states.
      - project row bias_settle at every corner
    * - P1
      - Kvco in the top bands at ss_000C_1v71 is about 0.15 GHz/V. Half a band
@@ -131,7 +139,8 @@ later step that will.
        missed, the V2I gain is raised at the slow corners, or the bracketing
        bands are recounted with a 64-cycle window.
      - model rows cal_targets, cal_vctrl_low and cal_vctrl_high on the
-       extracted core, not built yet (listed in ``signoff/pending``)
+       extracted core at every corner. The final VCTRL lies within 0.75 to
+       1.05 V at every corner, so neither fix was needed.
    * - P2
      - One DAC unit missing from the MSB only repeats a band, so every target
        is still placed and the model, which shares the fault, still matches.
@@ -141,7 +150,10 @@ later step that will.
        fail a model row before it is committed. BAND[2] and BAND[3] swapped at
        the DAC, or the V2I degeneration resistor four times too long, are the
        candidates.
-     - fault_circuit_model, not built yet (listed in ``signoff/pending``)
+     - ``tests/faults/v2i_resistor_four_times.patch``, run once outside CI
+       at tt_025C_1v80 and ss_000C_1v71 (9 and 11 of 21 targets placed),
+       then by signoff on cal_targets. model_fit still held under it, as the
+       finding predicts.
    * - P3
      - Listing the ring core in place of its leaves voids bias_settle and the
        .noise of one delay cell, and a deck that still includes the
@@ -170,4 +182,6 @@ later step that will.
        accepts any band that the model's search allows over both count
        phases, and runs each target at two start phases. The flow's SDC
        declares REF_CLK and DIV_OUT asynchronous.
-     - logic bench and flow, not built yet (listed in ``signoff/pending``)
+     - logic bench on the four corner tables from the model and the four
+       edge tables, every target at two start phases; flow setup and hold
+       slack with the asynchronous clock groups

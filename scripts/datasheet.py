@@ -96,14 +96,19 @@ def read_values(config):
 
 
 def read_status(config):
-    """Verdict of each row as signoff gave it."""
+    """Verdict of each row as signoff gave it, stretch rows from its notes."""
     path = RUNS / config / "report.json"
     try:
         report = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
+        spec = report["checks"]["spec"]
+        status = {item["name"]: item for item in spec["items"]}
+        for note in spec.get("notes", []):
+            match = re.match(r"stretch row (\w+), (met|missed)", note)
+            if match:
+                status[match.group(1)] = {"status": "pass" if match.group(2) == "met" else "fail", "text": note}
+        return report["verdict"], status
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: {error}") from error
-    items = report["checks"]["spec"]["items"]
-    return report["verdict"], {item["name"]: item for item in items}
 
 
 def limit_text(row):
@@ -121,10 +126,12 @@ def bench_of(row):
     return row["figure"].split(".")[0]
 
 
-def source_of(row):
+def source_of(row, config="athring"):
     bench = bench_of(row)
     if row["name"] == "model_fit":
         return "model against transistors"
+    if config == "athring_ring_core":
+        return SOURCES["core_startup"]
     return SOURCES.get(bench, "schematic")
 
 
@@ -133,7 +140,9 @@ def state_of(item, row):
         return "not run"
     words = {"pass": "met", "fail": "missed", "pending": "open", "open": "open"}
     state = words.get(item["status"], item["status"])
-    return f"{state} (stretch)" if row.get("stretch") else state
+    if item.get("pending"):
+        state += ", listed in signoff/pending"
+    return f"{state} (stretch, gates nothing)" if row.get("stretch") else state
 
 
 def figure_text(value, unit):
@@ -173,7 +182,7 @@ def results_table(config):
                 low = min(item["value"] for item in found)
                 high = max(item["value"] for item in found)
                 figure = f"{low:.4g} to {high:.4g} {entry['unit']}".strip()
-        lines.append(f"| {row['name']} | {limit_text(row)} | {figure} | {where} | {source_of(row)} | "
+        lines.append(f"| {row['name']} | {limit_text(row)} | {figure} | {where} | {source_of(row, config)} | "
                      f"{state_of(status.get(row['name']), row)} |")
     return verdict, "\n".join(lines)
 
@@ -186,10 +195,10 @@ def corner_table(config):
         found = [entry for entry in values if entry["row"] == row["name"]]
         state = state_of(status.get(row["name"]), row)
         if not found:
-            lines.append(f"| {row['name']} | {limit_text(row)} | | none | {source_of(row)} | {state} |")
+            lines.append(f"| {row['name']} | {limit_text(row)} | | none | {source_of(row, config)} | {state} |")
         for entry in found:
             lines.append(f"| {row['name']} | {limit_text(row)} | {entry['where']} | "
-                         f"{figure_text(entry['value'], entry['unit'])} | {source_of(row)} | {state} |")
+                         f"{figure_text(entry['value'], entry['unit'])} | {source_of(row, config)} | {state} |")
     return "\n".join(lines)
 
 
@@ -206,11 +215,12 @@ def bench_table():
     rows = {}
     for config in CONFIGS:
         for row in spec_rows(config):
-            rows.setdefault(bench_of(row), []).append(row["name"])
+            bench = "core_startup" if config == "athring_ring_core" else bench_of(row)
+            rows.setdefault(bench, []).append(row["name"])
     lines = ["| Bench | Deck | Runs | Rows | Time at tt |", "|---|---|---|---|---|"]
     for bench, (deck, what) in BENCHES.items():
-        config = "athring_ring_core" if bench == "core_startup" else "athring"
-        folders = sorted((RUNS / config / "spec" / bench).glob("tt_025C_1v80*"))
+        config, folder = ("athring_ring_core", "startup") if bench == "core_startup" else ("athring", bench)
+        folders = sorted((RUNS / config / "spec" / folder).glob("tt_025C_1v80*"))
         folders = [folder for folder in folders if "sample" not in folder.name]
         times = [run_seconds(folder) for folder in folders]
         times = [time for time in times if time is not None]
@@ -288,10 +298,12 @@ def plot_startup(pyplot):
     for axis, band in zip(axes, (0, 15)):
         for corner in CORNERS:
             path = RUNS / "athring" / "spec" / "startup" / f"{corner}_band_{band}" / "startup.txt"
-            time, (enable, positive, negative) = read_wrdata(path, 3)
-            axis.plot(time * 1e9, positive - negative, linewidth=0.6, label=corner)
-        axis.set_title(f"band {band}, EN at 2 ns")
+            time, (enable, positive, negative, clock) = read_wrdata(path, 4)
+            shown = time < 20e-9
+            axis.plot(time[shown] * 1e9, (positive - negative)[shown], linewidth=0.6, label=corner)
+        axis.set_title(f"band {band}, VCTRL {0.5 if band == 0 else 1.3} V")
         axis.set_xlabel("time (ns)")
+        axis.set_xlim(5, 20)
         axis.grid(linewidth=0.3)
     axes[0].set_ylabel("p3 - n3 (V)")
     axes[1].legend()
@@ -390,7 +402,7 @@ def make_plots():
     for name, function in PLOT_FUNCTIONS.items():
         print(f"plot {name}")
         figure = function(pyplot)
-        figure.savefig(PLOTS / f"{name}.png")
+        figure.savefig(PLOTS / f"{name}.png", dpi=80)
         pyplot.close(figure)
 
 

@@ -123,8 +123,11 @@ module tb_behavioural;
     repeat (3) @(posedge ref_clk);
     #(RELEASE_NS) rst_n = 1'b1;
     from = cycle;
-    while (cal_done !== 1'b1 && cal_fail !== 1'b1 && cycle - from < END_LIMIT) @(posedge ref_clk);
-    #1;
+    // Look 1 ns after each edge, once the edge's own updates have landed
+    while (cal_done !== 1'b1 && cal_fail !== 1'b1 && cycle - from < END_LIMIT) begin
+      @(posedge ref_clk);
+      #1;
+    end
     waited = cycle - from;
     $display("result case=behavioural targets=%0d event=reset wait=%0d done=%0b fail=%0b busy=%0b band=%0d taken=%0d trials=%s counts=%s",
              TARGET_VALUE, waited, cal_done, cal_fail, cal_busy, band, dut.search.target_taken,

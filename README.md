@@ -24,7 +24,7 @@ Every cell name carries the prefix `athring_` (athring_delay_cell and so on), so
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V, one supply for analog and logic |
-| IBIAS | input | 20 uA bench current into the bias mirror. Removing it powers the IP down. The band and tuning currents settle within 1% in 1.1 us of IBIAS turning on, inside the search's 4 us initial wait, so IBIAS and EN may rise together |
+| IBIAS | input | 20 uA bench current into the bias mirror. Removing it powers the IP down. The band and tuning currents settle within 1% in 3.2 us of IBIAS turning on, inside the search's 4 us initial wait, so IBIAS and EN may rise together |
 | VCTRL | input | Control voltage, 0.5 to 1.3 V, from the PLL loop filter |
 | EN | input | High releases the tails. Low stops the ring with its outputs equal, while bias, DAC and V2I stay settled |
 | RST_N | input | Asynchronous assert, synchronised release |
@@ -37,81 +37,113 @@ Every cell name carries the prefix `athring_` (athring_delay_cell and so on), so
 | CAL_BUSY | output | Search running. The PLL must hold VCTRL at 0.9 V while it is high, within 10 mV of 0.9 V from 4 us after it rises |
 | CAL_DONE, CAL_FAIL | output | Search finished, or stopped because no count returned |
 
-A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles (4 us) with BAND at 1000, for VCTRL and the filtered bias lines to settle, then runs four successive-approximation trials of 32 reference cycles each and counts the bracketing bands where needed. It keeps the band whose count is nearest 2 x TARGET, and finishes within 14.2 us of its start.
+A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles (4 us) with BAND at 1000, for VCTRL and the filtered bias lines to settle, then runs four successive-approximation trials of 32 reference cycles each and counts the bracketing bands where needed. It keeps the band whose count is nearest 2 x TARGET, and raises CAL_DONE within 12.4 us of reset release at every corner (model, every count phase). Release VCTRL to the loop once CAL_DONE rises.
+
+## Using it
+
+You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. `signoff` runs the benches at the corners of the specification and holds each figure to its limit. For the drawn core it also runs DRC, LVS and the extraction that the other benches simulate. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which CI prints.
+
+Run `make build` first, because every bench reads the built netlists and the drawn core. Then run one bench at one corner while you work:
+
+    make build
+    signoff sim signoff/athring.toml kvco --corner tt_025C_1v80
+
+`signoff sim` prints every figure of the bench and leaves each run's deck, log and waveforms in `build/signoff/athring.sim.BENCH/spec/BENCH/CORNER/` (or under the folder that `--out DIR` names). `signoff run signoff/athring.toml` runs every bench at every corner, and leaves its runs in `build/signoff/athring/spec/BENCH/CORNER/`, with `values.csv`, `table.md` and `report.json` beside them.
+
+| Command | What it does |
+|---|---|
+| `make build` | netlists the leaf cells, assembles the ring core's schematic, draws the ring core in Magic (`build/layout/athring_ring_core.gds`) and compiles the band search |
+| `make sim` | runs the whole circuit with its logic at tt_025C_1v80, printing its figures |
+| `make check` | builds from source, runs the tests and the schematic writer's check, then `signoff run` on each configuration in `signoff/` |
+| `make model` | the model bench at the four corners |
+| `make logic` | the band search in Icarus against the behavioural VCO, with the reset test and the behavioural view |
+| `make logic-tables` | remakes the logic bench's band tables and the behavioural view's grid from the model runs under `build/signoff` |
+| `make flow` | the band search through the OpenROAD flow to a routed layout, in `build/flow` |
+| `make schematics` | rewrites the band DAC's three schematics from `xschem/band_dac_cells.py`; `make schematics-check` fails if the committed ones differ |
+| `make datasheet RUN_NAME='...'` | writes `doc/datasheet.md`, its plots in `doc/plots/`, and the README's results and bench tables, from the runs under `build/signoff` |
+| `make margin` | band 15 with 15 fF more on every ring node, at every corner |
+| `make crossings` | each block's shortest bench at the four crossing corners, from a configuration written into `build/crossings/` |
+| `make sweep` | ring core frequency against tail current at three corners, and its plot `doc/tail_sweep.png` |
+| `make layout-png` | the picture of the drawn core, `doc/athring_ring_core.png` |
+| `.ci/run` | installs what CI needs and runs `make check` |
+
+The plots are drawn with Debian's Python and matplotlib, which `make` installs with apt if they are missing.
+
+### Benches
+
+<!-- benches begin -->
+The bench table is written by make datasheet from a named run.
+<!-- benches end -->
+
+The drawn core, while you work on it:
+
+| Command | What it does |
+|---|---|
+| `make layout` | runs `layout/athring_ring_core.tcl` in Magic |
+| `signoff run signoff/athring_ring_core.toml --only drc,lvs,pex` | DRC, LVS and extraction of the core, in under a minute |
+| `signoff extract signoff/athring_ring_core.toml athring_ring_core` | writes the extracted netlist to `build/extracted/athring_ring_core.spice` in seconds |
+
+The schematics open in the xschem GUI with `xschem --rcfile xschem/xschemrc xschem/athring_delay_cell.sch`.
+
+### Placing a target
+
+The model answers the integrator's question of which band a target lands in and where VCTRL will settle, from the tables of a model run at that corner:
+
+    python3 -m athring.model --corner ss_100C_1v71 --target 1.2
+
+It prints every band that the search can pick over the count phases, each with its final VCTRL. `--run DIR` names the model run to read, `--logic-table` prints the band frequencies at 0.9 V, and `--grid` prints f(band, VCTRL) over 0.4 to 1.4 V. A corner that is not in the specification, a target outside 0.85 to 1.35 GHz or off the 25 MHz grid, and a missing or garbled table stop it with an error.
+
+### Behavioural view
+
+`rtl/athring_behavioural.sv` is a simulation model of the whole IP for your PLL testbench, and is never synthesised. Module `athring` has the IP's ports except VDD and VSS. IBIAS (in amperes) and VCTRL are real inputs. The ring runs while EN is high and IBIAS is above 10 uA, and starts 20 ns after EN rises. CLK_OUT follows the band grid of `rtl/athring_behavioural_grid.svh`, interpolated linearly in VCTRL, and DIV_OUT is CLK_OUT divided by 16. When EN falls, CLK_OUT stays low and DIV_OUT keeps its level. The band search inside is the synthesised RTL. Compile it with `iverilog -g2012 -I rtl rtl/athring_behavioural.sv rtl/athring_band_search.sv` and your own testbench. The grid is that of tt_025C_1v80, from `python3 -m athring.model --corner tt_025C_1v80 --grid`.
 
 ## Results
 
-The figures below come from `signoff run signoff/athring.toml` on commit 1c4905e. The ring core is its extracted layout (capacitance only), and the other blocks are schematics with junction areas and the estimated loads of their routes (5 fF on each ring node, 10 fF on tref, 20 fF on CLK_OUT). signoff labels such a figure "schematic", because some cells of the bench have no layout. The netlist of the bands run at tt_025C_1v80 was read: it holds the flat extracted `athring_ring_core` with its 76 wiring capacitors, and no schematic delay cell or tail array. The figure is the worst over the corners tt_025C_1v80, ss_100C_1v71, ff_000C_1v89 and ss_000C_1v71, at the corner named, unless the row names fewer.
+<!-- results begin -->
+The results table is written by make datasheet from a named run.
+<!-- results end -->
 
-| Row | Limit | Figure | Where | State |
-|---|---|---|---|---|
-| band_low, band 0 at 0.5 V | at most 0.8 GHz | 0.661 GHz | ff_000C_1v89 | met, extracted core |
-| band_high, band 15 at 1.3 V | at least 1.4 GHz | 1.527 GHz | ss_100C_1v71 | met, extracted core |
-| band_overlap | at least 10% | 63.2% | ss_100C_1v71 | met, extracted core |
-| band_monotonic, step at 0.9 V | at least 0% | 2.52% | ss_000C_1v71 | met, extracted core |
-| band_monotonic_mismatch, 12 samples, 3 sigma | at least 0% | 2.52% | tt_025C_1v80 | met, extracted core |
-| kvco_band15 | at most 1.2 GHz/V | 0.29 GHz/V | ff_000C_1v89 | met, extracted core |
-| startup_time, bands 0 and 15 | at most 20 ns | 14.65 ns | ss_000C_1v71, band 0 | met, extracted core |
-| startup_latch | 0 | 0 | every corner, both bands | met, extracted core |
-| duty at 1.2 GHz | 45 to 55% | 49.56 to 49.89% | tt_025C_1v80 | met, extracted core; the trim lands within 1.1% of 1.2 GHz (1.212 GHz at ss_000C_1v71) |
-| duty_mismatch, 12 samples, 3 sigma | 45 to 55% | 45.55 to 53.58% | tt_025C_1v80 | met, extracted core, with 0.55% to spare at the low end |
-| power at 1.2 GHz | at most 6 mW | 4.88 mW | tt_025C_1v80 only | met, extracted core |
-| main_typical, divide ratio | 16 | 16 | tt_025C_1v80 only | met, extracted core |
-| main, divide ratio | 16 | 16 | every corner | met, extracted core |
-| main_band, band 7 to 8 | at least 0% | 4.62% | ff_000C_1v89 | met, extracted core |
-| prescaler_band15 (project row) | 16 | 16 | every corner | met, extracted core |
-| bias_settle (project row) | at most 4 us | 1.02 us | ss_100C_1v71 | met, schematic (no ring in this bench) |
-| core_startup, the drawn core's own row | at most 20 ns | 15.44 ns | ss_100C_1v71, band 0 | met, extracted |
-| cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit | | | | model not built |
-| phase_noise (stretch) | at most -88 dBc/Hz | | | model not built |
-| logic_bench, logic_reset | | | | bench not built |
-| flow_setup, flow_hold, flow_route, flow_derate | | | | flow not built |
+The ring core is its extracted layout (capacitance only) in every transistor bench and in the model's block simulations, and the other blocks are schematics with junction areas and the estimated loads of their routes (5 fF on each ring node, 10 fF on tref, 20 fF on CLK_OUT). signoff labels such a figure "schematic", because some cells of the bench have no layout. The netlists of the bands run and the model run at tt_025C_1v80 of that run were read: each holds the flat extracted `athring_ring_core`, 241 devices and 76 wiring capacitors, and no schematic delay cell. The model's DC sweep feeds the schematic tail array, which it lists beside the core for its reference diode.
 
-The duty spread under mismatch grew from a sigma of about 0.85% on the schematic core to 1.34%, with the smaller load caps and the weaker auxiliary pair. The row holds, but with little to spare.
+The rows below need a word beyond their figure, all from the same run:
 
-The band frequencies at 0.9 V, from the band_steps bench of the same run:
+- **Duty spread.** The duty_mismatch row holds (46.0 to 51.6% at 3 sigma), but its sigma of 0.94% misses the 0.7% aim of the project row duty_sigma, which stands in `signoff/pending`. The buffer's sources and inverters were enlarged for it (from 1.34%), which raised the power at 1.2 GHz from 4.88 to 5.36 mW. The three trials and what is left are in `doc/failures.md`.
+- **Calibration.** Every one of the 21 targets is placed at every corner over every count phase, with the final VCTRL within 0.752 to 1.046 V, inside the 0.75 to 1.05 V aim but at both of its edges (ss_100C_1v71 and ss_000C_1v71). CAL_DONE rises within 12.4 us of reset release. The longest search is 0.85 GHz at ff_000C_1v89, below band 0, where every trial is rejected and band 0 is counted fifth.
+- **Phase noise.** The estimate is -75.7 to -79.3 dBc/Hz at 1 MHz from 1.2 GHz over the corners, against the -88 dBc/Hz stretch goal, which gates nothing. The ring's own term is -90 to -93 dBc/Hz. The tail term dominates, and most of it is flicker noise of the tail array's reference diode, which no bias filter reaches. Lowering the bias filter's pole to 0.5 MHz gained 1.5 dB and slowed the bias settling to 3.1 us (see `doc/failures.md`).
+- **Logic power.** The band search draws 0.58 mW at the flow's slow Liberty corner (0.84 mW at the fast one), from OpenSTA with its default input activity and DIV_OUT at its constrained 182 MHz, beside the 5.36 mW of the transistors at 1.2 GHz at tt_025C_1v80. Its timing slack is taken at the flow's own Liberty corners, ss_100C_1v60 and ff_n40C_1v95, although signoff files the rows under tt_025C_1v80.
 
-| Corner | Band 0 | Band 8 | Band 15 |
-|---|---|---|---|
-| tt_025C_1v80 | 0.721 GHz | 1.387 GHz | 1.765 GHz |
-| ss_100C_1v71 | 0.588 GHz | 1.154 GHz | 1.468 GHz |
-| ff_000C_1v89 | 0.932 GHz | 1.702 GHz | 2.142 GHz |
-| ss_000C_1v71 | 0.577 GHz | 1.163 GHz | 1.471 GHz |
-
-`doc/tail_sweep.png` shows the extracted core's frequency against tail current per stage, loaded by three buffer input stages, from `make sweep` on the tree of the commit that follows 1c4905e (its circuit is that of 1c4905e). The DAC base (40 uA into the tail reference, four times that per stage) and step (16 uA) were set against it and against the load margin below.
-
-![Frequency against tail current](doc/tail_sweep.png)
+The datasheet (`doc/datasheet.md`) gives every row at every corner, with its source, and the main curves.
 
 ### Load margin
 
-Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node than the extracted core and the route estimates give. `make margin` on commit 1c4905e gives:
+Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node than the extracted core and the route estimates give. `make margin` on commit 99e6474 gives:
 
 | Corner | Band 15 at 1.3 V | With 15 fF more | Band 15 at 1.1 V | With 15 fF more |
 |---|---|---|---|---|
-| tt_025C_1v80 | 1.850 GHz | 1.751 GHz | 1.808 GHz | 1.711 GHz |
-| ss_100C_1v71 | 1.528 GHz | 1.447 GHz | 1.498 GHz | 1.419 GHz |
-| ff_000C_1v89 | 2.258 GHz | 2.142 GHz | 2.200 GHz | 2.087 GHz |
-| ss_000C_1v71 | 1.526 GHz | 1.439 GHz | 1.497 GHz | 1.412 GHz |
+| tt_025C_1v80 | 1.854 GHz | 1.755 GHz | 1.812 GHz | 1.715 GHz |
+| ss_100C_1v71 | 1.530 GHz | 1.450 GHz | 1.501 GHz | 1.422 GHz |
+| ff_000C_1v89 | 2.264 GHz | 2.148 GHz | 2.206 GHz | 2.093 GHz |
+| ss_000C_1v71 | 1.528 GHz | 1.441 GHz | 1.499 GHz | 1.414 GHz |
 
 ### Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on commit 1c4905e with the extracted core: slow-cold at high supply, fast-hot at low supply, and the passives against the transistors. Every row was met. With the core sizes of commit e2363a9, before the retune, start-up in band 0 at ff_100C_1v71 had no settled swing within the 40 ns record (about 36 ns), and every other row was met. That case was mended in the delay cell (see `doc/failures.md`), and it stays as the two rows of `signoff/athring_crossings.toml`, which CI runs at that corner alone.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on commit 99e6474 with the extracted core: slow-cold at high supply, fast-hot at low supply, and the passives against the transistors. Every row was met. With the core sizes of commit e2363a9, before the retune, start-up in band 0 at ff_100C_1v71 had no settled swing within the 40 ns record (about 36 ns), and every other row was met. That case was mended in the delay cell (see `doc/failures.md`), and it stays as the two rows of `signoff/athring_crossings.toml`, which CI runs at that corner alone.
 
 | Row | ss_000C_1v89 | ff_100C_1v71 | ss_100C_1v71, low R and C | ff_000C_1v89, high R and C |
 |---|---|---|---|---|
-| band_low (at most 0.8 GHz) | 0.461 | 0.715 | 0.460 | 0.645 |
-| band_high (at least 1.4 GHz) | 1.685 | 2.165 | 1.578 | 2.192 |
+| band_low (at most 0.8 GHz) | 0.464 | 0.718 | 0.462 | 0.649 |
+| band_high (at least 1.4 GHz) | 1.688 | 2.169 | 1.580 | 2.198 |
 | band_overlap (at least 10%) | 63.5 | 69.3 | 69.4 | 63.5 |
-| band_monotonic (at least 0%) | 2.76 | 2.55 | 2.56 | 2.76 |
-| kvco_band15 (at most 1.2 GHz/V) | 0.176 | 0.250 | 0.183 | 0.229 |
-| startup_time band 0 (at most 20 ns) | 13.15 | 19.29 | 13.76 | 13.00 |
-| startup_time band 15 | 3.50 | 3.89 | 4.26 | 3.14 |
+| band_monotonic (at least 0%) | 2.75 | 2.55 | 2.55 | 2.73 |
+| kvco_band15 (at most 1.2 GHz/V) | 0.175 | 0.249 | 0.182 | 0.227 |
+| startup_time band 0 (at most 20 ns) | 13.12 | 19.25 | 13.74 | 12.98 |
+| startup_time band 15 | 3.51 | 3.89 | 4.26 | 2.94 |
 | startup_latch (0) | 0 | 0 | 0 | 0 |
-| duty (45 to 55%) | 49.07 | 50.35 | 49.78 | 49.93 |
+| duty (45 to 55%) | 48.54 | 48.89 | 49.03 | 48.15 |
 | prescaler_band15 (16) | 16 | 16 | 16 | 16 |
-| bias_settle (at most 4 us) | 0.97 | 0.72 | 0.68 | 1.03 |
+| bias_settle (at most 4 us) | 2.93 | 2.09 | 1.97 | 3.10 |
 
-Start-up at ff_100C_1v71 in band 0 has only 0.7 ns to spare.
+Start-up at ff_100C_1v71 in band 0 has only 0.75 ns to spare.
 
 ### Drawn core
 
@@ -130,52 +162,29 @@ Start-up at ff_100C_1v71 in band 0 has only 0.7 ns to spare.
 
 The ring nodes carry about three times the 20 fF estimated before drawing. The MOS load caps, which exist only to set the frequency, were cut to make room for it.
 
+### Band-search flow
+
+`make flow` takes `rtl/athring_band_search.sv` through the stock OpenROAD flow of `$FLOW_HOME` on sky130hd, to a routed and filled layout, in about 3 minutes on 2 cores. Its log is `build/flow/flow.log`, and its reports and results are in `build/flow/{logs,reports,results}/sky130hd/athring_band_search/base/` (the final report `6_finish.rpt`, the slack at each corner `6_corner_slack.rpt`, and the routed layout `6_final.odb` and `6_final.gds`). The constraints are in `flow/athring_band_search.sdc`: REF_CLK at 40 ns and DIV_OUT at 5.5 ns (182 MHz against a DIV_OUT of at most about 165 MHz), the two clocks asynchronous because the count crosses by handshake, and a 5% derate early and late. The flow repairs and times the Liberty corners ss_100C_1v60 and ff_n40C_1v95 in one session, which bracket the IP's supply and temperature. The routed layout's own DRC and LVS are not run, since the flow's `make lvs` fails as installed.
+
 ### Cost
 
-`.ci/run` on a clean clone of commit 0c9ca82 with an empty HOME passed in 16 minutes 54 seconds of wall time and 108 core-minutes on 8 cores, against the 30-minute aim. Its `signoff run signoff/athring.toml` gave exactly the figures above and ended SIGNOFF OPEN, with the open items of `signoff/pending`. `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, the planted faults were both caught, and the 52 tests passed. On a machine with 2 cores the same 108 core-minutes should take about an hour (not run here). One ngspice run of the VCO with its divider and the extracted core costs 0.46 core-seconds per simulated ns (the kvco bench at tt_025C_1v80, 100 ns in 46 s). The extracted core would cost twice that at the 4 ps time step used before. The benches now step at most 10 ps, which moved band 15 by 0.02% and duty by at most 0.02%.
-
-## Using it
-
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice with XSPICE and its Icarus co-simulation library, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. `signoff` runs the benches at the corners of the specification and holds each figure to its limit. For the drawn core it also runs DRC, LVS and the extraction that the other benches simulate. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of open items, which CI prints.
-
-| Command | What it does |
-|---|---|
-| `make build` | netlists the leaf cells, assembles the ring core's schematic, draws the ring core in Magic (`build/layout/athring_ring_core.gds`) and compiles the band search |
-| `make sim` | runs the whole circuit with its logic at tt_025C_1v80, printing its figures |
-| `make check` | builds from source, runs the measurement tests, then `signoff run` on each configuration in `signoff/` |
-| `make margin` | band 15 with 15 fF more on every ring node, at every corner |
-| `make crossings` | each block's shortest bench at the four crossing corners, from a configuration written into `build/crossings/` |
-| `make sweep` | ring core frequency against tail current at ss_100C_1v71, tt_025C_1v80 and ff_000C_1v89, and its plot `doc/tail_sweep.png`, drawn with Debian's Python and matplotlib, which it installs with apt if they are missing |
-| `make layout-png` | the picture of the drawn core, `doc/athring_ring_core.png` |
-| `make logic-tb` | a first band-search testbench in Icarus against a behavioural band model; it is not yet the signed-off logic bench |
-| `.ci/run` | installs what CI needs and runs `make check` |
-
-One bench at one corner, while you work: `signoff sim signoff/athring.toml BENCH --corner tt_025C_1v80`. Run `make build` first, because the benches read the built netlists and layout. Each run leaves its deck, log and waveforms under `build/signoff/`.
-
-The drawn core, while you work on it:
-
-| Command | What it does |
-|---|---|
-| `make layout` | runs `layout/athring_ring_core.tcl` in Magic |
-| `signoff run signoff/athring_ring_core.toml --only drc,lvs,pex` | DRC, LVS and extraction of the core, in under a minute |
-| `signoff extract signoff/athring_ring_core.toml athring_ring_core` | writes the extracted netlist to `build/extracted/athring_ring_core.spice` in seconds |
-
-The schematics open in the xschem GUI with `xschem --rcfile xschem/xschemrc xschem/athring_delay_cell.sch`.
+COST_PLACEHOLDER
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics and symbols, and `xschemrc`. `bias_cells.py` and `clock_cells.py` type out the regular ones, and are committed beside their output |
+| `xschem/` | leaf cells as xschem schematics and symbols, and `xschemrc`. `band_dac_cells.py` writes the band DAC, its unit and its base (`make schematics`). The other leaf cells are drawn |
 | `spice/` | hand-written levels above the leaves: athring_ring_core, athring_vco, athring, athring_tspc_div16, and the co-simulation harness of the band search |
 | `layout/` | the Magic Tcl script of the drawn ring core |
-| `rtl/` | band search in SystemVerilog |
-| `benches/` | ngspice testbenches, their shared fixture, and `post.py`, which turns their waveforms into figures |
-| `athring/` | waveform measurements |
+| `rtl/` | band search in SystemVerilog, and the behavioural view of the IP with its generated band grid |
+| `flow/` | OpenROAD flow settings, timing constraints of the band search, and the reader of its reports |
+| `benches/` | ngspice testbenches, their shared fixture, `post.py`, which turns their waveforms into figures, the model bench and its decks, and the logic bench's driver |
+| `athring/` | waveform measurements, the band search in Python, the model and the phase-noise estimate |
 | `signoff/` | the sign-off configurations (the whole IP, the drawn core, and the fast-hot crossing), the locked limits and the open items |
-| `scripts/` | netlisting, the crossings configuration, and the plots |
-| `tests/` | measurement tests, test inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, plots |
+| `scripts/` | netlisting, the crossings configuration, the logic bench's tables, the datasheet, and the plots |
+| `tests/` | tests of the measurements, the model, the search, the logic driver, the flow's reader and the datasheet, test inputs in `tests/cases/`, the logic testbenches in `tests/logic/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet and its plots, design review, design failures |
 
 ## Planted faults
 
@@ -184,6 +193,8 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and i
 | Fault | Configuration | Caught by |
 |---|---|---|
 | `tests/faults/dac_base_one_unit.patch`: the band DAC base written as one unit in place of five | `signoff/athring.toml` | startup_time, no settled start-up in band 0 |
+| `tests/faults/v2i_resistor_four_times.patch`: the V2I degeneration resistor four times too long | `signoff/athring.toml` | cal_targets, 9 and 11 of 21 targets placed at ss_000C_1v71 and tt_025C_1v80 in a run outside CI |
+| `tests/faults/logic_trial_compare_reversed.patch`: the band search keeps a trial whose count is at or above the target | `signoff/athring.toml` | logic_bench |
 | `tests/faults/layout_aux_unswapped.patch`: stage 3 of the drawn core reads its auxiliary inputs unswapped | `signoff/athring_ring_core.toml` | LVS |
 
 The project is licensed under the Apache License 2.0 (`LICENSE`), as the PDK is.

@@ -62,6 +62,16 @@ The remaining spread is set by the input pair and the ring, about 0.52% together
 
 **Outputs unknown until the first clock edge under co-simulation.** The Icarus bridge sets inputs to 0 before any process waits, so RST_N low at time 0 gave no falling edge. The internal resets are gated with RST_N in combinational logic that evaluates at time 0.
 
+**Behavioural view's search read one cycle late.** Its testbench waited on the reference edge and looked at CAL_DONE before that edge's own updates had landed, so a search that ended on the model's bound of 270 cycles read 271 once the view's band grid came from the model. The testbench now looks 1 ns after each edge, as the band search's own testbench does.
+
+## Model
+
+**Core table read slow from the running-ring pattern.** At ss_000C_1v71 the EN transmission gate between tref and the tail gates is weak. A run started from the pattern's common mode (vdd - 0.6 V) drops the ring's common mode at start-up, which kicks the tail gates down by about 8 mV, and they recover with a time constant near 4 ns. A short core run then read 0.43% slow at 229 uA, and at 283 uA found no settled periods. Each core run now starts from the pattern moved to the common mode extrapolated from the runs before it, and agrees with a 60 ns run within 0.04%. The transistor benches that start from the fixed pattern (band_steps, kvco) may carry part of that bias at ss_000C_1v71. They were not rerun with a moved pattern.
+
+**Search time one reference cycle short.** The Python search counted the wait for the count's acknowledge as ceil(4 T_div / T_ref) + 3 reference cycles. When DIV_OUT edges land on reference edges (band 8 at exactly 1.6 GHz in a scratch run of the logic bench), the RTL took one cycle more per trial, 270 against 269 cycles in 84 of 126 searches. The count is now floor(4 T_div / T_ref) + 4, the worst case.
+
+**Phase-noise estimate near -77 dBc/Hz, against the -88 dBc/Hz stretch goal.** The tail term dominates (-75.6 dBc/Hz at tt_025C_1v80 with the first filter, against -91.4 for the ring's own). Its largest source is the flicker noise of the tail array's reference diode (36 pA/rtHz of I_ref), then the bias mirror's filter resistor. The bias filter's pole was lowered from about 2 MHz to 0.5 MHz by four times the MIM capacitance (3.9 pF on each line), which gains 1.5 dB and slows the band and tuning currents' settling to 3.1 us at ss_100C_1v71. A pole of 0.25 MHz settles in 4.6 to 4.8 us, outside the search's 4 us wait, and even an ideal filter leaves about -78 dBc/Hz, because the diode and the tail units are past any filter. Reaching -88 needs about 19 times the gate area in the tail array's reference diode and units, which is a change to the drawn core.
+
 ## Layout
 
 **Lone gate contacts broke metal1 minimum area.** The kit's generator puts a contact at both ends of every finger, and the unused ones were lone metal islands (met1.6). Gates are contacted only on the side that the gate line uses, where the generator allows it (L of at least 0.26 um, or one finger). Short multi-finger devices, whose contacts alternate, are strapped on both sides and linked.
