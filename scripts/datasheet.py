@@ -217,7 +217,7 @@ def bench_table():
         for row in spec_rows(config):
             bench = "core_startup" if config == "athring_ring_core" else bench_of(row)
             rows.setdefault(bench, []).append(row["name"])
-    lines = ["| Bench | Deck | Runs | Rows | Time at tt |", "|---|---|---|---|---|"]
+    lines = ["| Bench | Deck | What it measures | Rows | Time at tt |", "|---|---|---|---|---|"]
     for bench, (deck, what) in BENCHES.items():
         config, folder = ("athring_ring_core", "startup") if bench == "core_startup" else ("athring", bench)
         folders = sorted((RUNS / config / "spec" / folder).glob("tt_025C_1v80*"))

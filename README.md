@@ -72,7 +72,20 @@ The plots are drawn with Debian's Python and matplotlib, which `make` installs w
 ### Benches
 
 <!-- benches begin -->
-The bench table is written by make datasheet from a named run.
+| Bench | Deck | What it measures | Rows | Time at tt |
+|---|---|---|---|---|
+| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 305 s |
+| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 135 s |
+| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 47 s |
+| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_time_fast_hot, startup_latch_fast_hot | 68 s |
+| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 55 s |
+| power | `benches/clock_1g2.sp` | the same run, supply power over whole periods | power | 58 s |
+| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 292 s |
+| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 2 s |
+| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 90 s |
+| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 5 s |
+| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 155 s |
+| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 27 s |
 <!-- benches end -->
 
 The drawn core, while you work on it:
@@ -100,7 +113,54 @@ It prints every band that the search can pick over the count phases, each with i
 ## Results
 
 <!-- results begin -->
-The results table is written by make datasheet from a named run.
+Figures from the make check run on commit 99e6474, which ran signoff run on each configuration.
+
+`signoff/athring.toml` ended SIGNOFF OPEN.
+
+| Row | Limit | Figure | Where | Source | State |
+|---|---|---|---|---|---|
+| band_low | at most 0.8 GHz | 0.6639 GHz | ff_000C_1v89 | extracted core | met |
+| band_high | at least 1.4 GHz | 1.53 GHz | ss_100C_1v71 | extracted core | met |
+| band_overlap | at least 10 % | 63.25 % | ss_100C_1v71 | extracted core | met |
+| band_monotonic | at least 0 % | 2.484 % | ss_000C_1v71 | extracted core | met |
+| band_monotonic_mismatch | at least 0 % | 2.508 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | 0.2869 GHz/V | ff_000C_1v89 | extracted core | met |
+| startup_time | at most 20 ns | 14.61 ns | ss_000C_1v71 band=0 | extracted core | met |
+| startup_latch | at most 0 | 0 | tt_025C_1v80 band=0 | extracted core | met |
+| cal_targets | at least 21 | 21 | tt_025C_1v80 | model | met |
+| cal_vctrl_low | at least 0.7 V | 0.7517 V | ss_100C_1v71 | model | met |
+| cal_vctrl_high | at most 1.1 V | 1.045 V | ss_000C_1v71 | model | met |
+| cal_time | at most 20 us | 12.4 us | ff_000C_1v89 | model | met |
+| model_fit | at most 3 % | 0.0419 % | ff_000C_1v89 | model against transistors | met |
+| phase_noise | at most -88 dBc/Hz | -75.7 dBc/Hz | ff_000C_1v89 | model | missed (stretch, gates nothing) |
+| duty | 45 to 55 % | 48.36 to 49 % | ff_000C_1v89 | extracted core | met |
+| duty_mismatch | 45 to 55 % | 45.96 to 51.6 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
+| power | at most 6 mW | 5.359 mW | tt_025C_1v80 | extracted core | met |
+| main_typical | 16 | 16 | tt_025C_1v80 | extracted core | met |
+| main | 16 | 16 | tt_025C_1v80 | extracted core | met |
+| main_band | at least 0 % | 4.616 % | ff_000C_1v89 | extracted core | met |
+| logic_bench | at most 0 | 0 | tt_025C_1v80 | RTL in Icarus | met |
+| logic_reset | at most 0 | 0 | tt_025C_1v80 | RTL in Icarus | met |
+| flow_setup | at least 0 ns | 1.492 ns | tt_025C_1v80 | routed logic | met |
+| flow_hold | at least 0 ns | 0.1214 ns | tt_025C_1v80 | routed logic | met |
+| flow_route | at most 0 | 0 | tt_025C_1v80 | routed logic | met |
+| flow_derate | at least 5 % | 5 % | tt_025C_1v80 | routed logic | met |
+| prescaler_band15 | 16 | 16 | tt_025C_1v80 | extracted core | met |
+| duty_sigma | at most 0.7 % | 0.9412 % | tt_025C_1v80, sigma of 12 samples | extracted core | missed, listed in signoff/pending |
+| bias_settle | at most 4 us | 3.106 us | ss_100C_1v71 | schematic | met |
+
+`signoff/athring_ring_core.toml` ended SIGNOFF PASS.
+
+| Row | Limit | Figure | Where | Source | State |
+|---|---|---|---|---|---|
+| core_startup | at most 20 ns | 15.44 ns | ss_100C_1v71 band=0 | extracted core alone | met |
+
+`signoff/athring_crossings.toml` ended SIGNOFF PASS.
+
+| Row | Limit | Figure | Where | Source | State |
+|---|---|---|---|---|---|
+| startup_time_fast_hot | at most 20 ns | 19.25 ns | ff_100C_1v71 band=0 | extracted core | met |
+| startup_latch_fast_hot | at most 0 | 0 | ff_100C_1v71 band=0 | extracted core | met |
 <!-- results end -->
 
 The ring core is its extracted layout (capacitance only) in every transistor bench and in the model's block simulations, and the other blocks are schematics with junction areas and the estimated loads of their routes (5 fF on each ring node, 10 fF on tref, 20 fF on CLK_OUT). signoff labels such a figure "schematic", because some cells of the bench have no layout. The netlists of the bands run and the model run at tt_025C_1v80 of that run were read: each holds the flat extracted `athring_ring_core`, 241 devices and 76 wiring capacitors, and no schematic delay cell. The model's DC sweep feeds the schematic tail array, which it lists beside the core for its reference diode.
@@ -168,7 +228,7 @@ The ring nodes carry about three times the 20 fF estimated before drawing. The M
 
 ### Cost
 
-COST_PLACEHOLDER
+`.ci/run` on a clean clone of commit 5447388 with an empty HOME passed in 17 minutes 36 seconds of wall time and 108 core-minutes (6451 s of user and 53 s of system CPU time) on 8 cores, against the 30-minute aim. `signoff/athring.toml` ended SIGNOFF OPEN with duty_sigma its only open item, `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, all four planted faults were caught, and the 262 tests passed. Its circuits, RTL and analog benches are those of 99e6474, whose run the tables above show. It differs in the logic bench's band tables and the behavioural view's grid, which 5447388 takes from the model, and logic_bench was met in both runs. On a machine with 2 cores the same 108 core-minutes should take about an hour (not run here). The model bench costs 50 to 110 core-seconds a corner, the flow about 4 core-minutes, and the logic bench a few seconds. One ngspice run of the VCO with its divider and the extracted core costs about 0.46 core-seconds per simulated ns (the kvco bench at tt_025C_1v80 on commit 1c4905e), and the benches step at most 10 ps.
 
 ## Files
 
