@@ -111,9 +111,12 @@ flow:
 
 # datasheet tables and plots, and the README's results and bench tables, from
 # the runs under build/signoff; RUN_NAME names that run in the documents
+# The name goes to the shell through the environment, so that quotes or
+# backquotes in it are never run as commands.
+datasheet: export RUN_NAME := $(RUN_NAME)
 datasheet: plot-tools
-	@test -n "$(RUN_NAME)" || { echo "name the run: make datasheet RUN_NAME='...'" >&2; exit 1; }
-	$(PLOT_PYTHON) scripts/datasheet.py --run "$(RUN_NAME)"
+	@test -n "$$RUN_NAME" || { echo "name the run: make datasheet RUN_NAME='...'" >&2; exit 1; }
+	$(PLOT_PYTHON) scripts/datasheet.py --run "$$RUN_NAME"
 
 clean:
 	rm -rf build

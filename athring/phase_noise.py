@@ -3,19 +3,14 @@
 import math
 import os
 import re
-import resource
-import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from athring import measure
+from athring import measure, spice
+from athring.spice import route_loads, run, write_deck
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-ROUTE_SOURCE = ROOT / "spice" / "athring_vco.spice"
 
 F0 = 1.2e9
 OFFSET = 1e6
@@ -42,17 +37,13 @@ SLOPE_SPREAD = 0.1
 ROLL_OFF = 30
 
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
-ERROR = re.compile(r"\berror\b|\bfailed\b|singular matrix|timestep too small|aborted|without convergence"
-                   r"|no ac value|not available|no such", re.IGNORECASE)
 VALUE = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
 SECTION = re.compile(r"^section\s+(\w+)\s*$")
-ROUTE = re.compile(r"^(cw_\S+)\s+(\S+)\s+vss\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-PLACEHOLDER = re.compile(r"@[A-Z_]+@|\$SIGNOFF_\w+")
 
 BLOCKS = {"xbias": "bias mirror", "xdac": "band DAC", "xv2i": "V2I", "xtail": "tail array"}
 
 
-class PhaseNoiseError(Exception):
+class PhaseNoiseError(spice.SpiceError):
     """A simulation or an output that can't give the estimate."""
 
 
@@ -302,60 +293,6 @@ def read_slope(path, start=SLOPE_FROM):
 
 
 # Decks and runs
-
-def route_loads(nodes, path=ROUTE_SOURCE):
-    """The VCO's estimated route capacitors on `nodes`, to ground."""
-    found = [(name, node, value) for name, node, value in ROUTE.findall(Path(path).read_text())
-             if node in nodes]
-    if {node for _, node, _ in found} != set(nodes):
-        raise PhaseNoiseError(f"{path}: no route load on {sorted(set(nodes) - {n for _, n, _ in found})}")
-    return "\n".join(f"{name} {node} 0 {value}" for name, node, value in found)
-
-
-def write_deck(folder, template, header, netlist, values):
-    text = (BENCHES / template).read_text()
-    text = text.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
-    text = text.replace("$ROOT", str(ROOT))
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", value)
-    left = PLACEHOLDER.findall(text)
-    if left:
-        raise PhaseNoiseError(f"{template}: {', '.join(sorted(set(left)))} left unfilled")
-    deck = Path(folder) / template
-    deck.write_text(text)
-    return deck
-
-
-def check_log(path):
-    """Fail on any error that ngspice printed, and on the KLU solver, which breaks .noise."""
-    text = Path(path).read_text(errors="replace")
-    if re.search(r"using klu", text, re.IGNORECASE):
-        raise PhaseNoiseError(f"{path}: ngspice used KLU, under which .noise is wrong")
-    errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not VALUE.match(line)]
-    if errors:
-        raise PhaseNoiseError(f"{path}: {errors[0]} ({len(errors)} error lines)")
-
-
-def run(deck):
-    """Run a deck in its folder on one thread, and return its core-seconds."""
-    deck = Path(deck)
-    log = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    start = time.monotonic()
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                    stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except OSError as error:
-        raise PhaseNoiseError(f"can't run ngspice: {error}") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"{deck.name}: {seconds:.1f} core-seconds, {time.monotonic() - start:.1f} s of wall time")
-    if result.returncode != 0:
-        raise PhaseNoiseError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
-    check_log(log)
-    return seconds
-
 
 @dataclass
 class Estimate:

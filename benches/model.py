@@ -1,11 +1,7 @@
 """Model bench of the athring VCO"""
 
 import os
-import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from athring import measure, model, phase_noise, search  # noqa: E402
+from athring import measure, model, phase_noise, search, spice  # noqa: E402
 from benches import post  # noqa: E402
 
 CORE_POINTS = 12
@@ -29,77 +25,25 @@ FIT_BAND = 8
 VCTRL_POINTS = 101
 
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
-ERROR = re.compile(r"^\s*(error\b|.*\bmeas\b.*\bfailed|.*timestep too small|.*aborted)", re.IGNORECASE)
-ROUTE = re.compile(r"^(cw_\S+)\s+(\S+)\s+vss\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-ROUTED_NODES = {"p1", "n1", "p2", "n2", "p3", "n3", "tref", "clk_out"}
+ROUTED_NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "tref", "clk_out"]
 
 
 class BenchError(Exception):
     """A simulation or a table that failed."""
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def route_loads(path=ROOT / "spice" / "athring_vco.spice"):
-    """The VCO's estimated route capacitors, to ground."""
-    found = ROUTE.findall(Path(path).read_text())
-    nodes = {node for _, node, _ in found}
-    if nodes != ROUTED_NODES:
+def route_loads(path=spice.ROUTE_SOURCE):
+    """Every estimated route load of the VCO, which the core runs must carry too."""
+    nodes = {node for _, node, _ in spice.ROUTE.findall(Path(path).read_text())}
+    if nodes != set(ROUTED_NODES):
         raise BenchError(f"{path}: route loads on {sorted(nodes)}, expected {sorted(ROUTED_NODES)}")
-    return "\n".join(f"{name} {node} 0 {value}" for name, node, value in found)
+    return spice.route_loads(ROUTED_NODES, path)
 
 
-def write_deck(folder, template, values=None):
-    """The template with its includes resolved and its placeholders filled."""
-    text = (ROOT / "benches" / template).read_text()
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        text = text.replace(f"${name}", setting(name))
-    text = text.replace("$ROOT", str(ROOT))
-    for key, value in (values or {}).items():
-        text = text.replace(f"@{key}@", value)
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise BenchError(f"{template}: placeholders {left} left unfilled")
-    deck = folder / template
-    deck.write_text(text)
-    return deck
-
-
-def log_errors(text):
-    return [line.strip() for line in text.splitlines() if ERROR.match(line)]
-
-
-class Runner:
-    """Runs ngspice decks in the run folder and keeps their cost."""
-
-    def __init__(self, folder):
-        self.folder = folder
-        self.core_seconds = 0.0
-        (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-
-    def __call__(self, deck):
-        log = deck.with_suffix(".log")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        start = time.monotonic()
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.core_seconds += seconds
-        print(f"{deck.name}: {seconds:.1f} core-seconds, {time.monotonic() - start:.1f} s of wall time")
-
-        # fail on the exit code or on any error that ngspice printed
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}; see {log}")
-        errors = log_errors(log.read_text(errors="replace"))
-        if errors:
-            raise BenchError(f"{deck.name}: {errors[0]} ({len(errors)} error lines); see {log}")
+def deck(folder, template, values=None):
+    """The template filled in for this corner's models and cells."""
+    return spice.write_deck(folder, template, spice.setting("SIGNOFF_HEADER"), spice.setting("SIGNOFF_NETLIST"),
+                            values or {})
 
 
 def reference_table(folder):
@@ -162,14 +106,15 @@ def fit_frequency(folder, vdd):
 
 
 def main():
-    folder = Path(setting("SIGNOFF_DIR"))
-    vdd = float(setting("SIGNOFF_VDD"))
+    folder = Path(spice.setting("SIGNOFF_DIR"))
+    vdd = float(spice.setting("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    run = Runner(folder)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    core_seconds = 0.0
 
     # sweep the reference current over every band and VCTRL
     print(f"model bench at {corner}")
-    run(write_deck(folder, "model_iref.sp"))
+    core_seconds += spice.run(deck(folder, "model_iref.sp"))
     reference, tref = reference_table(folder)
     model.write_reference(folder / "iref.csv", reference)
     print(f"I_ref {reference.currents.min():.4g} to {reference.currents.max():.4g} uA, "
@@ -177,7 +122,7 @@ def main():
 
     # time the ring core against reference current
     currents = core_currents(reference)
-    run(write_deck(folder, "model_core.sp", {
+    core_seconds += spice.run(deck(folder, "model_core.sp", {
         "ROUTES": route_loads(),
         "FIRST_STOP": f"{FIRST_STOP * 1e9:g}n",
         "PERIODS": str(CORE_PERIODS),
@@ -190,7 +135,7 @@ def main():
     # run the whole VCO, started at the core's common mode for its current
     current = reference(FIT_BAND, model.VCTRL_HOLD)
     shift = np.interp(np.log(current), np.log(currents), levels) - pattern_level(folder, currents[0])
-    run(write_deck(folder, "model_fit.sp", {"SHIFT": f"{shift:.4f}"}))
+    core_seconds += spice.run(deck(folder, "model_fit.sp", {"SHIFT": f"{shift:.4f}"}))
     measured, fit_time, periods = fit_frequency(folder, vdd)
     predicted = behaviour.frequency(FIT_BAND, model.VCTRL_HOLD)
     error = 100 * abs(predicted - measured) / measured
@@ -219,7 +164,7 @@ def main():
     # report the cost and the figures
     print(f"simulated {(core_time + fit_time) * 1e9:.4g} ns of transient "
           f"({core_time * 1e9:.4g} ns core, {fit_time * 1e9:.4g} ns VCO) and a DC sweep "
-          f"in {run.core_seconds:.1f} core-seconds")
+          f"in {core_seconds:.1f} core-seconds")
     for name, value in model.figures(targets).items():
         print(f"{name} = {value:.6g}")
     print(f"freq_error_pct = {error:.4g}")
@@ -232,7 +177,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model.ModelError, measure.MeasureError, search.SearchError,
-            phase_noise.PhaseNoiseError) as error:
+    except (BenchError, model.ModelError, measure.MeasureError, search.SearchError, spice.SpiceError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -357,34 +357,3 @@ def test_core_table_missing_a_run_fails(tmp_path):
     write_ring(tmp_path / "core_50u.txt", 0.5e9, 20e-9)
     with pytest.raises(bench.BenchError, match="expected"):
         bench.core_table(tmp_path, [50, 200])
-
-
-# ngspice runs
-
-def test_log_errors_catch_a_failed_measure_but_not_a_note():
-    log = "\n".join([
-        "Note: Dynamic gmin stepping failed",
-        "span = 1.2e-09",
-        "Error: measure  span  trig(TRIG) : out of interval",
-        " meas tran span trig ring val=0 rise=3 targ ring val=0 rise=5 failed!",
-        "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
-    ])
-    assert len(bench.log_errors(log)) == 3
-    assert bench.log_errors("Note: Dynamic gmin stepping failed\nspan = 1.2e-09") == []
-
-
-def test_a_deck_with_a_failed_measure_stops_the_bench(tmp_path):
-    deck = tmp_path / "short.sp"
-    deck.write_text("""short record
-v1 a 0 sin(0 1 1g)
-r1 a 0 1k
-.control
-tran 10p 1n
-meas tran span trig v(a) val=0 rise=3 targ v(a) val=0 rise=5
-.endc
-.end
-""")
-    run = bench.Runner(tmp_path)
-    with pytest.raises(bench.BenchError, match="measure"):
-        run(deck)
-    assert run.core_seconds > 0

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from athring import phase_noise  # noqa: E402
+from athring import phase_noise, spice  # noqa: E402
 from athring.phase_noise import PhaseNoiseError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "phase_noise"
@@ -212,27 +212,6 @@ def test_slope_refuses_a_garbled_record(tmp_path):
 
 # decks and runs
 
-@pytest.mark.parametrize("template, keys", [
-    ("model_noise_tail.sp", {"BAND", "VCTRL", "OFFSET", "ROUTES"}),
-    ("model_noise_ring.sp", {"IREF", "POINTS", "LOW", "HIGH", "ROUTES"}),
-    ("model_noise_slope.sp", {"IREF", "STOP", "STEP", "ROUTES"}),
-])
-def test_templates_take_exactly_the_values_given(tmp_path, template, keys):
-    text = (ROOT / "benches" / template).read_text()
-    assert set(re.findall(r"@([A-Z_]+)@", text)) == keys
-    deck = phase_noise.write_deck(tmp_path, template, "header.spice", "cells.spice", {key: "1" for key in keys})
-    assert "$SIGNOFF" not in deck.read_text()
-    with pytest.raises(PhaseNoiseError, match="left unfilled"):
-        phase_noise.write_deck(tmp_path, template, "header.spice", "cells.spice", {"ROUTES": ""})
-
-
-def test_route_loads_of_the_vco():
-    routes = phase_noise.route_loads(["p3", "n3", "tref"])
-    assert routes.splitlines() == ["cw_p3 p3 0 5f", "cw_n3 n3 0 5f", "cw_tref tref 0 10f"]
-    with pytest.raises(PhaseNoiseError):
-        phase_noise.route_loads(["nowhere"])
-
-
 RESISTOR_DECK = """resistor noise
 .temp 27
 v1 in 0 dc 0 ac 1
@@ -252,35 +231,7 @@ def test_ngspice_noise_is_a_density_in_volts(tmp_path):
     # where a power density would read 1.658e-17
     deck = tmp_path / "resistor.sp"
     deck.write_text(RESISTOR_DECK.format(options=""))
-    phase_noise.run(deck)
+    spice.run(deck)
     values = phase_noise.read_printed(tmp_path / "values.txt")[""]
     assert phase_noise.number(values, "onoise_spectrum", deck) == pytest.approx(4.0714e-9, rel=1e-3)
     assert phase_noise.number(values, "onoise_r1_thermal", deck) == pytest.approx(4.0714e-9, rel=1e-3)
-
-
-def test_klu_is_refused(tmp_path):
-    deck = tmp_path / "resistor.sp"
-    deck.write_text(RESISTOR_DECK.format(options=".options klu"))
-    with pytest.raises(PhaseNoiseError):
-        phase_noise.run(deck)
-
-
-def test_a_failed_simulation_is_refused(tmp_path):
-    deck = tmp_path / "broken.sp"
-    deck.write_text(RESISTOR_DECK.format(options="xmissing out 0 nosuchcell"))
-    with pytest.raises(PhaseNoiseError):
-        phase_noise.run(deck)
-
-
-@pytest.mark.parametrize("text", [
-    "Using KLU as Direct Linear Solver\n",
-    "Error: no such vector onoise_spectrum\n",
-    "doAnalyses: Too many iterations without convergence\n",
-])
-def test_log_errors_are_refused(tmp_path, text):
-    (tmp_path / "run.log").write_text("Circuit: noise\n" + text)
-    with pytest.raises(PhaseNoiseError):
-        phase_noise.check_log(tmp_path / "run.log")
-    (tmp_path / "clean.log").write_text("Circuit: noise\nUsing SPARSE 1.3 as Direct Linear Solver\n"
-                                        "onoise.m.xerror.msky130_fd_pr__nfet_01v8 = 1.0e-12\n")
-    phase_noise.check_log(tmp_path / "clean.log")

@@ -26,8 +26,8 @@ about 1.2 V at tt} 720 -100 0 0 0.3 0.3 {}
 T {matches M6} 720 150 0 0 0.3 0.3 {}
 T {matches M7} 720 290 0 0 0.3 0.3 {}
 T {matches R1} 880 110 0 0 0.3 0.3 {}
-T {same ratio as M6, M7} 1320 -330 0 0 0.3 0.3 {}
-T {same ratio as M6, M7} 1320 -170 0 0 0.3 0.3 {}
+T {as M6, M7: twice minimum for matching} 1320 -330 0 0 0.3 0.3 {}
+T {as M6, M7: twice minimum for matching} 1320 -170 0 0 0.3 0.3 {}
 T {matches M8} 1320 150 0 0 0.3 0.3 {}
 T {matches M9} 1320 290 0 0 0.3 0.3 {}
 T {Cross-coupled pair: x2p and x2n cross at mid-supply} 1560 -620 0 0 0.3 0.3 {}
@@ -39,7 +39,7 @@ T {matches M20} 2160 -90 0 0 0.3 0.3 {}
 T {matches M21} 2160 50 0 0 0.3 0.3 {}
 T {divider clk and 20 fF. No copy
 on x2n, which centres the duty} 2520 -330 0 0 0.3 0.3 {}
-T {divider clk and 20 fF} 2520 -170 0 0 0.3 0.3 {}
+T {divider clk and 20 fF, doubled with M8, M9} 2520 -170 0 0 0.3 0.3 {}
 N -880 -440 -880 -130 {lab=vdd}
 N -880 -130 -880 -100 {lab=vdd}
 N -880 -70 -880 10 {lab=vbp}

@@ -105,3 +105,5 @@ The remaining spread is set by the input pair and the ring, about 0.52% together
 **Control-voltage trim divided by zero.** When the secant trim in the duty testbench hit 1.2 GHz exactly, its next pass repeated the same run and divided by a zero frequency difference (mismatch sample 12 at tt). The trim now stops once successive frequencies agree within 1 kHz.
 
 **Band change read at power-up.** The top testbench counted the buffers rising with the supply as a change of BAND[3]. The first 10 ns are ignored.
+
+**Datasheet target ran its run name as a command.** `make datasheet` put RUN_NAME inside double quotes in its recipe, so a name holding backquoted text (`.ci/run`) was run by the shell. On a scratch clone this started a second CI run, which emptied that clone's results before the datasheet could read them. The name now reaches the shell through the environment, and a name with backquotes is written as it stands.
