@@ -16,8 +16,12 @@ rctrl vc_src vctrl 1k
 ven en_src 0 pwl(0 {(enable_at > 0) ? 0 : vdd} {max(enable_at, 1p)} {(enable_at > 0) ? 0 : vdd} {max(enable_at, 1p) + 100p} {vdd})
 ren en_src en 200
 
+* power-down held low by a logic driver
+vpd pd_src 0 0
+rpd pd_src pd 200
+
 * device under test
-xdut vctrl b0 b1 b2 b3 en ibias clk_out div_out vdd 0 athring
+xdut vctrl b0 b1 b2 b3 en pd ibias clk_out div_out vdd 0 athring
 
 * estimated load of the pin that takes DIV_OUT
 cdiv div_out 0 12f

@@ -32,7 +32,7 @@ rt1 0 t1 1k
 rt0 0 t0 1k
 
 * band search driving the DAC bits through kit buffers
-xlogic ref_clk rst_n en div_out t5 t4 t3 t2 t1 t0 band_ovr bs3 bs2 bs1 bs0
+xlogic ref_clk rst_n pd en div_out t5 t4 t3 t2 t1 t0 band_ovr bs3 bs2 bs1 bs0
 + b3 b2 b1 b0 cal_busy cal_done cal_fail vdd 0 athring_band_search_cosim
 
 * estimated loads on the status outputs

@@ -5,6 +5,7 @@
 module athring_band_search (
     input  logic       clk_ref,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic       en,
     input  logic       div_out,
     input  logic [5:0] target,
@@ -34,17 +35,22 @@ module athring_band_search (
 
   // Reference domain
 
+  // Hold reset while powered down
+  logic reset_n;
+
+  always_comb reset_n = rst_n & ~pd;
+
   // Release reset on the reference clock
   logic ref_reset_meta, ref_reset_done, ref_rst_n;
 
-  always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n) {ref_reset_done, ref_reset_meta} <= 2'b00;
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) {ref_reset_done, ref_reset_meta} <= 2'b00;
     else        {ref_reset_done, ref_reset_meta} <= {ref_reset_meta, 1'b1};
 
   // Gate with rst_n as well, so reset asserts at once. Written as always_comb
   // because that runs at time 0: a simulator that starts with rst_n already low
   // (d_cosim does) then still sees this net fall.
-  always_comb ref_rst_n = ref_reset_done & rst_n;
+  always_comb ref_rst_n = ref_reset_done & reset_n;
 
   // Synchronise control inputs
   logic [1:0] en_sync, ovr_sync;
@@ -259,11 +265,11 @@ module athring_band_search (
   // Release reset on the divider clock
   logic div_reset_meta, div_reset_done, div_rst_n;
 
-  always_ff @(posedge div_out or negedge rst_n)
-    if (!rst_n) {div_reset_done, div_reset_meta} <= 2'b00;
+  always_ff @(posedge div_out or negedge reset_n)
+    if (!reset_n) {div_reset_done, div_reset_meta} <= 2'b00;
     else        {div_reset_done, div_reset_meta} <= {div_reset_meta, 1'b1};
 
-  always_comb div_rst_n = div_reset_done & rst_n;
+  always_comb div_rst_n = div_reset_done & reset_n;
 
   // Synchronise gate and request
   logic [1:0] gate_sync, req_sync;

@@ -41,6 +41,7 @@ module athring (
   athring_band_search search (
       .clk_ref (REF_CLK),
       .rst_n   (RST_N),
+      .pd      (1'b0),
       .en      (EN),
       .div_out (DIV_OUT),
       .target  (TARGET),

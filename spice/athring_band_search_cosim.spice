@@ -1,17 +1,17 @@
 * Band search in Icarus, driving kit buffers
 
-.subckt athring_band_search_cosim ref_clk rst_n en div_out t5 t4 t3 t2 t1 t0 band_ovr bs3 bs2 bs1 bs0
+.subckt athring_band_search_cosim ref_clk rst_n pd en div_out t5 t4 t3 t2 t1 t0 band_ovr bs3 bs2 bs1 bs0
 + band3 band2 band1 band0 cal_busy cal_done cal_fail vdd vss
 
 * Slice inputs at half supply
-ain [ref_clk rst_n en div_out t5 t4 t3 t2 t1 t0 band_ovr bs3 bs2 bs1 bs0]
-+ [d_ref_clk d_rst_n d_en d_div_out d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_band_ovr d_bs3 d_bs2 d_bs1 d_bs0]
+ain [ref_clk rst_n pd en div_out t5 t4 t3 t2 t1 t0 band_ovr bs3 bs2 bs1 bs0]
++ [d_ref_clk d_rst_n d_pd d_en d_div_out d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_band_ovr d_bs3 d_bs2 d_bs1 d_bs0]
 + band_search_in
 .model band_search_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Run the RTL, with inputs and outputs in module port order. The output
 * delay stands for a kit flip-flop's clock to output, in place of the 1 ns default.
-alogic [d_ref_clk d_rst_n d_en d_div_out d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_band_ovr d_bs3 d_bs2 d_bs1 d_bs0]
+alogic [d_ref_clk d_rst_n d_pd d_en d_div_out d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_band_ovr d_bs3 d_bs2 d_bs1 d_bs0]
 + [d_band3 d_band2 d_band1 d_band0 d_cal_busy d_cal_done d_cal_fail] band_search_rtl
 .model band_search_rtl d_cosim delay=300p simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/athring_band_search.vvp"]

@@ -1,6 +1,6 @@
 * athring voltage-controlled oscillator
 
-.subckt athring_vco vctrl b0 b1 b2 b3 en ibias clk_out vdd vss
+.subckt athring_vco vctrl b0 b1 b2 b3 en pd ibias clk_out vdd vss
 
 * bias and tail reference currents
 xbias ibias vbn vbp vbpc vdd vss athring_bias_mirror

@@ -18,6 +18,7 @@ module tb_band_search;
 
   logic       clk_ref = 1'b0;
   logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
   logic       en = 1'b0;
   logic [5:0] target = 6'd40;
   logic       band_ovr = 1'b0;
