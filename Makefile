@@ -33,11 +33,16 @@ layout-png: layout
 	klayout -zz -r scripts/plot_layout.py
 
 # compile the band search for co-simulation
-rtl: build/rtl/athring_band_search.vvp
+rtl: build/rtl/athring_band_search.vvp build/rtl/athring_search_probe.vvp
 
 build/rtl/athring_band_search.vvp: rtl/athring_band_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the band search inside a probe that brings out its count, for the search benches
+build/rtl/athring_search_probe.vvp: benches/search_probe.sv rtl/athring_band_search.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 # run the whole circuit at one corner and print its figures
 sim: build

@@ -272,3 +272,47 @@ def settle_time(time, value, start, tolerance=0.01, tail=0.1):
     if time[last] >= time[-1] - tail * (time[-1] - time[0]):
         raise MeasureError("still outside the tolerance at the end of the record")
     return time[last + 1] - start
+
+
+def sample(time, value, at):
+    """Value at time `at`, linearly interpolated, inside the record."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.4g} s lies outside the record")
+    return float(np.interp(at, time, value))
+
+
+def bus_value(levels, threshold):
+    """Unsigned value of a bus from its bit levels, most significant first."""
+    if len(levels) == 0:
+        raise MeasureError("a bus with no bits")
+    value = 0
+    for level in levels:
+        if not math.isfinite(level):
+            raise MeasureError(f"bit level {level} is not a number")
+        value = 2 * value + (1 if level > threshold else 0)
+    return value
+
+
+def expected_count(clock_hz, reference_period, gate_cycles=32, divide=16):
+    """Divided-clock edges that a gate of `gate_cycles` reference periods holds on average."""
+    if not (clock_hz > 0 and reference_period > 0 and math.isfinite(clock_hz * reference_period)):
+        raise MeasureError(f"no count for {clock_hz} Hz against a {reference_period} s reference")
+    return gate_cycles * reference_period * clock_hz / divide
+
+
+def half_steps_off(measured, band, table):
+    """Distance of `measured` from `table[band]` in half band steps.
+
+    The step is the one toward the side the measurement lies on, or the only
+    one at either end of the table.
+    """
+    if not 0 <= band < len(table) or len(table) < 2:
+        raise MeasureError(f"band {band} is not in a table of {len(table)} bands")
+    error = measured - table[band]
+    if (error > 0 and band < len(table) - 1) or band == 0:
+        step = table[band + 1] - table[band]
+    else:
+        step = table[band] - table[band - 1]
+    if not step > 0:
+        raise MeasureError(f"bands {band} and its neighbour do not rise in frequency")
+    return abs(error) / (step / 2)

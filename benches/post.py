@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from athring import measure  # noqa: E402
+from athring import measure, search as band_search  # noqa: E402
+from benches import logic  # noqa: E402
 
 BAND_COUNT = 16
 KVCO_CONTROLS = 5
@@ -210,7 +211,106 @@ def tail_sweep(folder, vdd):
     print(f"sweep_points = {len(found)}")
 
 
+SEARCH_SIGNALS = ("clock", "reference", "reset", "b3", "b2", "b1", "b0", "busy", "done", "fail",
+                  "t5", "t4", "t3", "t2", "t1", "t0",
+                  "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "taken")
+# ignore the buffers rising with the supply at power-up
+AWAKE = 10e-9
+
+
+def read_search(folder, vdd):
+    """The search record by signal name, with its reference period."""
+    time, values = measure.read_wrdata(folder / "search.txt", len(SEARCH_SIGNALS))
+    record = dict(zip(SEARCH_SIGNALS, values))
+    reference_edges = measure.crossings(time, record["reference"], vdd / 2, "rise")
+    if len(reference_edges) < 3:
+        raise measure.MeasureError(f"{len(reference_edges)} reference edges in the record")
+    period = (reference_edges[-1] - reference_edges[0]) / (len(reference_edges) - 1)
+    return time, record, period
+
+
+def bus_at(time, record, names, at, vdd):
+    return measure.bus_value([measure.sample(time, record[name], at) for name in names], vdd / 2)
+
+
+def model_table():
+    """Band frequencies at 0.9 V from the model, as the logic bench reads them, in Hz."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise measure.MeasureError("SIGNOFF_CORNER is not set")
+    path = logic.CASES / f"{corner}.csv"
+    try:
+        return [f_ghz * 1e9 for f_ghz in logic.read_table(path)], path
+    except (OSError, logic.LogicError) as error:
+        raise measure.MeasureError(f"no model band table for {corner}: {error}") from error
+
+
+def window_frequency(time, clock, start, stop, vdd):
+    edges = measure.crossings(time, clock, vdd / 2, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 5:
+        raise measure.MeasureError(f"{len(edges)} CLK_OUT edges from {start:.4g} to {stop:.4g} s")
+    return measure.frequency(edges)
+
+
+def search(folder, vdd):
+    time, record, period = read_search(folder, vdd)
+    table, source = model_table()
+    released = measure.single_crossing(time, record["reset"], vdd / 2, "rise")
+    target = bus_at(time, record, ("t5", "t4", "t3", "t2", "t1", "t0"), time[-1], vdd)
+    print(f"reference {1e-6 / period:.4g} MHz, TARGET {target}, reset released at {released * 1e9:.4g} ns")
+
+    # first count that the reference domain takes
+    taken = measure.crossings(time, record["taken"], vdd / 2, "rise")
+    taken = taken[taken > released]
+    if len(taken) == 0:
+        raise measure.MeasureError("no count was returned within the record")
+    at = taken[0]
+    count = bus_at(time, record, ("c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0"), at + period / 4, vdd)
+    band = bus_at(time, record, ("b3", "b2", "b1", "b0"), at, vdd)
+
+    # the same count from the transistors' own frequency during the gate
+    gate = band_search.read_constants()["GATE_CYCLES"]
+    clock = window_frequency(time, record["clock"], at - (gate + 4) * period, at - 4 * period, vdd)
+    expected = measure.expected_count(clock, period, gate, band_search.DIVIDE)
+    predicted = measure.expected_count(table[band], period, gate, band_search.DIVIDE)
+    print(f"trial band {band}: count {count} taken at {(at - released) * 1e6:.4g} us after reset release")
+    print(f"CLK_OUT {clock / 1e9:.5g} GHz in the gate, {expected:.3f} counts expected from it")
+    print(f"model {table[band] / 1e9:.5g} GHz in band {band} at 0.9 V ({source.name}), {predicted:.3f} counts")
+    print(f"count = {count}")
+    print(f"count_error = {abs(count - predicted):.4g}")
+
+
+def search_full(folder, vdd):
+    time, record, period = read_search(folder, vdd)
+    table, source = model_table()
+    released = measure.single_crossing(time, record["reset"], vdd / 2, "rise")
+    target = bus_at(time, record, ("t5", "t4", "t3", "t2", "t1", "t0"), time[-1], vdd)
+    awake = time > AWAKE
+    failed = int(record["fail"][awake].max() > vdd / 2)
+
+    # end of the search
+    done = measure.crossings(time[awake], record["done"][awake], vdd / 2, "rise")
+    if len(done) != 1:
+        raise measure.MeasureError(f"CAL_DONE rose {len(done)} times, expected once")
+    band = bus_at(time, record, ("b3", "b2", "b1", "b0"), done[0], vdd)
+    allowed = band_search.allowed_bands([f / 1e9 for f in table], target)
+    print(f"reference {1e-6 / period:.4g} MHz, TARGET {target}; model bands for it {allowed} ({source.name})")
+
+    # frequency once the band is kept, against the model at 0.9 V
+    clock = window_frequency(time, record["clock"], done[0] + 50e-9, time[-1], vdd)
+    off = measure.half_steps_off(clock, band, table)
+    print(f"band {band}: CLK_OUT {clock / 1e9:.5g} GHz against the model's {table[band] / 1e9:.5g} GHz")
+    print(f"cal_done_us = {(done[0] - released) * 1e6:.4g}")
+    print(f"cal_fail = {failed}")
+    print(f"band = {band}")
+    print(f"band_allowed = {int(band in allowed)}")
+    print(f"half_steps_off = {off:.4g}")
+
+
 BENCHES = {
+    "search": search,
+    "search_full": search_full,
     "bias_settle": bias_settle,
     "tail_sweep": tail_sweep,
     "bands": bands,
