@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Debian's interpreter, where the plots find Debian's matplotlib
 PLOT_PYTHON ?= /usr/bin/python3
 
-.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim test check crossings sweep logic logic-tables datasheet clean
+.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim search test check crossings sweep logic logic-tables datasheet clean
 
 all: build
 
@@ -44,9 +44,17 @@ build/rtl/athring_search_probe.vvp: benches/search_probe.sv rtl/athring_band_sea
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# run the whole circuit at one corner and print its figures
+# run the whole circuit at one corner and print its figures: the search's
+# first trial on transistors, then the override and the hand-over to band 1000
 sim: build
+	signoff sim signoff/athring.toml search --corner $(CORNER)
 	signoff sim signoff/athring.toml top --corner $(CORNER)
+
+# the whole band search at 25 MHz to CAL_DONE at the four corners, outside CI
+# (about 100 core-minutes a corner, one core each)
+SEARCH_CORNERS ?= tt_025C_1v80,ss_100C_1v71,ff_000C_1v89,ss_000C_1v71
+search: build
+	signoff sim signoff/athring.toml search_full --corner $(SEARCH_CORNERS) -j 4 --out build/search
 
 # measurement tests
 test:

@@ -293,7 +293,8 @@ def search_full(folder, vdd):
     done = measure.crossings(time[awake], record["done"][awake], vdd / 2, "rise")
     if len(done) != 1:
         raise measure.MeasureError(f"CAL_DONE rose {len(done)} times, expected once")
-    band = bus_at(time, record, ("b3", "b2", "b1", "b0"), done[0], vdd)
+    # BAND takes its final value on the same reference edge as CAL_DONE
+    band = bus_at(time, record, ("b3", "b2", "b1", "b0"), done[0] + period / 4, vdd)
     allowed = band_search.allowed_bands([f / 1e9 for f in table], target)
     print(f"reference {1e-6 / period:.4g} MHz, TARGET {target}; model bands for it {allowed} ({source.name})")
 

@@ -50,7 +50,7 @@ cfail cal_fail 0 5f
 
 .control
 save clk_out ref_clk rst_n b3 b2 b1 b0 cal_busy cal_done cal_fail t5 t4 t3 t2 t1 t0 count7 count6 count5 count4 count3 count2 count1 count0 count_taken
-tran 10p $&stop_time
-linearize 20p
+tran 20p $&stop_time 0 10p
+linearize
 wrdata search.txt v(clk_out) v(ref_clk) v(rst_n) v(b3) v(b2) v(b1) v(b0) v(cal_busy) v(cal_done) v(cal_fail) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(count_taken)
 .endc

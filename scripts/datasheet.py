@@ -187,6 +187,17 @@ def results_table(config):
     return verdict, "\n".join(lines)
 
 
+def bound_labels(row, found):
+    """Where each figure was taken, naming the two bounds of a 3-sigma row."""
+    places = [entry["where"] for entry in found]
+    if row.get("statistic") != "3sigma":
+        return places
+    if len(found) != 2 or places[0] != places[1]:
+        raise DatasheetError(f"{row['name']}: a 3-sigma row needs its two bounds at one place, got {places}")
+    low = min(range(2), key=lambda k: found[k]["value"])
+    return [f"{place}, mean {'-' if k == low else '+'} 3 sigma" for k, place in enumerate(places)]
+
+
 def corner_table(config):
     _, status = read_status(config)
     values = read_values(config)
@@ -196,8 +207,9 @@ def corner_table(config):
         state = state_of(status.get(row["name"]), row)
         if not found:
             lines.append(f"| {row['name']} | {limit_text(row)} | | none | {source_of(row, config)} | {state} |")
-        for entry in found:
-            lines.append(f"| {row['name']} | {limit_text(row)} | {entry['where']} | "
+            continue
+        for entry, where in zip(found, bound_labels(row, found)):
+            lines.append(f"| {row['name']} | {limit_text(row)} | {where} | "
                          f"{figure_text(entry['value'], entry['unit'])} | {source_of(row, config)} | {state} |")
     return "\n".join(lines)
 

@@ -83,3 +83,23 @@ def test_kvco_steps_read_and_fail(tmp_path, monkeypatch):
     (folder / "post.log").write_text("0.5 to 0.7 V: 0.17 GHz/V\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.kvco_steps("tt")
+
+
+# name the lower and upper bound of a 3-sigma row, in either order
+@pytest.mark.parametrize("order", [1, -1])
+def test_three_sigma_bounds_are_labelled(order):
+    found = entries(("tt, 3sigma of 12 samples", 2.997), ("tt, 3sigma of 12 samples", 2.508))[::order]
+    labels = datasheet.bound_labels({"name": "r", "statistic": "3sigma"}, found)
+    by_value = dict(zip((entry["value"] for entry in found), labels))
+    assert by_value[2.508] == "tt, 3sigma of 12 samples, mean - 3 sigma"
+    assert by_value[2.997] == "tt, 3sigma of 12 samples, mean + 3 sigma"
+
+
+def test_three_sigma_row_with_one_bound_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bound_labels({"name": "r", "statistic": "3sigma"}, entries(("tt", 2.5)))
+
+
+def test_other_rows_keep_their_place():
+    found = entries(("tt", 0.5), ("ff", 0.6))
+    assert datasheet.bound_labels({"name": "r"}, found) == ["tt", "ff"]
