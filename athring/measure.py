@@ -316,3 +316,21 @@ def half_steps_off(measured, band, table):
     if not step > 0:
         raise MeasureError(f"bands {band} and its neighbour do not rise in frequency")
     return abs(error) / (step / 2)
+
+
+def capacitance(time, voltage, current, start, stop):
+    """Capacitance that draws `current` into a node driven to `voltage`.
+
+    A least-squares fit of i = C dv/dt + G (v - mean) + I0 over the window,
+    so a conductance or a DC current into the node does not bias C.
+    """
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("fewer than ten samples in the fitting window")
+    t, v, i = time[window], voltage[window], current[window]
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))) or np.ptp(v) < 1e-6:
+        raise MeasureError("the node voltage does not move in the fitting window")
+    slope = np.gradient(v, t)
+    basis = np.vstack([slope, v - v.mean(), np.ones_like(v)]).T
+    fit, *_ = np.linalg.lstsq(basis, i, rcond=None)
+    return float(fit[0])

@@ -166,3 +166,21 @@ def test_whole_search_without_cal_done_fails(tmp_path, table):
     write_record(tmp_path, target=48, taken_at=2e-6, length=3e-6, reference_hz=25e6)
     with pytest.raises(measure.MeasureError):
         post.search_full(tmp_path, VDD)
+
+
+# the input-load fit, on a node of known capacitance and conductance
+def test_capacitance_of_a_known_node():
+    time = np.linspace(0, 5e-9, 5001)
+    voltage = 1.2 + 0.2 * np.sin(2 * np.pi * 1.2e9 * time)
+    current = 14e-15 * np.gradient(voltage, time) + 20e-6 * (voltage - 1.2) + 3e-6
+    assert measure.capacitance(time, voltage, current, 1e-9, 5e-9) == pytest.approx(14e-15, rel=1e-3)
+    # the current drawn the other way gives a negative capacitance, not the same one
+    assert measure.capacitance(time, voltage, -current, 1e-9, 5e-9) == pytest.approx(-14e-15, rel=1e-3)
+
+
+def test_capacitance_of_a_still_node_fails():
+    time = np.linspace(0, 5e-9, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.capacitance(time, np.ones_like(time), np.zeros_like(time), 1e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.capacitance(time, np.ones_like(time), np.zeros_like(time), 6e-9, 7e-9)
