@@ -309,7 +309,29 @@ def search_full(folder, vdd):
     print(f"half_steps_off = {off:.4g}")
 
 
+# whole periods of the 1.2 GHz drive fitted, after the first few
+LOAD_PERIODS = 6
+LOAD_FREQUENCY = 1.2e9
+
+
+def input_load(folder, vdd):
+    time, values = measure.read_wrdata(folder / "load.txt", 8)
+    stop = time[-1]
+    start = stop - LOAD_PERIODS / LOAD_FREQUENCY
+    if start < 2 / LOAD_FREQUENCY:
+        raise measure.MeasureError("the record is too short for the load fit")
+    loads = {}
+    for name, k in (("buffer p", 0), ("buffer n", 2), ("dummy p", 4), ("dummy n", 6)):
+        loads[name] = measure.capacitance(time, values[k], values[k + 1], start, stop)
+        print(f"{name} input: {loads[name] * 1e15:.3f} fF")
+    difference = max(abs(loads[f"dummy {side}"] - loads[f"buffer {side}"]) for side in "pn")
+    print(f"buffer_ff = {1e15 * (loads['buffer p'] + loads['buffer n']) / 2:.4g}")
+    print(f"dummy_ff = {1e15 * (loads['dummy p'] + loads['dummy n']) / 2:.4g}")
+    print(f"difference_ff = {difference * 1e15:.4g}")
+
+
 BENCHES = {
+    "input_load": input_load,
     "search": search,
     "search_full": search_full,
     "bias_settle": bias_settle,
