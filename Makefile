@@ -11,7 +11,7 @@ PLOT_PYTHON ?= /usr/bin/python3
 
 all: build
 
-build: netlists core rtl layout
+build: netlists core rtl gates layout
 
 # netlist the xschem leaf cells
 netlists:
@@ -32,17 +32,28 @@ layout:
 layout-png: layout
 	klayout -zz -r scripts/plot_layout.py
 
-# compile the band search for co-simulation
+# compile the band search for co-simulation, with the kit's functional models
+# of its clock gates read as libraries, so that only the cells in use load
+CELL_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS = -DFUNCTIONAL -DUNIT_DELAY=\#0 -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v
+
 rtl: build/rtl/athring_band_search.vvp build/rtl/athring_search_probe.vvp
 
 build/rtl/athring_band_search.vvp: rtl/athring_band_search.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 $(CELL_MODELS) -o $@ $<
 
 # the band search inside a probe that brings out its count, for the search benches
 build/rtl/athring_search_probe.vvp: benches/search_probe.sv rtl/athring_band_search.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 $(CELL_MODELS) -o $@ $^
+
+# synthesise the band search to kit cells at tt, for the logic's share of the power bench
+.PHONY: gates
+gates: build/gates/athring_band_search.v
+
+build/gates/athring_band_search.v: rtl/athring_band_search.sv scripts/gate_netlist.py
+	$(PYTHON) scripts/gate_netlist.py --out build/gates
 
 # run the whole circuit at one corner and print its figures: the search's
 # first trial on transistors, then the override and the hand-over to band 1000

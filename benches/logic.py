@@ -38,11 +38,12 @@ PHASE_FRACTION = 0.3
 TIE_TABLE = "edge_tie"
 TIE_PHASES = 8
 
-# Reference edges from each event to the start of the initial wait. EN and
-# BAND_OVR cross two flip-flops and are decoded on the third edge, and TARGET
-# needs one more edge for its agreement check. An event "skew" changes TARGET
-# across a sampling edge and has no bound.
-EVENT_EDGES = {"reset": search.START_CYCLES, "en": 3, "ovr": 3, "target": 4, "skew": None}
+# Reference edges from each event to the start of the initial wait. PD falling
+# releases reset as RST_N does. EN and BAND_OVR cross two flip-flops and are
+# decoded on the third edge, and TARGET needs one more edge for its agreement
+# check. An event "skew" changes TARGET across a sampling edge and has no bound.
+EVENT_EDGES = {"reset": search.START_CYCLES, "pd": search.START_CYCLES, "en": 3, "ovr": 3, "target": 4,
+               "skew": None}
 
 RESULT_FIELDS = ("case", "targets", "event", "wait", "done", "fail", "busy", "band", "taken", "trials", "counts")
 RESULT = re.compile(r"^result((?: \w+=\S+)+)\s*$")
@@ -245,9 +246,23 @@ def simulate(command, folder, name):
     return done.stdout
 
 
+def cell_models():
+    """Icarus options for the kit's functional cell models, which the clock gates need."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise LogicError("PDK_ROOT is not set, so the kit's cell models can't be found")
+    folder = Path(kit) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for path in models:
+        if not path.is_file():
+            raise LogicError(f"no kit cell model {path}")
+    return ["-DFUNCTIONAL", "-DUNIT_DELAY=#0", "-l", str(models[0]), "-l", str(models[1])]
+
+
 def compile_bench(folder, name, sources):
     output = Path(folder) / f"{name}.vvp"
-    simulate(["iverilog", "-g2012", "-I", str(RTL), "-o", str(output), *map(str, sources)], folder, f"{name}.compile")
+    simulate(["iverilog", "-g2012", *cell_models(), "-I", str(RTL), "-o", str(output), *map(str, sources)], folder,
+             f"{name}.compile")
     return output
 
 

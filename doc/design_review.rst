@@ -109,7 +109,10 @@ tables. Each finding below names the fix and the run that covers it.
      - high
      - The search waits 100 reference cycles (4 us) with CAL_BUSY high and
        band 1000 before its first count. VCTRL must be within 10 mV of 0.9 V
-       by then (port table in the README). The search takes at most 14.2 us.
+       by then (port table in the README). The RTL bounds a search at 355
+       reference cycles (14.2 us), with every reply at its 16-cycle limit. The
+       model's worst over the four corners and every count phase is 12.4 us
+       (row cal_time), which is the figure the README and datasheet quote.
      - logic bench sequence that checks the first count starts 100
        reference cycles after CAL_BUSY rises
    * - S3

@@ -17,7 +17,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Inputs
-set inputs [list [get_ports rst_n] [get_ports en] [get_ports band_ovr] \
+# PD is asynchronous like RST_N, and also drives the reference clock gate.
+set inputs [list [get_ports rst_n] [get_ports pd] [get_ports en] [get_ports band_ovr] \
   [get_ports {target[*]}] [get_ports {band_set[*]}]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay -clock REF_CLK -max 10.0 $inputs

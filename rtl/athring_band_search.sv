@@ -21,6 +21,7 @@ module athring_band_search (
   localparam int SETTLE_CYCLES  = 4;
   localparam int GATE_CYCLES    = 32;
   localparam int REPLY_CYCLES   = 16;
+  localparam int QUIET_CYCLES   = 4;
 
   localparam logic [3:0] BAND_START = 4'b1000;
 
@@ -40,10 +41,21 @@ module athring_band_search (
 
   always_comb reset_n = rst_n & ~pd;
 
+  // Stop the reference clock while powered down
+  logic pd_n, ref_clock;
+
+  assign pd_n = ~pd;
+
+  sky130_fd_sc_hd__dlclkp_1 ref_clock_gate (
+      .GATE(pd_n),
+      .CLK (clk_ref),
+      .GCLK(ref_clock)
+  );
+
   // Release reset on the reference clock
   logic ref_reset_meta, ref_reset_done, ref_rst_n;
 
-  always_ff @(posedge clk_ref or negedge reset_n)
+  always_ff @(posedge ref_clock or negedge reset_n)
     if (!reset_n) {ref_reset_done, ref_reset_meta} <= 2'b00;
     else        {ref_reset_done, ref_reset_meta} <= {ref_reset_meta, 1'b1};
 
@@ -58,7 +70,7 @@ module athring_band_search (
   logic [5:0] target_last, target_taken;
   logic       en_last, ovr_last;
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
+  always_ff @(posedge ref_clock or negedge ref_rst_n)
     if (!ref_rst_n) begin
       en_sync        <= 2'b00;
       ovr_sync       <= 2'b00;
@@ -82,7 +94,7 @@ module athring_band_search (
 
   assign target_change = (target_sync[1] == target_last) && (target_last != target_taken);
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
+  always_ff @(posedge ref_clock or negedge ref_rst_n)
     if (!ref_rst_n)         target_taken <= '0;
     else if (target_change) target_taken <= target_last;
 
@@ -98,7 +110,7 @@ module athring_band_search (
   logic       ack;
   logic [1:0] ack_sync;
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
+  always_ff @(posedge ref_clock or negedge ref_rst_n)
     if (!ref_rst_n) ack_sync <= 2'b00;
     else            ack_sync <= {ack_sync[0], ack};
 
@@ -122,7 +134,7 @@ module athring_band_search (
   assign high_error = (high_count >= count_target) ? high_count - count_target
                                                    : count_target - high_count;
 
-  always_ff @(posedge clk_ref or negedge ref_rst_n)
+  always_ff @(posedge ref_clock or negedge ref_rst_n)
     if (!ref_rst_n) begin
       state      <= IDLE;
       timer      <= '0;
@@ -260,12 +272,50 @@ module athring_band_search (
       endcase
     end
 
+  // Keep the counter clock on from the start of a search until the handshake
+  // has been quiet for QUIET_CYCLES. An acknowledge that is still rising or
+  // falling when the clock stops would stay high, and the next search would
+  // then time out in SETTLE.
+  logic       count_clock_on;
+  logic [1:0] quiet;
+  logic       handshake_idle;
+
+  assign handshake_idle = state == IDLE && !req && ack_sync == 2'b00;
+
+  always_ff @(posedge ref_clock or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      quiet          <= '0;
+      count_clock_on <= 1'b0;
+    end else if (!handshake_idle) begin
+      quiet          <= '0;
+      count_clock_on <= 1'b1;
+    end else if (quiet != 2'(QUIET_CYCLES - 1)) begin
+      quiet <= quiet + 1'b1;
+    end else begin
+      count_clock_on <= 1'b0;
+    end
+
   // Counter domain (div_out)
 
-  // Release reset on the divider clock
-  logic div_reset_meta, div_reset_done, div_rst_n;
+  // Take the clock enable on the free-running divider clock. These two
+  // flip-flops and the gate's latch are all that DIV_OUT reaches when idle.
+  logic [1:0] clock_on_sync;
+  logic       div_clock;
 
   always_ff @(posedge div_out or negedge reset_n)
+    if (!reset_n) clock_on_sync <= 2'b00;
+    else          clock_on_sync <= {clock_on_sync[0], count_clock_on};
+
+  sky130_fd_sc_hd__dlclkp_1 div_clock_gate (
+      .GATE(clock_on_sync[1]),
+      .CLK (div_out),
+      .GCLK(div_clock)
+  );
+
+  // Release reset on the gated divider clock
+  logic div_reset_meta, div_reset_done, div_rst_n;
+
+  always_ff @(posedge div_clock or negedge reset_n)
     if (!reset_n) {div_reset_done, div_reset_meta} <= 2'b00;
     else        {div_reset_done, div_reset_meta} <= {div_reset_meta, 1'b1};
 
@@ -276,7 +326,7 @@ module athring_band_search (
   logic       gate_last;
   logic [7:0] count;
 
-  always_ff @(posedge div_out or negedge div_rst_n)
+  always_ff @(posedge div_clock or negedge div_rst_n)
     if (!div_rst_n) begin
       gate_sync <= 2'b00;
       req_sync  <= 2'b00;
@@ -288,20 +338,20 @@ module athring_band_search (
     end
 
   // Count edges while the gate is open
-  always_ff @(posedge div_out or negedge div_rst_n)
+  always_ff @(posedge div_clock or negedge div_rst_n)
     if (!div_rst_n)         count <= '0;
     else if (!gate_sync[1]) count <= '0;
     else if (count != 8'hFF) count <= count + 1'b1;
 
   // Hold the count as the gate closes
-  always_ff @(posedge div_out or negedge div_rst_n)
+  always_ff @(posedge div_clock or negedge div_rst_n)
     if (!div_rst_n)                      count_held <= '0;
     else if (gate_last && !gate_sync[1]) count_held <= count;
 
   // Acknowledge only after the gate has been seen closed for a cycle, because
   // the request rises with the gate close and may cross first. The held count
   // then stays put, since the next gate waits for this acknowledge to drop.
-  always_ff @(posedge div_out or negedge div_rst_n)
+  always_ff @(posedge div_clock or negedge div_rst_n)
     if (!div_rst_n) ack <= 1'b0;
     else            ack <= req_sync[1] && !gate_sync[1] && !gate_last;
 

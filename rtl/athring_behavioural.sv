@@ -5,6 +5,7 @@
 module athring (
     input  real        IBIAS,
     input  real        VCTRL,
+    input  logic       PD,
     input  logic       EN,
     input  logic       RST_N,
     input  logic       REF_CLK,
@@ -21,6 +22,7 @@ module athring (
 
   localparam real IBIAS_MIN_A = 10.0e-6;
   localparam real STARTUP_NS  = 20.0;
+  localparam real SETTLE_NS   = 3200.0;
   localparam int  DIVIDE      = 16;
 
   `include "athring_behavioural_grid.svh"
@@ -41,7 +43,7 @@ module athring (
   athring_band_search search (
       .clk_ref (REF_CLK),
       .rst_n   (RST_N),
-      .pd      (1'b0),
+      .pd      (PD),
       .en      (EN),
       .div_out (DIV_OUT),
       .target  (TARGET),
@@ -53,14 +55,28 @@ module athring (
       .cal_fail(CAL_FAIL)
   );
 
-  // Ring and output buffer. The ring runs while EN is high and the bench
-  // current is present, and starts within the start-up limit of 20 ns.
-  // Stopped, it leaves CLK_OUT low and the divider where it was. An unknown
-  // BAND, before the first reset, holds it still.
+  // Bias, settled 3.2 us after the bench current is present with PD low. Each
+  // change is numbered, so that a settling time cut short by PD is discarded.
+  logic biased, settled;
+  int   bias_changes = 0;
+  int   settled_change = -1;
+
+  assign biased  = PD === 1'b0 && IBIAS > IBIAS_MIN_A;
+  assign settled = biased && settled_change == bias_changes;
+
+  always @(biased) begin
+    bias_changes = bias_changes + 1;
+    settled_change <= #(SETTLE_NS) bias_changes;
+  end
+
+  // Ring and output buffer. The ring runs while EN is high and the bias has
+  // settled, and starts within the start-up limit of 20 ns. Stopped by EN, it
+  // leaves CLK_OUT low and the divider where it was. An unknown BAND, before
+  // the first reset, holds it still.
   logic running;
   real  next_ns;
 
-  assign running = EN === 1'b1 && IBIAS > IBIAS_MIN_A;
+  assign running = EN === 1'b1 && settled;
 
   initial begin
     CLK_OUT = 1'b0;
@@ -82,14 +98,18 @@ module athring (
     end
   end
 
-  // Divide by 16
+  // Divide by 16, held low under PD
   int edges = 0;
 
   initial DIV_OUT = 1'b0;
 
-  always @(posedge CLK_OUT) begin
-    edges = (edges + 1) % (DIVIDE / 2);
-    if (edges == 0) DIV_OUT = ~DIV_OUT;
-  end
+  always @(posedge CLK_OUT or posedge PD)
+    if (PD === 1'b1) begin
+      edges   = 0;
+      DIV_OUT = 1'b0;
+    end else if (CLK_OUT === 1'b1) begin
+      edges = (edges + 1) % (DIVIDE / 2);
+      if (edges == 0) DIV_OUT = ~DIV_OUT;
+    end
 
 endmodule

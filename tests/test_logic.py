@@ -122,6 +122,20 @@ def test_cycle_bound_follows_the_event():
     assert logic.judge(result(event="skew", wait=900), FREQS, CONSTANTS) == []
 
 
+def test_pd_falling_bounded_like_reset_release():
+    assert logic.judge(result(event="pd", wait=270), FREQS, CONSTANTS) == []
+    assert logic.judge(result(event="pd", wait=271), FREQS, CONSTANTS)
+
+
+def test_missing_kit_models_fail(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(logic.LogicError):
+        logic.cell_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(logic.LogicError):
+        logic.cell_models()
+
+
 def test_count_outside_its_reads_fails():
     problems = logic.judge(result(counts=[100, 80, 92, 85]), FREQS, CONSTANTS)
     assert any("counted 92" in problem for problem in problems)

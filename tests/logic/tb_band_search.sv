@@ -51,9 +51,14 @@ module tb_band_search;
       .count(dut.count_held)
   );
 
-  // Count reference edges
+  // Count reference edges, and edges of the two gated clocks
   int cycle = 0;
+  int ref_clock_edges = 0;
+  int count_clock_edges = 0;
+
   always @(posedge clk_ref) cycle++;
+  always @(posedge dut.ref_clock) ref_clock_edges++;
+  always @(posedge dut.div_clock) count_clock_edges++;
 
   // Checks
   int checks = 0;
@@ -184,6 +189,7 @@ module tb_band_search;
   // edge, and release reset part-way into that cycle
   task automatic start_from_reset(input int value, input real phase_ns, input bit enable, output int from);
     rst_n = 1'b0;
+    pd = 1'b0;
     divider_run = 1'b0;
     divider_unknown = 1'b0;
     en = enable;
@@ -394,6 +400,115 @@ module tb_band_search;
     report("reset_in_search", "42", "reset", waited);
   endtask
 
+  // Check that a clock made no edge over a number of reference cycles
+  task automatic check_stopped(input bit reference, input int count, input string what);
+    int    edges;
+    string name;
+    name = reference ? "reference" : "counter";
+    edges = reference ? ref_clock_edges : count_clock_edges;
+    wait_cycles(count);
+    check((reference ? ref_clock_edges : count_clock_edges) == edges, $sformatf("%s: %s clock ran", what, name));
+  endtask
+
+  task automatic check_powered_down(input string what);
+    check(band == BAND_START && !cal_busy && !cal_done && !cal_fail, $sformatf("%s: outputs not at reset", what));
+  endtask
+
+  task automatic counter_clock_idle();
+    int from, waited;
+    $display("sequence: counter clock stopped after CAL_DONE");
+    start_from_reset(45, 0.0, 1'b1, from);
+    wait_end(from, waited);
+    report("counter_clock_idle", "45", "reset", waited);
+    wait_cycles(2 * SYNC_EDGES + 4);
+    check(dut.ack === 1'b0 && dut.req === 1'b0, "handshake not idle when the counter clock stopped");
+    check_stopped(1'b0, 100, "after CAL_DONE");
+
+    $display("sequence: counter clock stopped with EN low and under BAND_OVR");
+    #5 en = 1'b0;
+    check_stopped(1'b0, 50, "EN low");
+    #5 band_ovr = 1'b1;
+    check_stopped(1'b0, 50, "BAND_OVR high");
+    #5 band_ovr = 1'b0;
+    en = 1'b1;
+
+    // The request is still crossing when EN falls, so the acknowledge rises
+    // after the abort and must have fallen before the counter clock stops.
+    $display("sequence: EN low as a count is collected");
+    start_from_reset(45, 0.0, 1'b1, from);
+    wait_gates(2, "EN low in collect");
+    while (dut.state != dut.COLLECT) wait_cycles(1);
+    #4 en = 1'b0;
+    wait_cycles(2 * SYNC_EDGES + 8);
+    check(dut.ack === 1'b0 && dut.ack_sync === 2'b00, "acknowledge left high as the counter clock stopped");
+    check_stopped(1'b0, 20, "EN low in collect");
+    #5 en = 1'b1;
+    from = cycle;
+    wait_end(from, waited);
+    report("en_low_in_collect", "45", "en", waited);
+  endtask
+
+  task automatic power_down();
+    int from, waited;
+    $display("sequence: PD high in a search");
+    start_from_reset(42, 17.0, 1'b1, from);
+    wait_gates(2, "PD in a search");
+    wait_cycles(5);
+    #5 pd = 1'b1;
+    #1 check_powered_down("PD in a search");
+    wait_cycles(2);
+    check_stopped(1'b1, 20, "PD high");
+    check_stopped(1'b0, 20, "PD high");
+    check_powered_down("PD held");
+    #5 pd = 1'b0;
+    from = cycle;
+    wait_end(from, waited);
+    report("pd_in_search", "42", "pd", waited);
+
+    // The pulse spans a falling reference edge, where the clock gate's latch closes
+    $display("sequence: PD pulse shorter than a reference cycle");
+    start_from_reset(44, 0.0, 1'b1, from);
+    wait_gates(1, "PD pulse");
+    wait_cycles(3);
+    #12 pd = 1'b1;
+    #1 check_powered_down("PD pulse");
+    #14 pd = 1'b0;
+    from = cycle;
+    wait_end(from, waited);
+    report("pd_pulse", "44", "pd", waited);
+
+    $display("sequence: PD with EN low");
+    #5 en = 1'b0;
+    wait_cycles(SYNC_EDGES);
+    #5 pd = 1'b1;
+    #1 check_powered_down("PD with EN low");
+    wait_cycles(10);
+    #5 pd = 1'b0;
+    wait_cycles(30);
+    check_powered_down("PD falling with EN low");
+    check_stopped(1'b0, 20, "PD falling with EN low");
+    #5 en = 1'b1;
+    from = cycle;
+    wait_end(from, waited);
+    report("pd_then_en", "44", "en", waited);
+
+    $display("sequence: PD falling with BAND_OVR high");
+    #5 pd = 1'b1;
+    band_ovr = 1'b1;
+    band_set = 4'b1011;
+    #1 check_powered_down("PD with BAND_OVR high");
+    wait_cycles(10);
+    check_powered_down("PD held with BAND_OVR high");
+    #5 pd = 1'b0;
+    wait_cycles(START_EDGES);
+    check(band == 4'b1011 && !cal_busy && !cal_done && !cal_fail, "BAND_SET not applied after PD fell");
+    check_stopped(1'b0, 20, "PD falling with BAND_OVR high");
+    #5 band_ovr = 1'b0;
+    from = cycle;
+    wait_end(from, waited);
+    report("pd_then_ovr", "44", "ovr", waited);
+  endtask
+
   // Reset test: inputs through unknown and both levels around reset
   task automatic check_reset_values(input string what);
     check(band == BAND_START && !cal_busy && !cal_done && !cal_fail, $sformatf("%s: outputs not at reset", what));
@@ -405,6 +520,7 @@ module tb_band_search;
 
     $display("reset: inputs unknown, then reset asserted");
     rst_n = 1'bx;
+    pd = 1'bx;
     en = 1'bx;
     target = 'x;
     band_ovr = 1'bx;
@@ -418,6 +534,7 @@ module tb_band_search;
 
     $display("reset: inputs unknown, low and high in reset");
     for (int step = 0; step < 9; step++) begin
+      pd = levels[(step + 2) % 3];
       en = levels[step % 3];
       band_ovr = levels[(step / 3) % 3];
       target = {6{levels[(step + 1) % 3]}};
@@ -430,6 +547,7 @@ module tb_band_search;
 
     $display("reset: released with EN high, inputs known within the synchroniser");
     @(posedge clk_ref);
+    pd = 1'b0;
     en = 1'bx;
     target = 'x;
     band_ovr = 1'bx;
@@ -473,6 +591,28 @@ module tb_band_search;
     from = cycle;
     wait_end(from, waited);
     report("reset_then_en", "40", "en", waited);
+
+    $display("reset: PD raised with inputs unknown, lowered with inputs known within the synchroniser");
+    #5 pd = 1'b1;
+    en = 1'bx;
+    target = 'x;
+    band_ovr = 1'bx;
+    band_set = 'x;
+    divider_unknown = 1'b1;
+    #1 check_reset_values("PD raised");
+    wait_cycles(10);
+    check_reset_values("PD held with inputs unknown");
+    #5 pd = 1'b0;
+    from = cycle;
+    #5;
+    en = 1'b1;
+    target = 6'd46;
+    band_ovr = 1'b0;
+    band_set = 4'b0000;
+    restart_divider(0.0);
+    divider_unknown = 1'b0;
+    wait_end(from, waited);
+    report("reset_after_pd", "46", "pd", waited);
   endtask
 
   initial begin
@@ -496,6 +636,8 @@ module tb_band_search;
       override();
       target_on_edge();
       reset_in_search();
+      counter_clock_idle();
+      power_down();
     end else if (mode == "reset") begin
       reset_test();
     end else begin

@@ -12,11 +12,15 @@ module tb_behavioural;
   localparam int  DIVIDE          = 16;
   localparam int  MEASURED        = 64;
   localparam real FREQ_TOLERANCE  = 1.0e-3;
+  localparam real SETTLE_NS       = 3200.0;
+  localparam real STARTUP_NS      = 20.0;
+  localparam real POWER_DOWN_NS   = 2000.0;
 
   real        ibias = 0.0;
   real        vctrl = 0.9;
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
   logic       en = 1'b0;
   logic [5:0] target = TARGET_VALUE;
   logic       band_ovr = 1'b0;
@@ -28,6 +32,7 @@ module tb_behavioural;
   athring dut (
       .IBIAS   (ibias),
       .VCTRL   (vctrl),
+      .PD      (pd),
       .EN      (en),
       .RST_N   (rst_n),
       .REF_CLK (ref_clk),
@@ -56,9 +61,11 @@ module tb_behavioural;
   // Count reference edges and output clock edges
   int cycle = 0;
   int clock_edges = 0;
+  int divided_edges = 0;
 
   always @(posedge ref_clk) cycle++;
   always @(posedge clk_out) clock_edges++;
+  always @(posedge div_out) divided_edges++;
 
   // Checks
   int checks = 0;
@@ -106,8 +113,9 @@ module tb_behavioural;
   endtask
 
   initial begin
-    int  from, waited, ratio, edges_before;
-    real f_ghz, f_high_ghz, expected_ghz;
+    int         from, waited, ratio, edges_before, divided_before;
+    logic [3:0] band_before;
+    real        f_ghz, f_high_ghz, expected_ghz, fall_ns, wake_ns;
 
     $timeformat(-9, 2, " ns", 10);
 
@@ -148,6 +156,34 @@ module tb_behavioural;
     clock_ghz(f_high_ghz);
     check(f_high_ghz > f_ghz, $sformatf("CLK_OUT fell from %.4f to %.4f GHz as VCTRL rose", f_ghz, f_high_ghz));
     $display("VCTRL 1.1 V: CLK_OUT %.4f GHz", f_high_ghz);
+
+    // Power down, then power up with EN high
+    $display("PD high for %.0f ns, then low", POWER_DOWN_NS);
+    vctrl = 0.9;
+    band_before = band;
+    #3 pd = 1'b1;
+    #10;
+    check(band == 4'b1000 && !cal_busy && !cal_done && !cal_fail, "outputs not at reset under PD");
+    check(clk_out == 1'b0 && div_out == 1'b0, "CLK_OUT or DIV_OUT not low under PD");
+    edges_before = clock_edges;
+    divided_before = divided_edges;
+    #(POWER_DOWN_NS);
+    check(clock_edges == edges_before && divided_edges == divided_before, "ring running under PD");
+    pd = 1'b0;
+    fall_ns = $realtime;
+    @(posedge clk_out);
+    wake_ns = $realtime - fall_ns;
+    check(wake_ns >= SETTLE_NS + STARTUP_NS && wake_ns < SETTLE_NS + STARTUP_NS + 2.0,
+          $sformatf("ring restarted %.1f ns after PD fell", wake_ns));
+    from = cycle;
+    while (cal_done !== 1'b1 && cal_fail !== 1'b1 && cycle - from < END_LIMIT) begin
+      @(posedge ref_clk);
+      #1;
+    end
+    check(cal_done && !cal_fail && band == band_before,
+          $sformatf("search after PD ended in band %0d, before PD %0d", band, band_before));
+    $display("PD: ring restarted %.1f ns after PD fell, band %0d after %0d more cycles", wake_ns, band,
+             cycle - from);
 
     // Stop the ring
     en = 1'b0;
