@@ -116,9 +116,50 @@ def logic_power(folder, vdd):
     return totals["idle"] + div_w, totals["pd"] / vdd
 
 
+def split_supply(text, prefix):
+    """A level's text with each instance's vdd on an ammeter of its own, and the ammeters' vectors."""
+    lines, meters = [], []
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX" and "+" not in tokens and "vdd" in tokens[1:-1]:
+            name = tokens[0][1:]
+            node = f"vdd_{name}"
+            line = " ".join([tokens[0]] + [node if token == "vdd" else token for token in tokens[1:-1]] + [tokens[-1]])
+            lines += [line, f"vmeter_{name} vdd {node} 0"]
+            meters.append((name, f"v.{prefix}.vmeter_{name}#branch"))
+        else:
+            lines.append(line)
+    if not meters:
+        raise PowerError(f"no instance on vdd under {prefix}")
+    return "\n".join(lines) + "\n", meters
+
+
+def split_levels(folder):
+    """Copies of the athring and athring_vco levels with an ammeter on each block's supply."""
+    top, top_meters = split_supply((ROOT / "spice" / "athring.spice").read_text(), "xdut")
+    vco, vco_meters = split_supply((ROOT / "spice" / "athring_vco.spice").read_text(), "xdut.xvco")
+    (Path(folder) / "athring_split.spice").write_text(top)
+    (Path(folder) / "athring_vco_split.spice").write_text(vco)
+    return [meter for meter in top_meters if meter[0] != "vco"] + vco_meters
+
+
 def transistor_deck(folder):
-    """benches/clock_1g2.sp with signoff's models and cells, since a command bench must include them."""
-    lines = (spice.BENCHES / "clock_1g2.sp").read_text().splitlines()
+    """benches/clock_1g2.sp with signoff's models and cells, since a command bench must include them.
+
+    The copy reads the two analog levels with an ammeter on each block's
+    supply, and records the block currents beside the supply's.
+    """
+    meters = split_levels(folder)
+    vectors = " ".join(vector for _, vector in meters)
+    text = (spice.BENCHES / "clock_1g2.sp").read_text()
+    for level, split in (("athring.spice", "athring_split.spice"), ("athring_vco.spice", "athring_vco_split.spice")):
+        text = text.replace(f".include $ROOT/spice/{level}", f".include {Path(folder) / split}")
+    text = text.replace("save clk_out vdd", f"save clk_out vdd {vectors}")
+    text = text.replace("wrdata final.txt v(clk_out) i(vdd)",
+                        f"wrdata final.txt v(clk_out) i(vdd)\nwrdata blocks.txt v(clk_out) {vectors}")
+    if "blocks.txt" not in text or "_split.spice" not in text:
+        raise PowerError("clock_1g2.sp no longer has the lines that the power split rewrites")
+    lines = text.splitlines()
     includes = [f".include {spice.setting('SIGNOFF_HEADER')}", f".include {spice.setting('SIGNOFF_NETLIST')}"]
     text = "\n".join([lines[0]] + includes + lines[1:]).replace("$ROOT", str(ROOT)) + "\n"
     left = spice.PLACEHOLDER.findall(text)
@@ -126,7 +167,15 @@ def transistor_deck(folder):
         raise PowerError(f"clock_1g2.sp: {', '.join(sorted(set(left)))} left unfilled")
     deck = Path(folder) / "clock_1g2.sp"
     deck.write_text(text)
-    return deck
+    return deck, [name for name, _ in meters]
+
+
+def block_mw(folder, vdd, names):
+    """Supply power of each block over the same whole CLK_OUT periods, in mW."""
+    time, values = measure.read_wrdata(Path(folder) / "blocks.txt", 1 + len(names))
+    edges = measure.settled_edges(time, values[0], 0.2 * vdd, 0.8 * vdd)
+    return {name: vdd * measure.average(time, current, edges[0], edges[-1]) * 1e3
+            for name, current in zip(names, values[1:])}
 
 
 def transistor_mw(folder, vdd):
@@ -146,8 +195,14 @@ def main():
     os.environ["ROOT"] = str(ROOT)
 
     # trim to 1.2 GHz on transistors
-    seconds = spice.run(transistor_deck(folder))
+    deck, blocks = transistor_deck(folder)
+    seconds = spice.run(deck)
     transistors = transistor_mw(folder, vdd)
+    split = block_mw(folder, vdd, blocks)
+    for name, value in split.items():
+        print(f"block_{name}_mw = {value:.4g}")
+    if abs(sum(split.values()) - transistors) > 0.01 * transistors:
+        raise PowerError(f"the blocks draw {sum(split.values()):.4g} mW against {transistors:.4g} mW in all")
     print(f"transistor_mw = {transistors:.4g}")
 
     # band search after CAL_DONE, from its gate netlist

@@ -84,3 +84,23 @@ def test_transistor_power_without_run_fails(tmp_path):
     (tmp_path / "final.txt").write_text("0 0 0\n")
     with pytest.raises(measure.MeasureError):
         power.transistor_mw(tmp_path, 1.8)
+
+
+# the supply split moves each block onto an ammeter, and fails on a level with none
+def test_split_supply_puts_each_block_on_its_own_ammeter():
+    text = (".subckt top a vdd vss\n"
+            "xone a b vdd vss cell_one\n"
+            "xgate a vss vss vdd vdd b kit_cell\n"
+            "cw b vss 5f\n"
+            ".ends top\n")
+    split, meters = power.split_supply(text, "xdut")
+    assert meters == [("one", "v.xdut.vmeter_one#branch"), ("gate", "v.xdut.vmeter_gate#branch")]
+    assert "xone a b vdd_one vss cell_one" in split
+    assert "xgate a vss vss vdd_gate vdd_gate b kit_cell" in split
+    assert "vmeter_one vdd vdd_one 0" in split
+    assert ".subckt top a vdd vss" in split
+
+
+def test_split_supply_of_a_level_without_blocks_fails():
+    with pytest.raises(power.PowerError):
+        power.split_supply(".subckt top a vdd vss\ncw a vss 5f\n.ends\n", "xdut")
