@@ -1,0 +1,5 @@
+* Ring core with a capacitor missing its value
+.subckt athring_ring_core p1 n1 p2 n2 p3 n3 tref en vdd vss
+Cw0 p1 vss 8e-15
+Cw1 n1 vss
+.ends athring_ring_core
