@@ -103,3 +103,39 @@ def test_three_sigma_row_with_one_bound_fails():
 def test_other_rows_keep_their_place():
     found = entries(("tt", 0.5), ("ff", 0.6))
     assert datasheet.bound_labels({"name": "r"}, found) == ["tt", "ff"]
+
+
+POWER_LOG = """power bench at tt_025C_1v80
+block_div_mw = 0.08316
+block_core_mw = 3.149
+block_buf_mw = 0.7683
+transistor_mw = 5.359
+logic_mw = 0.1116
+logic_pd_ua = 4.911
+total_mw = 5.47
+"""
+
+
+def test_power_figures_of_a_known_log():
+    blocks, totals = datasheet.power_figures(POWER_LOG)
+    assert blocks == {"div": 0.08316, "core": 3.149, "buf": 0.7683}
+    assert totals["total_mw"] == 5.47 and totals["logic_pd_ua"] == 4.911
+
+
+def test_power_log_without_totals_or_with_garbled_numbers_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.power_figures("block_core_mw = 3.149\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.power_figures(POWER_LOG.replace("5.47", "five"))
+
+
+def test_power_table_lists_the_largest_block_first(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "RUNS", tmp_path)
+    folder = tmp_path / "athring" / "spec" / "power" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(POWER_LOG)
+    table, logic_pd_ua = datasheet.power_table()
+    rows = table.splitlines()
+    assert "ring core" in rows[2] and "3.149 mW" in rows[2]
+    assert "5.470 mW" in rows[-1]
+    assert logic_pd_ua == 4.911

@@ -174,6 +174,11 @@ The rows below need a word beyond their figure, all from the same run:
 
 The datasheet (`doc/datasheet.md`) gives every row at every corner, with its source, and the main curves.
 
+### Power
+
+<!-- power begin -->
+<!-- power end -->
+
 ### Load margin
 
 Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node than the extracted core and the route estimates give. `make margin` on commit 99e6474 gives:

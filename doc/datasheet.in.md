@@ -10,6 +10,7 @@ The ring has three differential stages. Each takes its primary input from the st
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V, one supply for analog and logic |
 | IBIAS | input | 20 uA bench current into the bias mirror |
+| PD | input | High powers the whole IP down to leakage, whatever the other inputs do. Falling acts as a power-up |
 | VCTRL | input | Control voltage, 0.5 to 1.3 V, from the loop filter |
 | EN | input | High releases the tails. Low stops the ring with its outputs equal, while the bias, DAC and V2I stay settled |
 | RST_N | input | Asynchronous assert, synchronised release |
@@ -25,6 +26,14 @@ The ring has three differential stages. Each takes its primary input from the st
 ## Operation
 
 A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles with BAND at 1000, for VCTRL and the filtered bias lines to settle. It then counts DIV_OUT for 32 reference cycles in each trial, so that a count is f x 80 ns against a target count of 2 x TARGET, runs four successive-approximation trials, and keeps the nearer of the two bracketing bands (the lower on a tie). EN falling aborts the search and returns BAND to 1000. A trial whose count does not return within 16 reference cycles aborts it with CAL_FAIL. You release VCTRL to the loop once CAL_DONE rises.
+
+PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate and holds the band search in reset, so CAL_BUSY, CAL_DONE and CAL_FAIL are low. PD falling restarts the IP as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts and ends with CAL_DONE.
+
+## Power
+
+The whole IP's supply power at 1.2 GHz, split by block through an ammeter on each block's supply, with the band search in its state after CAL_DONE. Its counter domain is clock-gated outside a search, so what toggles is the reference domain. The logic's share comes from its gate netlist, with activity from Icarus and power from OpenSTA at the tt Liberty, because the gate netlist on the kit's transistors runs too slowly in ngspice for a whole search. With PD high and REF_CLK running, the gate netlist draws {logic_pd_ua} uA by the same method, most of it in the reference clock gate's own clock input.
+
+{power}
 
 ## Results
 
