@@ -14,6 +14,7 @@ BAND[3:0] (kit buffers) -------------> band_dac ---+ band current
                            3 x delay_cell, primary and auxiliary inputs
         stage 3 -> cml2cmos -> CLK_OUT -> tspc_div16 -> DIV_OUT
         stages 1, 2 -> dummy cml2cmos input stages
+PD -------> every block (bias off, tails clamped, buffer and divider held, logic in reset)
 DIV_OUT, REF_CLK, RST_N, EN, TARGET, BAND_OVR -> band_search -> BAND, CAL_BUSY, CAL_DONE, CAL_FAIL
 ```
 
@@ -24,7 +25,8 @@ Every cell name carries the prefix `athring_` (athring_delay_cell and so on), so
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V, one supply for analog and logic |
-| IBIAS | input | 20 uA bench current into the bias mirror. Removing it powers the IP down. The band and tuning currents settle within 1% in 3.2 us of IBIAS turning on, inside the search's 4 us initial wait, so IBIAS and EN may rise together |
+| IBIAS | input | 20 uA bench current into the bias mirror. The band and tuning currents settle within 1% in 3.2 us of IBIAS turning on, inside the search's 4 us initial wait, so IBIAS and EN may rise together. Removing IBIAS alone does not power the IP down: use PD |
+| PD | input | High powers the whole IP down to leakage, whatever the other inputs do (see Power-down below). Falling acts as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts |
 | VCTRL | input | Control voltage, 0.5 to 1.3 V, from the PLL loop filter |
 | EN | input | High releases the tails. Low stops the ring with its outputs equal, while bias, DAC and V2I stay settled |
 | RST_N | input | Asynchronous assert, synchronised release |
@@ -37,7 +39,11 @@ Every cell name carries the prefix `athring_` (athring_delay_cell and so on), so
 | CAL_BUSY | output | Search running. The PLL must hold VCTRL at 0.9 V while it is high, within 10 mV of 0.9 V from 4 us after it rises |
 | CAL_DONE, CAL_FAIL | output | Search finished, or stopped because no count returned |
 
-A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles (4 us) with BAND at 1000, for VCTRL and the filtered bias lines to settle, then runs four successive-approximation trials of 32 reference cycles each and counts the bracketing bands where needed. It keeps the band whose count is nearest 2 x TARGET, and raises CAL_DONE within 12.4 us of reset release at every corner (model, every count phase). Release VCTRL to the loop once CAL_DONE rises.
+A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles (4 us) with BAND at 1000, for VCTRL and the filtered bias lines to settle, then runs four successive-approximation trials of 32 reference cycles each and counts the bracketing bands where needed. It keeps the band whose count is nearest 2 x TARGET, and raises CAL_DONE within 12.4 us of reset release at every corner (the model's worst over every count phase). The RTL's own bound, with every reply at its 16-cycle limit, is 355 reference cycles (14.2 us). Release VCTRL to the loop once CAL_DONE rises. Outside a search the counter domain's clock is stopped at a kit clock gate, so after CAL_DONE only the reference domain toggles.
+
+### Power-down
+
+PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate, and holds the band search in reset with CAL_BUSY, CAL_DONE and CAL_FAIL low. PD may rise and fall at any time. Falling acts as a power-up, so a search started by it waits out the bias settling in its 4 us initial wait.
 
 ## Using it
 
@@ -53,7 +59,8 @@ Run `make build` first, because every bench reads the built netlists and the dra
 | Command | What it does |
 |---|---|
 | `make build` | netlists the leaf cells, assembles the ring core's schematic, draws the ring core in Magic (`build/layout/athring_ring_core.gds`) and compiles the band search |
-| `make sim` | runs the whole circuit with its logic at tt_025C_1v80, printing its figures |
+| `make sim` | runs the whole circuit with its logic at tt_025C_1v80: the band search's first trial on transistors (about 15 minutes), then the override and the hand-over to band 1000, printing their figures |
+| `make search` | the whole band search on transistors at 25 MHz for TARGET 48, from reset to CAL_DONE, at the four corners in parallel (about 2 hours, one core each), into `build/search/` |
 | `make check` | builds from source, runs the tests and the schematic writer's check, then `signoff run` on each configuration in `signoff/` |
 | `make model` | the model bench at the four corners |
 | `make logic` | the band search in Icarus against the behavioural VCO, with the reset test and the behavioural view |
@@ -108,7 +115,7 @@ It prints every band that the search can pick over the count phases, each with i
 
 ### Behavioural view
 
-`rtl/athring_behavioural.sv` is a simulation model of the whole IP for your PLL testbench, and is never synthesised. Module `athring` has the IP's ports except VDD and VSS. IBIAS (in amperes) and VCTRL are real inputs. The ring runs while EN is high and IBIAS is above 10 uA, and starts 20 ns after EN rises. CLK_OUT follows the band grid of `rtl/athring_behavioural_grid.svh`, interpolated linearly in VCTRL, and DIV_OUT is CLK_OUT divided by 16. When EN falls, CLK_OUT stays low and DIV_OUT keeps its level. The band search inside is the synthesised RTL. Compile it with `iverilog -g2012 -I rtl rtl/athring_behavioural.sv rtl/athring_band_search.sv` and your own testbench. The grid is that of tt_025C_1v80, from `python3 -m athring.model --corner tt_025C_1v80 --grid`.
+`rtl/athring_behavioural.sv` is a simulation model of the whole IP for your PLL testbench, and is never synthesised. Module `athring` has the IP's ports except VDD and VSS. IBIAS (in amperes) and VCTRL are real inputs. The bias is taken as settled 3.2 us after IBIAS rises above 10 uA with PD low. The ring runs while EN is high and the bias is settled, and starts 20 ns after both hold. PD high stops the ring with CLK_OUT and DIV_OUT low and holds the band search in reset. CLK_OUT follows the band grid of `rtl/athring_behavioural_grid.svh`, interpolated linearly in VCTRL, and DIV_OUT is CLK_OUT divided by 16. When EN falls, CLK_OUT stays low and DIV_OUT keeps its level. The band search inside is the synthesised RTL. Its two clock gates are kit cells (sky130_fd_sc_hd__dlclkp_1), so compile it with the kit's functional models and your own testbench: `iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -I rtl -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v rtl/athring_behavioural.sv rtl/athring_band_search.sv`. The grid is that of tt_025C_1v80, from `python3 -m athring.model --corner tt_025C_1v80 --grid`.
 
 ## Results
 
