@@ -334,3 +334,41 @@ def capacitance(time, voltage, current, start, stop):
     basis = np.vstack([slope, v - v.mean(), np.ones_like(v)]).T
     fit, *_ = np.linalg.lstsq(basis, i, rcond=None)
     return float(fit[0])
+
+
+def whole_period_average(time, value, edges, start):
+    """Average of `value` over the whole periods between `edges` that begin at or after `start`."""
+    edges = np.asarray(edges)
+    kept = edges[edges >= start]
+    if len(kept) < 2:
+        raise MeasureError(f"{len(kept)} edges after {start:.4g} s, no whole period to average over")
+    return average(time, value, kept[0], kept[-1])
+
+
+def rail_to_rail_since(time, clock, vdd, start, minimum=4, low=0.2, high=0.8, stretch=2.0):
+    """First rising edge after `start` from which every period swings rail to rail.
+
+    Each period from that edge to the end of the record must reach below
+    `low` and above `high` of `vdd`, and last at most `stretch` times the
+    median of the last `minimum` periods, so that a lone edge before a pause
+    does not count. There must be at least `minimum` such periods, and the
+    clock must still run at the end (its last edge within two periods of the
+    end of the record).
+    """
+    edges = crossings(time, clock, vdd / 2, "rise")
+    edges = edges[edges > start]
+    if len(edges) < minimum + 1:
+        raise MeasureError(f"{len(edges)} rising edges after {start:.4g} s, fewer than {minimum + 1}")
+    periods = np.diff(edges)
+    typical = np.median(periods[-minimum:])
+    if time[-1] - edges[-1] > 2 * typical:
+        raise MeasureError(f"the clock stopped after {edges[-1]:.4g} s")
+    first = 0
+    for k in range(len(edges) - 1):
+        window = (time >= edges[k]) & (time <= edges[k + 1])
+        swung = clock[window].min() <= low * vdd and clock[window].max() >= high * vdd
+        if not swung or periods[k] > stretch * typical:
+            first = k + 1
+    if len(edges) - 1 - first < minimum:
+        raise MeasureError(f"{len(edges) - 1 - first} rail-to-rail periods at the end, fewer than {minimum}")
+    return edges[first]

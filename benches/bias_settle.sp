@@ -7,7 +7,7 @@ rbias vdd ibias_src 100meg
 vsense_bias ibias_src ibias 0
 
 * bias, DAC at its largest code, V2I at mid control voltage
-xbias ibias vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
 vbit bit_src 0 {vdd}
 rbit bit_src bit 200
 xdac bit bit bit bit vbp vbpc dac_out vdd 0 athring_band_dac

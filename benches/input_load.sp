@@ -1,11 +1,11 @@
 athring buffer and dummy input load at 1.2 GHz
 
-* supply and the bench current for vbn
+* supply and the bench current for vbn, power-down held low
 vdd vdd 0 {vdd}
 ibias vdd ibias_src 20u
 rbias vdd ibias_src 100meg
 vsense_bias ibias_src ibias 0
-xbias ibias vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
 
 * ring node swing at 1.2 GHz, 0.4 V on each side about vdd - 0.6 V, p and n
 * in antiphase, through about a delay stage's output resistance
@@ -23,11 +23,11 @@ vin_dummy_p dummy_src_p dummy_p 0
 vin_dummy_n dummy_src_n dummy_n 0
 
 * buffer loaded by the divider and its route, and one dummy input stage
-xbuf buf_p buf_n vbn clk_out vdd 0 athring_cml2cmos
-xdiv clk_out div_out vdd 0 athring_tspc_div16
+xbuf buf_p buf_n vbn 0 clk_out vdd 0 athring_cml2cmos
+xdiv clk_out 0 div_out vdd 0 athring_tspc_div16
 cclk clk_out 0 20f
 cdiv div_out 0 12f
-xdummy dummy_p dummy_n vbn vdd 0 athring_cml2cmos_input
+xdummy dummy_p dummy_n vbn 0 vdd 0 athring_cml2cmos_input
 
 .include $ROOT/spice/athring_tspc_div16.spice
 

@@ -8,7 +8,7 @@ athring tail current noise at the 1.2 GHz operating point
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 rbias vdd ibias 100meg
-xbias ibias vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
 
 * band DAC and V2I, sensed together into the tail array's reference diode
 .include $ROOT/benches/bits.spice

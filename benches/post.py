@@ -201,6 +201,43 @@ def bias_settle(folder, vdd):
     print(f"settle_us = {seconds * 1e6:.4g}")
 
 
+# PD must have been high this long before the supply current is read
+PD_SETTLE = 1e-6
+
+
+def pd_current(folder, vdd):
+    time, (current, pd, reference, clock, divided) = measure.read_wrdata(folder / "pd_current.txt", 5)
+    rise = measure.single_crossing(time, pd, vdd / 2, "rise")
+    edges = measure.crossings(time, reference, vdd / 2, "rise")
+    late = edges[edges >= rise + PD_SETTLE]
+    if len(late) < 2:
+        raise measure.MeasureError("no whole reference period 1 us after PD rose")
+    quiet = (time >= late[0]) & (time <= late[-1])
+    print(f"PD rose at {rise * 1e9:.4g} ns, averaged over {len(late) - 1} reference periods from {late[0] * 1e6:.4g} us")
+    print(f"CLK_OUT at most {clock[quiet].max():.3g} V, DIV_OUT at most {divided[quiet].max():.3g} V")
+    print(f"outputs_high_v = {max(clock[quiet].max(), divided[quiet].max()):.4g}")
+    print(f"pd_current_ua = {measure.whole_period_average(time, current, late, late[0]) * 1e6:.4g}")
+
+
+def pd_wake(folder, vdd):
+    time, (reference, pd) = measure.read_wrdata(folder / "wake.txt", 2)
+    print(f"reference current {reference[-1] * 1e6:.2f} uA")
+    fall = measure.single_crossing(time, pd, vdd / 2, "fall")
+    print(f"PD fell at {fall * 1e6:.4g} us")
+    print(f"wake_us = {measure.settle_time(time, reference, fall) * 1e6:.4g}")
+
+
+def pd_wake_clock(folder, vdd):
+    time, (pd, clock, divided, positive, negative) = measure.read_wrdata(folder / "wake_clock.txt", 5)
+    fall = measure.single_crossing(time, pd, vdd / 2, "fall")
+    print(f"PD fell at {fall * 1e9:.4g} ns")
+    awake = measure.rail_to_rail_since(time, clock, vdd, fall)
+    divided_edges = measure.crossings(time, divided, vdd / 2, "rise")
+    print(f"DIV_OUT rose {len(divided_edges)} times")
+    print(f"wake_clock_ns = {(awake - fall) * 1e9:.4g}")
+    print(f"latched = {measure.latched(time, positive - negative, LATCH_WINDOW, 0.01)}")
+
+
 def tail_sweep(folder, vdd):
     found = sweep_runs(folder)
     for current, path in found.items():
@@ -336,6 +373,9 @@ BENCHES = {
     "search_full": search_full,
     "bias_settle": bias_settle,
     "tail_sweep": tail_sweep,
+    "pd_current": pd_current,
+    "pd_wake": pd_wake,
+    "pd_wake_clock": pd_wake_clock,
     "bands": bands,
     "band_steps": band_steps,
     "kvco": kvco,

@@ -13,10 +13,10 @@ xcore p1 n1 p2 n2 p3 n3 tref en vdd 0 athring_ring_core
 * bias for the buffer input stages, which load every stage as in the VCO
 ibias vdd ibias 20u
 rbias vdd ibias 100meg
-xbias ibias vbn vbp vbpc vdd 0 athring_bias_mirror
-xload1 p1 n1 vbn vdd 0 athring_cml2cmos_input
-xload2 p2 n2 vbn vdd 0 athring_cml2cmos_input
-xload3 p3 n3 vbn vdd 0 athring_cml2cmos_input
+xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
+xload1 p1 n1 vbn 0 vdd 0 athring_cml2cmos_input
+xload2 p2 n2 vbn 0 vdd 0 athring_cml2cmos_input
+xload3 p3 n3 vbn 0 vdd 0 athring_cml2cmos_input
 
 .ic v(p1)={vdd-0.40} v(n1)={vdd-0.65} v(p2)={vdd-0.65} v(n2)={vdd-0.40} v(p3)={vdd-0.52} v(n3)={vdd-0.52}
 

@@ -518,3 +518,149 @@ def test_settle_time_still_moving_fails():
     value = 1 + time / 1e-6
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, value, 0.0)
+
+
+# power-down
+
+def reference_clock(stop, step=1e-9):
+    """25 MHz reference, 0 to VDD, rising first at 5 ns."""
+    time = np.arange(0, stop, step)
+    value = np.where(((time - 5e-9) % 40e-9) < 20e-9, VDD, 0.0)
+    value[time < 5e-9] = 0.0
+    return time, value
+
+
+def test_whole_period_average_of_a_known_current():
+    time, reference = reference_clock(1.3e-6)
+    # 3 uA flat, with a 40 uA spike inside every period that the average must carry
+    current = np.full_like(time, 3e-6)
+    current[((time - 5e-9) % 40e-9 >= 10e-9) & ((time - 5e-9) % 40e-9 < 14e-9)] += 40e-6
+    edges = measure.crossings(time, reference, VDD / 2, "rise")
+    average = measure.whole_period_average(time, current, edges, 1.02e-6)
+    assert average == pytest.approx(3e-6 + 40e-6 * 4 / 40, rel=0.03)
+
+
+def test_whole_period_average_skips_the_periods_before_start():
+    time, reference = reference_clock(1.3e-6)
+    current = np.where(time < 0.5e-6, 2e-3, 5e-6)
+    edges = measure.crossings(time, reference, VDD / 2, "rise")
+    assert measure.whole_period_average(time, current, edges, 1.02e-6) == pytest.approx(5e-6, rel=1e-6)
+    assert measure.whole_period_average(time, current, edges, 0.0) > 100e-6
+
+
+def test_whole_period_average_with_no_whole_period_fails():
+    time, reference = reference_clock(1.3e-6)
+    edges = measure.crossings(time, reference, VDD / 2, "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.whole_period_average(time, np.ones_like(time), edges, 1.27e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_period_average(time, np.ones_like(time), [], 0.0)
+
+
+def waking_clock(start, full, stop=600e-9, frequency=1e9, step=5e-12):
+    """Clock that appears at `start` with a small swing around mid-supply and swings rail to rail from `full`."""
+    time = np.arange(0, stop, step)
+    swing = np.where(time < full, 0.3, 1.0) * (time >= start)
+    value = VDD / 2 + swing * (VDD / 2) * np.sign(np.sin(2 * math.pi * frequency * (time - start)))
+    return time, value
+
+
+def test_rail_to_rail_since_a_known_wake():
+    time, clock = waking_clock(100e-9, 300e-9)
+    # the last small period ends on the edge at 300 ns
+    assert measure.rail_to_rail_since(time, clock, VDD, 20e-9) == pytest.approx(300e-9, abs=20e-12)
+
+
+def test_rail_to_rail_since_starts_after_the_last_short_period():
+    # a short dip after the wake moves the answer past it
+    time, clock = waking_clock(100e-9, 150e-9)
+    short = (time > 399.9e-9) & (time < 402.1e-9)
+    clock[short] = VDD / 2 + 0.3 * (clock[short] - VDD / 2)
+    assert measure.rail_to_rail_since(time, clock, VDD, 20e-9) == pytest.approx(402e-9, abs=20e-12)
+
+    # a long short-swing start after an early full-swing burst
+    time, clock = waking_clock(100e-9, 420e-9)
+    burst = (time > 110e-9) & (time < 130e-9)
+    clock[burst] = VDD / 2 + (clock[burst] - VDD / 2) / 0.3
+    assert measure.rail_to_rail_since(time, clock, VDD, 20e-9) == pytest.approx(420e-9, abs=20e-12)
+
+
+def test_rail_to_rail_since_skips_a_lone_edge_before_a_pause():
+    time, clock = waking_clock(200e-9, 200e-9)
+    clock[time < 200e-9] = 0.0
+    glitch = (time > 50e-9) & (time < 50.5e-9)
+    clock[glitch] = VDD
+    assert measure.crossings(time, clock, VDD / 2, "rise")[0] == pytest.approx(50e-9, abs=10e-12)
+    assert measure.rail_to_rail_since(time, clock, VDD, 20e-9) == pytest.approx(200e-9, abs=20e-12)
+
+
+def test_rail_to_rail_since_a_stopped_or_silent_clock_fails():
+    time, clock = waking_clock(100e-9, 200e-9)
+    stopped = clock.copy()
+    stopped[time > 400e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.rail_to_rail_since(time, stopped, VDD, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.rail_to_rail_since(time, np.zeros_like(time), VDD, 20e-9)
+    # rail to rail only for the last three periods
+    time, clock = waking_clock(100e-9, 597e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.rail_to_rail_since(time, clock, VDD, 20e-9)
+
+
+def write_pd_current_run(folder, current_ua=4.0):
+    time, reference = reference_clock(1.3e-6)
+    pd = np.where(time < 20e-9, 0.0, VDD)
+    current = np.where(time < 20e-9, 3e-3, current_ua * 1e-6)
+    quiet = np.zeros_like(time)
+    write_wrdata(folder / "pd_current.txt", time, current, pd, reference, quiet, quiet)
+
+
+def test_post_script_reads_a_known_pd_current_run(tmp_path):
+    write_pd_current_run(tmp_path)
+    code, figures = post("pd_current", tmp_path)
+    assert code == 0
+    assert float(figures["pd_current_ua"]) == pytest.approx(4.0, rel=1e-3)
+    assert float(figures["outputs_high_v"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_post_script_fails_on_a_missing_or_garbled_pd_run(tmp_path):
+    for bench in ("pd_current", "pd_wake", "pd_wake_clock"):
+        code, _ = post(bench, tmp_path)
+        assert code != 0
+    (tmp_path / "pd_current.txt").write_text((CASES / "garbled.txt").read_text())
+    code, _ = post("pd_current", tmp_path)
+    assert code != 0
+
+
+def test_post_script_reads_a_known_pd_wake_run(tmp_path):
+    time = np.linspace(0, 8e-6, 4001)
+    fall = 0.2e-6
+    pd = np.where(time < fall, VDD, 0.0)
+    reference = np.where(time < fall, 0.0, 100e-6 * (1 - np.exp(-(time - fall) / 0.5e-6)))
+    write_wrdata(tmp_path / "wake.txt", time, reference, pd)
+    code, figures = post("pd_wake", tmp_path)
+    assert code == 0
+    assert float(figures["wake_us"]) == pytest.approx(0.5 * math.log(100), rel=0.02)
+
+
+def test_post_script_reads_a_known_pd_wake_clock_run(tmp_path):
+    time, clock = waking_clock(100e-9, 300e-9, stop=570e-9)
+    pd = np.where(time < 20e-9, VDD, 0.0)
+    differential = 0.4 * np.sin(2 * math.pi * 1e9 * time)
+    write_wrdata(tmp_path / "wake_clock.txt", time, pd, clock, np.zeros_like(time),
+                 0.6 + differential / 2, 0.6 - differential / 2)
+    code, figures = post("pd_wake_clock", tmp_path)
+    assert code == 0
+    assert float(figures["wake_clock_ns"]) == pytest.approx(280, abs=0.1)
+    assert float(figures["latched"]) == 0
+
+
+def test_post_script_reads_a_latched_wake(tmp_path):
+    time, clock = waking_clock(100e-9, 300e-9, stop=570e-9)
+    pd = np.where(time < 20e-9, VDD, 0.0)
+    write_wrdata(tmp_path / "wake_clock.txt", time, pd, clock, np.zeros_like(time),
+                 np.full_like(time, 1.2), np.full_like(time, 0.6))
+    code, figures = post("pd_wake_clock", tmp_path)
+    assert code == 0
+    assert float(figures["latched"]) == 1

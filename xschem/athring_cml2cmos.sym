@@ -11,18 +11,21 @@ B 4 -80 -80 80 80 {fill=false}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
 L 4 80 -40 100 -40 {}
 L 4 60 -100 60 -80 {}
 L 4 60 80 60 100 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=inn dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=pd dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=out dir=out}
 B 5 57.5 -102.5 62.5 -97.5 {name=vdd dir=inout}
 B 5 57.5 97.5 62.5 102.5 {name=vss dir=inout}
 T {inp} -75 -47 0 0 0.25 0.25 {}
 T {inn} -75 -7 0 0 0.25 0.25 {}
 T {vbn} -75 33 0 0 0.25 0.25 {}
+T {pd} -75 53 0 0 0.25 0.25 {}
 T {out} 75 -47 0 1 0.25 0.25 {}
 T {vdd} 60 -76 0 0 0.25 0.25 {hcenter=true}
 T {vss} 60 61 0 0 0.25 0.25 {hcenter=true}

@@ -8,14 +8,15 @@ T {CML to CMOS buffer input stage (dummy load)} -1300 -720 0 0 0.5 0.5 {}
 T {Input stage: NMOS pair with matched PMOS current sources} -1300 -620 0 0 0.3 0.3 {}
 T {source bias diode, L=2
 as M4 and M5} -1260 -110 0 0 0.3 0.3 {}
-T {10 uA for the source bias} -1260 60 0 0 0.3 0.3 {}
+T {half a bias unit, 10 uA
+for the source bias} -1260 60 0 0 0.3 0.3 {}
 T {L=2 for matching: a 5 mV step
 here moves the duty 0.4%} -760 -130 0 0 0.3 0.3 {}
 T {W=12 for offset under mismatch,
 about 13 fF per input} -760 10 0 0 0.3 0.3 {}
 T {matches M4} 120 -220 0 0 0.3 0.3 {}
 T {matches M2} 190 40 0 0 0.3 0.3 {}
-T {3 bias units, 60 uA} -80 262 0 0 0.3 0.3 {}
+T {3 bias units of W=8, 60 uA} -80 262 0 0 0.3 0.3 {}
 T {First inverters, self-biased by R1 and R2: pp and pn sit at the trip point} 560 -620 0 0 0.3 0.3 {}
 T {twice minimum, for
 trip-point matching} 720 -330 0 0 0.3 0.3 {}
@@ -77,17 +78,15 @@ N 300 -230 560 -230 {lab=pp}
 N -300 -10 380 -10 {lab=pn}
 N 380 -10 380 230 {lab=pn}
 N 380 230 560 230 {lab=pn}
-N 1080 -230 1080 -80 {lab=x1p}
 N 540 -20 1080 -20 {lab=pp}
 N 540 -230 540 -20 {lab=pp}
-N 1080 80 1080 230 {lab=x1n}
 N 520 20 1080 20 {lab=pn}
 N 520 20 520 230 {lab=pn}
 N -1300 -440 620 -440 {lab=vdd}
 N -1300 440 620 440 {lab=vss}
 N 620 -230 1080 -230 {lab=x1p}
 N 620 230 1080 230 {lab=x1n}
-C {sky130_fd_pr/nfet_01v8.sym} -120 190 0 0 {name=M1 W=12 L=1 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -120 190 0 0 {name=M1 W=24 L=1 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,7 +98,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 120 40 0 1 {name=M3 W=12 L=0.15 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} -900 40 0 0 {name=M12 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -900 40 0 0 {name=M12 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -153,5 +152,83 @@ C {lab_wire.sym} 900 230 0 1 {name=l17 lab=x1n}
 C {ipin.sym} -1300 320 0 0 {name=p_inp lab=inp}
 C {ipin.sym} -1300 160 0 0 {name=p_inn lab=inn}
 C {ipin.sym} -1300 40 0 0 {name=p_vbn lab=vbn}
+C {ipin.sym} -1300 520 0 0 {name=p_pd lab=pd}
 C {iopin.sym} -1300 -440 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -1300 440 0 1 {name=p_vss lab=vss}
+C {lab_pin.sym} 1080 -80 0 1 {name=l61 lab=f1p}
+C {lab_pin.sym} 1080 80 0 1 {name=l62 lab=f1n}
+T {Power-down: feedback opened, pp and pn parked high. The stopped ring holds both pair gates
+at vdd, so the pair joins pp and pn and they can't be parked apart.} 560 520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 640 0 0 {name=mpi W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 600 640 0 0 {name=l63 lab=pd}
+C {lab_pin.sym} 640 610 0 1 {name=l64 lab=vdd}
+N 640 640 640 610 {lab=vdd}
+C {lab_pin.sym} 640 670 0 1 {name=l65 lab=pdb}
+T {minimum inverter} 680 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 0 {name=mni W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 600 760 0 0 {name=l66 lab=pd}
+C {lab_pin.sym} 640 730 0 1 {name=l67 lab=pdb}
+N 640 760 640 790 {lab=vss}
+C {lab_pin.sym} 640 790 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 640 0 0 {name=mfn1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 640 0 0 {name=l69 lab=pdb}
+C {lab_pin.sym} 1020 610 0 1 {name=l70 lab=x1p}
+C {lab_pin.sym} 1020 670 0 1 {name=l71 lab=f1p}
+C {lab_pin.sym} 1020 640 0 1 {name=l72 lab=vss}
+T {switch in R1, about 1 kOhm
+against 20 kOhm} 1060 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 760 0 0 {name=mfp1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 980 760 0 0 {name=l73 lab=pd}
+C {lab_pin.sym} 1020 730 0 1 {name=l74 lab=x1p}
+C {lab_pin.sym} 1020 790 0 1 {name=l75 lab=f1p}
+C {lab_pin.sym} 1020 760 0 1 {name=l76 lab=vdd}
+T {as mfn1, twice as wide} 1060 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=mfn2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1380 640 0 0 {name=l77 lab=pdb}
+C {lab_pin.sym} 1420 610 0 1 {name=l78 lab=x1n}
+C {lab_pin.sym} 1420 670 0 1 {name=l79 lab=f1n}
+C {lab_pin.sym} 1420 640 0 1 {name=l80 lab=vss}
+T {matches mfn1} 1460 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 760 0 0 {name=mfp2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1380 760 0 0 {name=l81 lab=pd}
+C {lab_pin.sym} 1420 730 0 1 {name=l82 lab=x1n}
+C {lab_pin.sym} 1420 790 0 1 {name=l83 lab=f1n}
+C {lab_pin.sym} 1420 760 0 1 {name=l84 lab=vdd}
+T {matches mfp1} 1460 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 640 0 0 {name=mpp W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1780 640 0 0 {name=l85 lab=pdb}
+C {lab_pin.sym} 1820 610 0 1 {name=l86 lab=vdd}
+N 1820 640 1820 610 {lab=vdd}
+C {lab_pin.sym} 1820 670 0 1 {name=l87 lab=pp}
+T {minimum, only holds pp
+with the tail off} 1860 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 760 0 0 {name=mpn W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1780 760 0 0 {name=l88 lab=pdb}
+C {lab_pin.sym} 1820 730 0 1 {name=l89 lab=vdd}
+N 1820 760 1820 730 {lab=vdd}
+C {lab_pin.sym} 1820 790 0 1 {name=l90 lab=pn}
+T {minimum, as mpp} 1860 740 0 0 0.3 0.3 {}

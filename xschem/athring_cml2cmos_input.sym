@@ -11,16 +11,19 @@ B 4 -100 -80 100 80 {fill=false}
 L 4 -120 -40 -100 -40 {}
 L 4 -120 0 -100 0 {}
 L 4 -120 40 -100 40 {}
+L 4 -120 60 -100 60 {}
 L 4 80 -100 80 -80 {}
 L 4 80 80 80 100 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=inp dir=in}
 B 5 -122.5 -2.5 -117.5 2.5 {name=inn dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=vbn dir=in}
+B 5 -122.5 57.5 -117.5 62.5 {name=pd dir=in}
 B 5 77.5 -102.5 82.5 -97.5 {name=vdd dir=inout}
 B 5 77.5 97.5 82.5 102.5 {name=vss dir=inout}
 T {inp} -95 -47 0 0 0.25 0.25 {}
 T {inn} -95 -7 0 0 0.25 0.25 {}
 T {vbn} -95 33 0 0 0.25 0.25 {}
+T {pd} -95 53 0 0 0.25 0.25 {}
 T {vdd} 80 -76 0 0 0.25 0.25 {hcenter=true}
 T {vss} 80 61 0 0 0.25 0.25 {hcenter=true}
 T {@symname} -100 -99 0 0 0.25 0.25 {}

@@ -9,7 +9,8 @@ E {}
 T {Band DAC base unit} -560 -620 0 0 0.5 0.5 {}
 T {Written by xschem/band_dac_cells.py (make schematics); edit the writer, not this file} -560 -550 0 0 0.3 0.3 {}
 T {0.35 of the vbp unit} 140 -370 0 0 0.3 0.3 {}
-T {0.35 of the vbpc unit} 200 -250 0 0 0.3 0.3 {}
+T {0.35 of the vbpc unit, low Vt as
+the mirror cascode} 200 -250 0 0 0.3 0.3 {}
 T {always on, same drop as the unit switch} 200 -110 0 0 0.3 0.3 {}
 T {base_w sets the base unit current, 2.8 um for 8.1 uA} -560 140 0 0 0.3 0.3 {}
 N -560 -480 20 -480 {}
@@ -28,7 +29,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=mu W=base_w L=1 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=mc W=base_w L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=mc W=base_w L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

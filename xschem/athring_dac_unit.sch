@@ -9,7 +9,8 @@ E {}
 T {Band DAC unit} -560 -620 0 0 0.5 0.5 {}
 T {Written by xschem/band_dac_cells.py (make schematics); edit the writer, not this file} -560 -550 0 0 0.3 0.3 {}
 T {0.78 of the vbp unit} 140 -370 0 0 0.3 0.3 {}
-T {0.78 of the vbpc unit} 200 -250 0 0 0.3 0.3 {}
+T {0.78 of the vbpc unit, low Vt as
+the mirror cascode} 200 -250 0 0 0.3 0.3 {}
 T {lvt, conducts with out at 0.55 V} -540 -180 0 0 0.3 0.3 {}
 T {same as mso} 330 -170 0 0 0.3 0.3 {}
 T {unit_w sets the LSB current, 6.2 um for 16 uA} -560 140 0 0 0.3 0.3 {}
@@ -39,7 +40,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=mu W=unit_w L=1 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=mc W=unit_w L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=mc W=unit_w L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -131,6 +131,34 @@ C {lab_wire.sym} 200 -60 0 1 {name=l15 lab=a}
 C {lab_wire.sym} 800 -200 0 1 {name=l16 lab=b}
 C {lab_wire.sym} 1400 -200 0 1 {name=l17 lab=qb}
 C {ipin.sym} -400 140 0 0 {name=p_clk lab=clk}
+C {ipin.sym} -400 300 0 0 {name=p_pd lab=pd}
 C {opin.sym} 2200 -200 0 0 {name=p_out lab=out}
 C {iopin.sym} -400 -420 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 240 0 1 {name=p_vss lab=vss}
+T {Power-down: qb held high, so that with clk low every node is driven (a low, b high, out low)} -400 360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -340 480 0 0 {name=mpi W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -360 480 0 0 {name=l61 lab=pd}
+C {lab_pin.sym} -320 450 0 1 {name=l62 lab=vdd}
+N -320 480 -320 450 {lab=vdd}
+C {lab_pin.sym} -320 510 0 1 {name=l63 lab=pdb}
+T {minimum inverter} -280 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -340 600 0 0 {name=mni W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -360 600 0 0 {name=l64 lab=pd}
+C {lab_pin.sym} -320 570 0 1 {name=l65 lab=pdb}
+N -320 600 -320 630 {lab=vss}
+C {lab_pin.sym} -320 630 0 1 {name=l66 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=mhold W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 280 480 0 0 {name=l67 lab=pdb}
+C {lab_pin.sym} 320 450 0 1 {name=l68 lab=vdd}
+N 320 480 320 450 {lab=vdd}
+C {lab_pin.sym} 320 510 0 1 {name=l69 lab=qb}
+T {minimum, adds under 1 fF on qb} 360 460 0 0 0.3 0.3 {}

@@ -7,7 +7,8 @@ E {}
 T {Control voltage to current} -560 -680 0 0 0.5 0.5 {}
 T {PMOS mirror, 1:2, mains lvt for headroom at g} -560 -620 0 0 0.3 0.3 {}
 T {lvt keeps g high enough for mv} -420 -420 0 0 0.3 0.3 {}
-T {replica of the output cascode} -420 -260 0 0 0.3 0.3 {}
+T {replica of the output cascode, low Vt
+as the vbpc cascode of the bias mirror} -420 -260 0 0 0.3 0.3 {}
 T {twice mp1} 500 -420 0 0 0.3 0.3 {}
 T {W=3 vbpc units for 60 uA} 560 -300 0 0 0.3 0.3 {}
 T {Degenerated lvt NMOS, slope set by the length of rdeg} -560 -180 0 0 0.3 0.3 {}
@@ -42,7 +43,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -400 0 1 {name=mp1 W=12 L=1 nf=2 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -280 0 1 {name=mp1c W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -280 0 1 {name=mp1c W=12 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,7 +51,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -400 0 0 {name=mp2 W=24 L=1 nf=4 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -280 0 0 {name=mp2c W=24 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -280 0 0 {name=mp2c W=24 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -112,7 +112,7 @@ def current_source(sheet, width, left, rail):
     """Draw the cascoded PMOS source shared by the unit and the base; return the cascode drain."""
     sheet.port("iopin", (left, rail), "vdd", flip=1)
     source = sheet.mos("p", "mu", 0, -360, width, 1)
-    cascode = sheet.mos("p", "mc", 0, -240, width, 0.5)
+    cascode = sheet.mos("p", "mc", 0, -240, width, 0.5, model="pfet_01v8_lvt")
     sheet.wire((left, rail), (source["S"][0], rail), source["S"])
     sheet.wire(source["S"], source["B"])
     sheet.port("ipin", (left, -360), "vbp")
@@ -154,7 +154,7 @@ def athring_dac_unit(folder):
 
     # write the reasons
     sheet.text("0.78 of the vbp unit", 140, -370)
-    sheet.text("0.78 of the vbpc unit", 200, -250)
+    sheet.text("0.78 of the vbpc unit, low Vt as\nthe mirror cascode", 200, -250)
     sheet.text("lvt, conducts with out at 0.55 V", -540, -180)
     sheet.text("same as mso", 330, -170)
     sheet.text(f"unit_w sets the LSB current, {UNIT_W} um for 16 uA", left, 140)
@@ -183,7 +183,7 @@ def athring_dac_base(folder):
 
     # write the reasons
     sheet.text("0.35 of the vbp unit", 140, -370)
-    sheet.text("0.35 of the vbpc unit", 200, -250)
+    sheet.text("0.35 of the vbpc unit, low Vt as\nthe mirror cascode", 200, -250)
     sheet.text("always on, same drop as the unit switch", 200, -110)
     sheet.text(f"base_w sets the base unit current, {BASE_W} um for 8.1 uA", left, 140)
     return sheet.write(folder)

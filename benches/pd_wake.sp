@@ -1,0 +1,36 @@
+athring bias settling from power-down
+
+* supply, and the 20 uA bench current present throughout, sensed at the pin
+vdd vdd 0 {vdd}
+ibias vdd ibias_src 20u
+rbias vdd ibias_src 100meg
+vsense_bias ibias_src ibias 0
+
+* PD falls at 0.2 us with a 10 ns edge, through a logic driver's resistance
+vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
+rpd pd_src pd 200
+
+* bias, DAC at its largest code, V2I at mid control voltage
+xbias ibias pd vbn vbp vbpc vdd 0 athring_bias_mirror
+vbit bit_src 0 {vdd}
+rbit bit_src bit 200
+xdac bit bit bit bit vbp vbpc dac_out vdd 0 athring_band_dac
+vctrl vc_src 0 0.9
+rctrl vc_src vctrl 1k
+xv2i vctrl vbpc v2i_out vdd 0 athring_v2i
+
+* reference current sensed into the tail array, EN low, tails parked on the supply
+vsense_dac dac_out tref 0
+vsense_v2i v2i_out tref 0
+ven en 0 0
+xtail tref vdd vdd vdd en vdd 0 athring_tail_array
+
+* record twice the 4 us limit, so that the final value is read well after it
+.control
+save vsense_dac#branch vsense_v2i#branch pd
+tran 2n 8u 0 5n
+let reference = vsense_dac#branch + vsense_v2i#branch
+wrdata wake.txt reference v(pd)
+.endc
+
+.end
