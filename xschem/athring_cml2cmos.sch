@@ -28,9 +28,10 @@ T {matches M6} 720 150 0 0 0.3 0.3 {}
 T {matches M7} 720 290 0 0 0.3 0.3 {}
 T {matches R1} 880 110 0 0 0.3 0.3 {}
 T {as M6, M7: twice minimum for matching} 1320 -330 0 0 0.3 0.3 {}
-T {as M6, M7: twice minimum for matching} 1320 -170 0 0 0.3 0.3 {}
+T {W=3.1 against M19's 1.65: the two trip points
+sit apart, which centres the duty near 50%} 1320 -170 0 0 0.3 0.3 {}
 T {matches M8} 1320 150 0 0 0.3 0.3 {}
-T {matches M9} 1320 290 0 0 0.3 0.3 {}
+T {narrower than M9, see M9} 1320 290 0 0 0.3 0.3 {}
 T {Cross-coupled pair: x2p and x2n cross at mid-supply} 1560 -620 0 0 0.3 0.3 {}
 T {half the strength
 of M18} 1760 -90 0 0 0.3 0.3 {}
@@ -209,7 +210,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M8 W=4.48 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -160 0 0 {name=M9 W=2.24 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -160 0 0 {name=M9 W=3.1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -217,7 +218,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M18 W=4.48 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M19 W=2.24 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M19 W=1.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -12,8 +12,9 @@ T {half a bias unit, 10 uA
 for the source bias} -1260 60 0 0 0.3 0.3 {}
 T {L=2 for matching: a 5 mV step
 here moves the duty 0.4%} -760 -130 0 0 0.3 0.3 {}
-T {W=12 for offset under mismatch,
-about 13 fF per input} -760 10 0 0 0.3 0.3 {}
+T {W=12.5, 0.5 wider than the buffer's pair: the dummy lacks
+the buffer's later stages, and this brings its input load
+within 0.4 fF of the buffer's at every corner} -760 10 0 0 0.3 0.3 {}
 T {matches M4} 120 -220 0 0 0.3 0.3 {}
 T {matches M2} 190 40 0 0 0.3 0.3 {}
 T {3 bias units of W=8, 60 uA} -80 262 0 0 0.3 0.3 {}
@@ -90,11 +91,11 @@ C {sky130_fd_pr/nfet_01v8.sym} -120 190 0 0 {name=M1 W=24 L=1 nf=6 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} -320 40 0 0 {name=M2 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -320 40 0 0 {name=M2 W=12.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 120 40 0 1 {name=M3 W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 120 40 0 1 {name=M3 W=12.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
