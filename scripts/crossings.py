@@ -22,7 +22,7 @@ CORNERS = [
     {"name": "ff_000C_1v89_rchigh", "process": "ff", "vdd": 1.89, "temp": 0, "res": "high", "cap": "high"},
 ]
 
-PROJECT_ROWS = ["prescaler_band15", "bias_settle"]
+PROJECT_ROWS = ["prescaler_band15", "bias_settle", "bias_copy", "bias_headroom", "pd_current", "pd_wake", "dummy_load"]
 LIMIT_ROWS = [
     "band_low", "band_high", "band_overlap", "band_monotonic", "kvco_band15",
     "startup_time", "startup_latch", "duty",
