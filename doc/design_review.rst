@@ -5,7 +5,9 @@ The plan was reviewed before design by readers who had no part in it, working
 concrete cases by hand. A second reading of the plan added the cases S1 to S4.
 A second round, P1 to P5, read the plan's sections on the ring core layout,
 the model, the logic bench and flow, and the faults against the landed band
-tables. Each finding below names the fix and the run that covers it.
+tables. A third round, D1 to D5 and T1 to T5, read the built design and the
+plan for power-down, power and the tail regulator. Each finding below names
+the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +190,129 @@ tables. Each finding below names the fix and the run that covers it.
      - logic bench on the four corner tables from the model and the four
        edge tables, every target at two start phases; flow setup and hold
        slack with the asynchronous clock groups
+
+Third round: the built design, and the plan for power-down, power and the tail regulator
+-----------------------------------------------------------------------------------------
+
+A reader who had no part in the design read the landed netlists, the drawn
+core's script and extraction, the benches and the RTL, and ran probe decks at
+one corner at a time (D1 to D5). A second reader worked the plan's new sections
+on power-down, power and the tail regulator by hand (T1 to T5). The tail
+regulator is the next step of the plan, so T1 to T5 name the rows that will
+hold it, which stand in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Removing IBIAS does not power the IP down: the self-biased first
+       inverters of the buffer and both dummies sit at their trip point with
+       or without bias, 0.589 mA at tt_025C_1v80.
+     - high
+     - A PD input powers every block down: the bias mirror opens its input
+       branch and parks IBIAS at VSS, vbn goes to VSS and vbp and vbpc to
+       VDD, EN and not PD (a kit and2b cell outside the drawn core) clamps
+       the tails, the buffer's and dummies' feedback opens with pp and pn
+       parked high and footers opening the cross-coupled pair, every TSPC
+       stage holds qb high and a NOR holds DIV_OUT low, and the band search
+       stops REF_CLK at a kit clock gate and holds itself in reset. The
+       transistors draw 0.03 to 0.11 uA with PD high
+     - project rows pd_current, pd_wake, pd_wake_clock and pd_wake_latch at
+       every corner; the logic bench's PD sequences and reset test
+   * - D2
+     - The power row takes only the transistors, while the band search keeps
+       its counter domain clocking after CAL_DONE, so the IP's total is about
+       5.9 to 6.2 mW against 6 mW.
+     - high
+     - The counter domain runs on a kit clock gate (sky130_fd_sc_hd__dlclkp_1)
+       only from the start of a search until its handshake has been quiet for
+       four reference cycles, and REF_CLK is gated while PD is high. The power
+       bench adds the band search after CAL_DONE to the transistors: its gate
+       netlist from Yosys, with activity from Icarus and power from OpenSTA at
+       the tt Liberty. The preferred route, the gate netlist on the kit's
+       transistors in ngspice, ran at about 3.5 core-seconds per simulated ns,
+       so a search to CAL_DONE there would cost over an hour.
+     - locked row power at tt_025C_1v80, which prints the transistors, the
+       logic and the split by block
+   * - D3
+     - The top bench ends long before the first count, so DIV_OUT's
+       synchroniser, the count, the acknowledge and the bridge's threshold
+       never run on transistors.
+     - high
+     - The bench ``search`` runs the RTL in d_cosim against the VCO with the
+       extracted core from reset release through the first whole trial, with
+       a 100 MHz reference and TARGET 12 (the search is ratiometric). Its
+       count must lie within one of the model's prediction. ``make search``
+       runs the whole search at 25 MHz for TARGET 48 at the four corners.
+     - project row search_count at tt_025C_1v80; ``make search``, recorded in
+       the README
+   * - D4
+     - The bias mirror's copy Mn2 has 13 mV of Vds above Vdsat at
+       ss_000C_1v71 and carries 18.71 uA in place of 20.00 uA, so every DAC
+       and V2I current is 6.4% low there.
+     - medium
+     - An NMOS cascode on the copy holds Mn2 at Mn1's Vds, the mirror devices
+       are W=8 with W=32 cascodes, and the PMOS branch's cascode resistor is
+       gone: vbpc comes from the branch's own gate line through low-Vt
+       cascodes in the DAC and V2I. The copy is within 0.13% of IBIAS, with
+       at least 81 mV of headroom at the four corners
+     - project rows bias_copy and bias_headroom at every corner (DC bench of
+       the bias mirror loaded as in the VCO); the four crossings were run once on a scratch configuration
+       (at least 64 mV, within 0.11%), and the rows join ``make crossings``
+   * - D5
+     - The ring bus's order p1 n1 p2 n2 p3 n3 gives p and n of a stage
+       different neighbours (n1 to p2 5.77 fF against p1 to n2 3.66 fF).
+     - medium
+     - A vss shield on both sides of every stage pair (vss p1 n1 vss p2 n2
+       vss p3 n3 vss at 1.3 um), with the rows' straps and gate lines set
+       per net so that p and n mirror each other. The worst difference is
+       0.217 fF against the 0.2 fF aim, listed as missed (bus_symmetry)
+     - project row bus_symmetry from the extracted core; duty at every
+       corner before and after (48.36 to 49.00% both times, within 0.04%)
+   * - T1
+     - With the reservoir on tref, the regulator's loop has two slow nodes
+       and 0 to 15 degrees of phase margin.
+     - high
+     - The gate line is the dominant pole: the reservoir moves onto it, with a
+       Miller capacitor from the gate line to tref. Not built yet.
+     - locked row reg_phase_margin at bands 0 and 15, every corner, when the
+       regulator is built (pending)
+   * - T2
+     - The V2I current reaches the tails through the regulator's loop, so a
+       closed-loop bandwidth below 1 MHz puts a pole inside the PLL's loop.
+     - high
+     - At most 10 degrees of lag from VCTRL to tail current at 2.5 MHz (about
+       15 MHz of closed-loop bandwidth). Not built yet.
+     - project row tuning_lag, when the regulator is built
+   * - T3
+     - An NMOS input pair drops out at the replica's low tail node (about
+       0.3 V in band 15 at ss_000C_1v71).
+     - high
+     - A low-Vt PMOS or complementary input pair, for 0.25 to 1.2 V at
+       1.71 V. Not built yet.
+     - project row reg_error at every corner and crossing, when the regulator
+       is built
+   * - T4
+     - EN rising shares the gate line's charge with 12 tail gates at 0 V, and
+       start-up in band 0 at the fast-hot crossing has 0.75 ns to spare.
+     - high
+     - The reservoir on the gate line, and an output stage that sources at
+       least twice band 0's I_ref while slewing. Not built yet.
+     - startup, core_startup and the fast-hot crossing's rows, with the
+       regulator in place
+   * - T5
+     - A search trial on transistors costs about 42 core-minutes at 25 MHz,
+       and reg_settle with the ring running about 4.5 us a case, which would
+       take CI to about 560 core-minutes.
+     - high
+     - CI's search case runs at tt with a 100 MHz reference and TARGET 12
+       (about 14 core-minutes); the whole search at every corner is
+       ``make search``. The regulator's benches will hold the stages at their
+       DC point.
+     - CI wall time and core-minutes, recorded in the README

@@ -38,6 +38,15 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 **Bias lines settled in 1.07 us.** A 100 kOhm filter was slower than needed. The filter resistors are now 82 kOhm, for 0.64 to 1.1 us to within 1%.
 
+**Bias mirror copy 6.4% low at ss_000C_1v71.** The copy Mn2 drained straight into the PMOS reference branch with 13 mV of Vds above Vdsat, so it carried 18.71 uA in place of 20.00 uA, and every DAC and V2I current followed it (2.2% low at ss_100C_1v71, 4% high at ff_000C_1v89, from the bias_mirror bench on the old netlists). Three attempts are recorded:
+1. A low-Vt cascode on the PMOS branch, an NMOS cascode (W=4) on the copy and a one-square cascode resistor left that cascode 62 mV short of saturation at ss_000C_1v71.
+2. Cascodes at W=16 with 22 squares of cascode resistor gave 60 mV there, but the input device only 16 to 21 mV at ff_100C_1v71 and at ss_100C_1v71 with low R and C, because its Vdsat rises to 0.22 V when hot.
+3. The mirror devices at W=8, their cascodes at W=32, and the PMOS cascode resistor removed, so vbpc comes from the branch's own gate line through low-Vt cascodes (DAC units, DAC base, V2I), whose Vsg sits about 0.3 V under the reference device's. This is the design: the copy is within 0.13% of IBIAS with at least 64 mV of headroom at the four corners and the four crossings. The buffer's tail and its bias device were doubled to keep their currents on the wider vbn unit, which added about 0.8 fF to each ring node.
+
+**Band and tuning currents slower to wake from PD than from IBIAS.** pd_wake reads 3.53 us at ss_100C_1v71 against 3.11 us for bias_settle, because PD pulls the filtered bias lines to their rails and they restart from VDD. It stays inside the 4 us wait.
+
+**A band change settles no faster than the bias filter.** A DAC step from 0111 to 1000 at tt_025C_1v80 (scratch deck with the bias, DAC, V2I and tail array) leaves the reference current 0.8% off 160 ns later, the search's 4-cycle settle, and it creeps to final with the bias filter's time constant of about 0.3 us, because the switching units kick the filtered vbpc line. Every count window still reads the band within a fraction of a band step, and the whole search on transistors (`make search`) shows the bands it picks.
+
 ## Clock path
 
 **Duty 57% with a slow mirror.** An L=0.5 mirror load made the rising edge at the pair output lag the falling one. The mirror is at L=0.15.
@@ -58,11 +67,33 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 3. As trial 2 with the inverters three times as wide. Sigma 0.69% on the bench, about 0.85% expected in the duty run, for 0.54 mW more than the first design.
 The remaining spread is set by the input pair and the ring, about 0.52% together, so the aim needs either a wider pair, which loads every ring node and costs band 15 its load margin, or a duty-cycle correction loop. The aim stays open in the pending list with the figure of trial 1.
 
+**Buffer stuck high under PD with its inputs parked apart.** Parking pp high and pn low drew 66 uA in each buffer and dummy and left CLK_OUT high, because the stopped ring holds both pair gates at VDD, so the pair joins pp and pn. Both are parked high, and an NMOS footer, off under PD, sits under each pull-down of the cross-coupled pair, so x2p and x2n both rest high without a fight and CLK_OUT is low.
+
+**Duty mean fell to 48.1% at tt_025C_1v80, and duty_mismatch missed.** The bias repair with the buffer's tail doubled moved the mean by -0.43%, the footers by -0.10% and the feedback switches by +0.09%. With the redrawn bus the same 12 seeds then gave a sigma of 1.12% and a 3-sigma bound of 44.36%, against 45%. The seeds' draws land on other devices once the extracted core's devices are ordered differently, so the spread reads 0.7 to 1.5% from one layout or corner to the next. The buffer's second inverters are skewed (M9 W=3.1 against M19 W=1.65), which puts their trip points apart and centres the duty near 50% (49.89% at tt_025C_1v80, 49.5% over the 12 samples, whose 3-sigma bounds are 45.95 to 53.10%).
+
+**Dummies loaded the ring 0.9 fF less than the buffer.** The input-load bench showed a dummy input stage 0.53 to 0.91 fF under the buffer's input over the corners, because the dummy lacks the buffer's later stages. Its pair is W=12.5, 0.5 um wider than the buffer's, which brings it within 0.37 fF at every corner.
+
+## Power
+
+**Power aim of 5.0 mW missed.** The whole IP draws 5.46 mW at 1.2 GHz at tt_025C_1v80 (5.35 mW of transistors and 0.11 mW of logic). Three attempts are recorded, each measured by the power bench on a scratch copy:
+1. The band DAC with its unused units off (the dump path removed) saved 0.29 mW. A band change from 1000 back to 0111 then left the reference current 2.7% low 160 ns later, against 0.8% for the steering DAC, because the units turning off kick the filtered vbp line. Rejected.
+2. Dummy input stages at half their current (every device but the pair halved, the feedback resistors doubled) saved 0.37 mW. The input-load bench then put each dummy 1.1 to 1.9 fF under the buffer's input. Rejected.
+3. Dummies at a quarter of their current with the pair widened to W=14.6 matched the buffer within 0.15 fF at tt_025C_1v80 in the running ring and saved 0.54 mW, but missed it by 0.13 to 1.97 fF over the corners, because the pair's gate capacitance follows its current density, which the corners move apart. Rejected.
+What is left is the ring's own 3.15 mW, the buffer's 0.77 mW and the logic. The dummies can be lighter only with the same current density in their pair, and the DAC only with a unit switch that does not disturb the bias lines.
+
+**Logic twice the plan's aim.** After CAL_DONE the band search draws 0.11 mW (OpenSTA at the tt Liberty, with activity from Icarus), against an aim of 0.03 mW. It was 0.17 mW before its counter domain was clock-gated. The reference domain's roughly 100 flip-flops still see REF_CLK, and only the search's datapath could be gated further.
+
 ## Band search
 
 **Outputs unknown until the first clock edge under co-simulation.** The Icarus bridge sets inputs to 0 before any process waits, so RST_N low at time 0 gave no falling edge. The internal resets are gated with RST_N in combinational logic that evaluates at time 0.
 
 **Behavioural view's search read one cycle late.** Its testbench waited on the reference edge and looked at CAL_DONE before that edge's own updates had landed, so a search that ended on the model's bound of 270 cycles read 271 once the view's band grid came from the model. The testbench now looks 1 ns after each edge, as the band search's own testbench does.
+
+**PD pulse shorter than a reference cycle.** The reference clock gate and the reset both take PD at once, so a pulse of any length resets the search, and the release is synchronised on the next two edges. The logic bench's sequence for it first waited for a count window after the search had already ended; it now starts its own search.
+
+**Logic power on transistors too slow.** The band search's gate netlist (503 kit cells) ran at about 3.5 core-seconds per simulated ns in ngspice, so a search to CAL_DONE would cost over an hour. The power bench takes the logic from the same gate netlist in OpenSTA at the tt Liberty, with activity from Icarus. Yosys first mapped some gates to the kit's low-power isolation cells, which the stock flow does not use; they are excluded.
+
+**Counter domain clock gate.** Stopping the counter clock on CAL_DONE alone would leave an acknowledge that is still rising or falling frozen high, and the next search would time out in SETTLE. The enable drops only once the handshake has been idle for four reference cycles, and it crosses into the DIV_OUT domain through two flip-flops on the ungated clock ahead of the gate cell.
 
 ## Model
 
@@ -92,6 +123,8 @@ The remaining spread is set by the input pair and the ring, about 0.52% together
 
 **Layout not written whole.** `writeall` tried to write Magic's start-up cell, `(UNNAMED)`. The script deletes that cell first.
 
+**Ring bus gave p and n of a stage different neighbours.** The order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield left n1 to p2 at 5.77 fF against p1 to n2 at 3.66 fF, and p and n of a stage up to 2.2 fF apart. The bus now runs vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch. A 2.0 um pitch made the core taller and every ring node about 64.1 fF. With the shields, p and n still differed by 0.3 to 0.7 fF, because every row carried outp on its upper strap and the p-side inputs on its upper gate lines, the PMOS rows' long gate lines sat at the row edges, and the output spines crossed only one auxiliary gate line. A table in the script now sets the strap and gate line of each net in each row, both long PMOS gate lines run between the rows, and the spines start below the auxiliary pair. The worst difference is 0.217 fF against the 0.2 fF aim. Extending the bus past the end risers, mirroring single stages, ending the risers at the top shield, and all 48 pair orders and orientations on the bus gave 0.213 to 0.255 fF. The inner halves' gate links run beside the tail spine, which gives inp about 0.19 fF more to its stage's tail than inn. p now carries 0.53 to 0.60 fF more wiring than n in every stage, and the duty mean moved by 0.04% or less.
+
 ## Measurements
 
 **Start-up figure could not fail.** Full swing was taken as 90% of the largest differential in the record's own last 5 ns, so a 1 mV kick that died away, a ring that stopped at 20 mV and a ring still growing at the end of a 30 ns record all returned a time. Full swing is now the settled swing of a run of the same band, control voltage and corner started from the running-ring pattern with EN high, in the same deck. A time is given only where the end of the record is settled (two windows of three periods within 3%), at least 100 times the kick, within 10% of that reference, and CLK_OUT swings below 20% and above 80% of the supply in each of the last three periods. The record runs 40 ns after EN.
@@ -107,3 +140,9 @@ The remaining spread is set by the input pair and the ring, about 0.52% together
 **Band change read at power-up.** The top testbench counted the buffers rising with the supply as a change of BAND[3]. The first 10 ns are ignored.
 
 **Datasheet target ran its run name as a command.** `make datasheet` put RUN_NAME inside double quotes in its recipe, so a name holding backquoted text (`.ci/run`) was run by the shell. On a scratch clone this started a second CI run, which emptied that clone's results before the datasheet could read them. The name now reaches the shell through the environment, and a name with backquotes is written as it stands.
+
+**Wake figure read 16 ns.** A lone CLK_OUT edge about 16 ns after PD falls, from the buffer releasing, counted as toggling rail to rail. The wake measurement now rejects periods longer than twice the settled one, which gives 232 ns at tt_025C_1v80. That lone edge clocks the divider once, while the search is still in its initial wait.
+
+**Search record empty.** The search deck's first run asked ngspice to `linearize 20p`, which takes its step from the transient and read 20p as a vector, so 14 minutes of simulation wrote nothing. The transient now runs with a 20 ps step and a 10 ps ceiling, and `linearize` takes that step.
+
+**BAND read on CAL_DONE's own edge.** BAND and CAL_DONE change on the same reference edge, so reading BAND where CAL_DONE crosses mid-supply could take the band before the final one. It is read a quarter of a reference period later.
