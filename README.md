@@ -58,7 +58,7 @@ Run `make build` first, because every bench reads the built netlists and the dra
 
 | Command | What it does |
 |---|---|
-| `make build` | netlists the leaf cells, assembles the ring core's schematic, draws the ring core in Magic (`build/layout/athring_ring_core.gds`) and compiles the band search |
+| `make build` | netlists the leaf cells, assembles the ring core's schematic, draws the ring core in Magic (`build/layout/athring_ring_core.gds`), compiles the band search for co-simulation and synthesises its gate netlist for the power bench |
 | `make sim` | runs the whole circuit with its logic at tt_025C_1v80: the band search's first trial on transistors (about 15 minutes), then the override and the hand-over to band 1000, printing their figures |
 | `make search` | the whole band search on transistors at 25 MHz for TARGET 48, from reset to CAL_DONE, at the four corners in parallel (about 2 hours, one core each), into `build/search/` |
 | `make check` | builds from source, runs the tests and the schematic writer's check, then `signoff run` on each configuration in `signoff/` |
@@ -219,18 +219,22 @@ Start-up at ff_100C_1v71 in band 0 has only 0.75 ns to spare.
 
 ### Drawn core
 
-`layout/athring_ring_core.tcl` draws the ring core in Magic from the kit's device generators. One delay stage is drawn by one procedure and placed three times. Each pair is split into halves placed A B B A, with the p and n sides mirrored and the MOS load caps beside each output. The 12 tail units and the reference diode share one common-centroid row (D A B C C B A R A B C C B A D, D a dummy), with the reservoir on its left and the EN switch on its right. The six stage outputs run as one bus of equal metal4 tracks, p and n of a stage side by side, between a vss and a vdd shield track.
+`layout/athring_ring_core.tcl` draws the ring core in Magic from the kit's device generators. One delay stage is drawn by one procedure and placed three times. Each pair is split into halves placed A B B A, with the p and n sides mirrored and the MOS load caps beside each output. The 12 tail units and the reference diode share one common-centroid row (D A B C C B A R A B C C B A D, D a dummy), with the reservoir on its left and the EN switch on its right. The six stage outputs run as one bus of equal metal4 tracks at a 1.3 um pitch, p and n of a stage side by side, with a vss shield on both sides of every pair (vss p1 n1 vss p2 n2 vss p3 n3 vss). A table in the script sets the drain strap and gate line that each net takes in each row, so that p and n of a stage mirror each other.
 
 ![Drawn ring core](doc/athring_ring_core.png)
 
 | Figure | Value |
 |---|---|
-| Size | 60.2 x 59.0 um (3553 um2), against a budget of 120 x 80 um |
-| Wiring capacitance in all | 497 fF |
-| Each ring node (p1 to n3) | 62.3 fF, the six within 0.1 fF |
+| Size | 60.2 x 56.7 um (3414 um2), against a budget of 120 x 80 um |
+| Wiring capacitance in all | 505 fF |
+| Ring nodes p1, p2, p3 | 63.26, 63.26, 63.19 fF |
+| Ring nodes n1, n2, n3 | 62.73, 62.65, 62.60 fF |
 | tref | 24.5 fF |
-| Each tail node | 50 to 51 fF |
+| Tail nodes | 50.6 to 51.5 fF |
+| p and n of a stage to any net against its mirror (bus_symmetry) | within 0.217 fF, against a 0.2 fF aim (2.2 fF before the shields) |
 | DRC (KLayout's deck and Magic's full rules), LVS | clean, match (49 devices, 10 ports) |
+
+These figures are from `signoff extract` and `scripts/bus_couplings.py` on the drawn core of the run named under Results. Each stage's p carries 0.53 to 0.60 fF more wiring than its n, where the old bus had them within 0.15 fF (62.18 to 62.33 fF), and the duty mean moved by 0.04% or less at the four corners. The duty at 1.2 GHz was 48.71, 48.73, 48.36 and 49.00% at tt_025C_1v80, ss_100C_1v71, ff_000C_1v89 and ss_000C_1v71 before the new bus, and 48.69, 48.73, 48.32 and 48.99% after it, with the blocks as they then were (duty bench without mismatch samples, in a scratch copy).
 
 The ring nodes carry about three times the 20 fF estimated before drawing. The MOS load caps, which exist only to set the frequency, were cut to make room for it.
 
@@ -251,11 +255,11 @@ The ring nodes carry about three times the 20 fF estimated before drawing. The M
 | `layout/` | the Magic Tcl script of the drawn ring core |
 | `rtl/` | band search in SystemVerilog, and the behavioural view of the IP with its generated band grid |
 | `flow/` | OpenROAD flow settings, timing constraints of the band search, and the reader of its reports |
-| `benches/` | ngspice testbenches, their shared fixture, `post.py`, which turns their waveforms into figures, the model bench and its decks, and the logic bench's driver |
+| `benches/` | ngspice testbenches, their shared fixture, `post.py`, which turns their waveforms into figures, the model bench and its decks, the power bench with its OpenSTA script, the search benches with the probe that brings out the band search's count, and the logic bench's driver |
 | `athring/` | waveform measurements, the band search in Python, the model and the phase-noise estimate |
 | `signoff/` | the sign-off configurations (the whole IP, the drawn core, and the fast-hot crossing), the locked limits and the open items |
-| `scripts/` | netlisting, the crossings configuration, the logic bench's tables, the datasheet, and the plots |
-| `tests/` | tests of the measurements, the model, the search, the logic driver, the flow's reader and the datasheet, test inputs in `tests/cases/`, the logic testbenches in `tests/logic/`, and the planted faults in `tests/faults/` |
+| `scripts/` | netlisting, the band search's gate netlist (`gate_netlist.py`), the ring bus couplings of the extracted core (`bus_couplings.py`), the crossings configuration, the logic bench's tables, the datasheet, and the plots |
+| `tests/` | tests of the measurements, the model, the search, the logic driver, the flow's reader, the power and search benches, the bus couplings and the datasheet, test inputs in `tests/cases/`, the logic testbenches in `tests/logic/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, design review, design failures |
 
 ## Planted faults
