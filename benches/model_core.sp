@@ -3,9 +3,10 @@ athring ring core frequency against tail reference current
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-* supply, ring enabled
+* supply, ring enabled through a logic driver's output resistance
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 200
 
 * reference current into tref from a bench source with 100 MOhm
 .param iref=100u

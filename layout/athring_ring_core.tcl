@@ -41,39 +41,14 @@ set tail_units {D A B C C B A R A B C C B A D}
 
 # Floor plan
 set stage_pitch 15.5
-# Bus track pitch, kept tight so that the four shield tracks add little
-# height and wiring capacitance
-set track_pitch 1.3
+set track_pitch 2.0
 set y_tail 7.44
 set y_n2 20.14
 set y_n1 26.14
-set y_bus 30.9
-set y_p2 46.8
-set y_p1 51.8
+set y_bus 32.9
+set y_p2 49.1
+set y_p1 54.1
 set ring_x 23.6
-
-# Bus tracks from the bottom up. A vss shield on either side of every pair
-# gives p and n of each stage mirror-image neighbours.
-set bus {vss p1 n1 vss p2 n2 vss p3 n3 vss}
-
-# Gate and drain of each transistor by row, as in the delay cell schematic
-set row_devices {
-    n1 {{inp outp} {inn outn}}
-    n2 {{auxp outp} {auxn outn}}
-    p2 {{outn outp} {outp outn}}
-    p1 {{outp outp} {outn outn}}
-}
-# Gate net and gate line of the outside halves, and the net on the top
-# drain strap, of each row. The choice is the one whose extraction gave
-# p and n of a stage the closest couplings to the nets around them. The
-# inside halves' gate links run beside the tail spine, so the input on the
-# inside line (inp) couples about 0.2 fF more to its stage's tail than inn.
-set row_nets {
-    n1 {inn top outp}
-    n2 {auxn top outn}
-    p2 {outn top outn}
-    p1 {outp bottom outn}
-}
 
 # Riser columns about each stage axis
 set column [dict create outp -1.2 outn 1.2 tail 0 auxp -2.65 auxn 2.65 inp -4.1 inn 4.1]
@@ -116,19 +91,6 @@ proc stack {x y top} {
         # Keep metal3 pads above their minimum area
         if {$kind eq "via2"} {rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
     }
-}
-
-proc track_y {net} {
-    global bus y_bus track_pitch
-    return [expr {$y_bus + [lsearch $bus $net] * $track_pitch}]
-}
-
-# Top of the input risers, the last ring track
-proc riser_top {} {
-    global bus tracks y_bus track_pitch
-    set last 0
-    foreach net $tracks {set last [expr {max($last, [lsearch $bus $net])}]}
-    return [expr {$y_bus + $last * $track_pitch}]
 }
 
 proc label_port {name layer x y} {
@@ -219,7 +181,7 @@ proc tap_strips {d parity y} {
 }
 
 # Pair row A B B A about x0; A halves outside, B halves inside
-proc pair_row {prefix type x0 y w l nf linked {a_line top}} {
+proc pair_row {prefix type x0 y w l nf linked} {
     set p [pitch $l $nf]
     set width [expr {$nf * $p + 0.29}]
     if {$linked} {
@@ -234,9 +196,8 @@ proc pair_row {prefix type x0 y w l nf linked {a_line top}} {
     if {$nf == 1 || $l >= 0.26} {
         set a_contacts {topc 1 botc 0}
         set b_contacts {topc 0 botc 1}
-        if {$a_line eq "bottom"} {lassign [list $b_contacts $a_contacts] a_contacts b_contacts}
     }
-    set row [dict create a_line $a_line]
+    set row [dict create]
     dict set row aL [device ${prefix}a1 $type $w $l $nf [expr {$x0 - $outer}] $y 0 $a_contacts]
     dict set row bL [device ${prefix}b1 $type $w $l $nf [expr {$x0 - $inner}] $y 0 $b_contacts]
     dict set row bR [device ${prefix}b2 $type $w $l $nf [expr {$x0 + $inner}] $y 1 $b_contacts]
@@ -247,11 +208,10 @@ proc pair_row {prefix type x0 y w l nf linked {a_line top}} {
 }
 
 # Gate straps, gate lines and drain and source straps of a pair row.
-# The A gates meet on the line named by the row, top unless the row says
-# otherwise, and the B gates on the other line, which runs only out to
-# b_reach when that is given. The drains of A go to the strap at
-# y + a_side * s and those of B to the other one.
-proc wire_row {row a_side {b_reach {}}} {
+# The A gates meet on the top line and the B gates on the bottom line,
+# which runs only out to bottom_reach when that is given. The drains of A
+# go to the strap at y + a_side * s and those of B to the other one.
+proc wire_row {row a_side {bottom_reach {}}} {
     set x0 [dict get $row x0]
     set aL [dict get $row aL]
     set aR [dict get $row aR]
@@ -259,8 +219,6 @@ proc wire_row {row a_side {b_reach {}}} {
     set bR [dict get $row bR]
     set y [dict get $aL y]
     set link [dict get $row link]
-    set a_line [dict get $row a_line]
-    set b_line [expr {$a_line eq "top" ? "bottom" : "top"}]
 
     # Strap the gates
     if {[alternating $aL]} {
@@ -276,23 +234,23 @@ proc wire_row {row a_side {b_reach {}}} {
             gate_link $d [expr {[dict get $d x] + $sign * $link}]
         }
     } else {
-        gate_strap $a_line [list $aL]
-        gate_strap $a_line [list $aR]
-        gate_strap $b_line [list $bL $bR]
+        gate_strap top [list $aL]
+        gate_strap top [list $aR]
+        gate_strap bottom [list $bL $bR]
     }
 
     # Join the gates on metal2 lines
-    set a_y [pad_y $aL $a_line]
-    set b_y [pad_y $aL $b_line]
-    hwire m2 $a_y [dict get $aL x] [dict get $aR x]
-    if {$b_reach eq ""} {
-        hwire m2 $b_y [dict get $aL x] [dict get $aR x]
+    set top [pad_y $aL top]
+    set bottom [pad_y $aL bottom]
+    hwire m2 $top [dict get $aL x] [dict get $aR x]
+    if {$bottom_reach eq ""} {
+        hwire m2 $bottom [dict get $aL x] [dict get $aR x]
     } else {
-        hwire m2 $b_y $x0 $b_reach
+        hwire m2 $bottom $x0 $bottom_reach
     }
-    via via1 [dict get $aL x] $a_y
-    via via1 [dict get $aR x] $a_y
-    via via1 $x0 $b_y
+    via via1 [dict get $aL x] $top
+    via via1 [dict get $aR x] $top
+    via via1 $x0 $bottom
 
     # Strap drains and sources
     set s [expr {min([dict get $aL w] / 2.0 - 0.25, 1.2)}]
@@ -312,7 +270,7 @@ proc wire_row {row a_side {b_reach {}}} {
 proc stage {index x0 taps} {
     global pair_w pair_l pair_nf aux_w aux_l aux_nf cross_w cross_l cross_nf
     global load_w load_l load_nf cap_w cap_l y_n1 y_n2 y_p1 y_p2 y_bus
-    global column row_devices row_nets
+    global column tracks track_pitch
 
     set prefix s$index
     set n1 [pair_row ${prefix}_n1 nfet_01v8_lvt $x0 $y_n1 \
@@ -320,28 +278,18 @@ proc stage {index x0 taps} {
     set n2 [pair_row ${prefix}_n2 nfet_01v8_lvt $x0 $y_n2 \
         [expr {$aux_w / double($aux_nf)}] $aux_l [expr {$aux_nf / 2}] 1]
     set p2 [pair_row ${prefix}_p2 pfet_01v8_lvt $x0 $y_p2 \
-        [expr {$cross_w / double($cross_nf)}] $cross_l [expr {$cross_nf / 2}] 0 [lindex [dict get $row_nets p2] 1]]
+        [expr {$cross_w / double($cross_nf)}] $cross_l [expr {$cross_nf / 2}] 0]
     set p1 [pair_row ${prefix}_p1 pfet_01v8_lvt $x0 $y_p1 \
-        [expr {$load_w / double($load_nf)}] $load_l [expr {$load_nf / 2}] 0 [lindex [dict get $row_nets p1] 1]]
+        [expr {$load_w / double($load_nf)}] $load_l [expr {$load_nf / 2}] 0]
 
-    # Wire the rows in their orientation
-    set rows [dict create n1 $n1 n2 $n2 p2 $p2 p1 $p1]
-    set strap [dict create]
-    set gate [dict create]
-    dict for {name row} $rows {
-        lassign [dict get $row_nets $name] a_gate a_line drain_top
-        set b_line [expr {$a_line eq "top" ? "bottom" : "top"}]
-        set a_drain [lindex [lsearch -inline -index 0 [dict get $row_devices $name] $a_gate] 1]
-        set b_gate [lindex [lsearch -inline -not -index 0 [dict get $row_devices $name] $a_gate] 0]
-        set reach {}
-        if {$name in {p1 p2}} {set reach [expr {$x0 + [dict get $column $b_gate]}]}
-        set s [wire_row $row [expr {$a_drain eq $drain_top ? 1 : -1}] $reach]
-        set y [dict get [dict get $row aL] y]
-        dict set strap $name $drain_top [expr {$y + $s}]
-        dict set strap $name [expr {$drain_top eq "outp" ? "outn" : "outp"}] [expr {$y - $s}]
-        dict set gate $name $a_gate [pad_y [dict get $row aL] $a_line]
-        dict set gate $name $b_gate [pad_y [dict get $row aL] $b_line]
-    }
+    # Primary pair M1 outside, M2 inside
+    set s_n1 [wire_row $n1 1]
+    # Auxiliary pair M4 outside, M3 inside
+    set s_n2 [wire_row $n2 -1]
+    # Cross-coupled pair M5 outside, M6 inside
+    set s_p2 [wire_row $p2 1 [expr {$x0 + [dict get $column outp]}]]
+    # Diode loads M7 outside, M8 inside
+    set s_p1 [wire_row $p1 1 [expr {$x0 + [dict get $column outn]}]]
 
     # Place the load capacitors beside the auxiliary row
     set edge_x [expr {[dict get [dict get $n2 aR] x] + [dict get $n2 link] + 0.115}]
@@ -369,25 +317,22 @@ proc stage {index x0 taps} {
         set right [expr {max([strip_x $d 0], [strip_x $d 1])}]
         rect m2 [expr {$left - 0.13}] [expr {$y_n2 - 2.13}] [expr {$right + 0.13}] [expr {$tie + 0.13}]
     }
-    # Output spines from below the auxiliary row to the top load row. They
-    # start under the auxiliary pair's bottom gate line, so that they cross
-    # both auxiliary inputs alike.
-    set y_low [expr {[pad_y [dict get $n2 aL] bottom] - 0.4}]
+    # Output spines from the auxiliary row to the top load row
+    set y_low [expr {$y_n2 - $s_n2}]
     set y_high [pad_y [dict get $p1 aL] top]
-    foreach net {outp outn} {
+    foreach net {outp outn} sign {1 -1} {
         set x [expr {$x0 + [dict get $column $net]}]
         vwire m3 $x $y_low $y_high
-        foreach name {n1 n2 p2 p1} {
-            via via2 $x [dict get $strap $name $net]
-        }
+        via via2 $x [expr {$y_n1 + $sign * $s_n1}]
+        via via2 $x [expr {$y_n2 + $sign * $s_n2}]
+        via via2 $x [expr {$y_p2 + $sign * $s_p2}]
+        via via2 $x [expr {$y_p1 + $sign * $s_p1}]
     }
-    # PMOS gates: the long line of the outside halves takes outn in the
-    # cross-coupled row and outp in the load row, and both run between the
-    # two rows, which keeps p and n equal
-    foreach name {p2 p1} {
-        dict for {net y} [dict get $gate $name] {
-            via via2 [expr {$x0 + [dict get $column $net]}] $y
-        }
+    # PMOS gates: the outside halves take the long top line, outn in the
+    # cross-coupled row and outp in the load row, which keeps p and n equal
+    foreach row [list $p2 $p1] a_net {outn outp} b_net {outp outn} {
+        via via2 [expr {$x0 + [dict get $column $a_net]}] [pad_y [dict get $row aL] top]
+        via via2 [expr {$x0 + [dict get $column $b_net]}] [pad_y [dict get $row aL] bottom]
     }
 
     # Tail spine, continued down to the tail array by the caller
@@ -395,19 +340,19 @@ proc stage {index x0 taps} {
     via via2 $x0 $y_n2
 
     # Input risers from the gate lines up to the ring bus. Every riser
-    # starts at the bottom line of its row and ends at the top ring track, so
+    # starts at the bottom line of its row and ends at the top track, so
     # that every ring net gets the same riser length whatever its track.
-    set y_top [riser_top]
+    set y_top [expr {$y_bus + ([llength $tracks] - 1) * $track_pitch}]
     set inputs [dict create \
-        inp [list [dict get $gate n1 inp] [lindex $taps 2]] \
-        inn [list [dict get $gate n1 inn] [lindex $taps 3]] \
-        auxn [list [dict get $gate n2 auxn] [lindex $taps 5]] \
-        auxp [list [dict get $gate n2 auxp] [lindex $taps 4]]]
+        inp [list [pad_y [dict get $n1 aL] top] [lindex $taps 2]] \
+        inn [list [pad_y [dict get $n1 aL] bottom] [lindex $taps 3]] \
+        auxn [list [pad_y [dict get $n2 aL] top] [lindex $taps 5]] \
+        auxp [list [pad_y [dict get $n2 aL] bottom] [lindex $taps 4]]]
     dict for {net spec} $inputs {
         lassign $spec y track
         set y_start [expr {$net in {inp inn} ? [pad_y [dict get $n1 aL] bottom] : [pad_y [dict get $n2 aL] bottom]}]
         set x [expr {$x0 + [dict get $column $net]}]
-        set y_track [track_y $track]
+        set y_track [expr {$y_bus + [lsearch $tracks $track] * $track_pitch}]
         vwire m3 $x [expr {min($y, $y_start)}] $y_top
         via via2 $x $y
         via via3 $x $y_track
@@ -416,7 +361,7 @@ proc stage {index x0 taps} {
     # Outputs onto the ring bus
     foreach net {outp outn} track [lrange $taps 0 1] {
         set x [expr {$x0 + [dict get $column $net]}]
-        via via3 $x [track_y $track]
+        via via3 $x [expr {$y_bus + [lsearch $tracks $track] * $track_pitch}]
     }
 }
 
@@ -435,9 +380,9 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 proc build {} {
-    global stages tracks bus tail_units stage_pitch track_pitch ring_x
+    global stages tracks tail_units stage_pitch track_pitch ring_x
     global y_tail y_n1 y_n2 y_p1 y_p2 y_bus column
-    global tail_w tail_l tail_nf reservoir_w reservoir_l reservoir_nf cap_w pair_w pair_nf
+    global tail_w tail_l tail_nf reservoir_w reservoir_l reservoir_nf cap_w
     global switch_n_w switch_p_w clamp_w inverter_p_w inverter_n_w switch_l
 
     units internal
@@ -454,28 +399,23 @@ proc build {} {
         stage $index $x0 $taps
     }
 
-    # Ring bus: equal tracks over the whole row
+    # Ring bus: six equal tracks over the whole row
     set bus_left [expr {[lindex $axes 0] + [dict get $column inp]}]
     set bus_right [expr {[lindex $axes end] + [dict get $column inn]}]
-    foreach net $tracks {
-        set y [track_y $net]
+    foreach net $tracks i {0 1 2 3 4 5} {
+        set y [expr {$y_bus + $i * $track_pitch}]
         hwire m4 $y $bus_left $bus_right 0.34
         label_port $net m4 $bus_left $y
     }
 
-    # Tie the shield tracks down to the NMOS ring between the stages
+    # Shield tracks outside the bus, so the end tracks see two neighbours
     set n_top [expr {$y_n1 + 3.44}]
     set p_bottom [expr {$y_p2 - 3.0}]
-    set shields {}
-    foreach net $bus i [lsearch -all $bus *] {
-        if {$net eq "vss"} {lappend shields [expr {$y_bus + $i * $track_pitch}]}
-    }
-    foreach y $shields {
+    foreach y [list [expr {$y_bus - $track_pitch}] [expr {$y_bus + [llength $tracks] * $track_pitch}]] \
+        ring_y [list $n_top $p_bottom] {
         hwire m4 $y $bus_left $bus_right 0.34
-    }
-    foreach x [list [expr {-$stage_pitch / 2.0}] [expr {$stage_pitch / 2.0}]] {
-        rect m1 [expr {$x - 0.2}] $n_top [expr {$x + 0.2}] [lindex $shields end]
-        foreach y $shields {
+        foreach x [list [expr {-$stage_pitch / 2.0}] [expr {$stage_pitch / 2.0}]] {
+            rect m1 [expr {$x - 0.2}] $ring_y [expr {$x + 0.2}] $y
             stack $x $y via3
         }
     }
@@ -601,14 +541,11 @@ proc build {} {
     }
     vwire m3 $switch_x [pad_y $tail bottom] [pad_y $tail top]
 
-    # Tail spines from the stages down to their straps. Each spine runs on
-    # past the primary pair's top gate line, so that it crosses both gate
-    # lines and couples alike to the two inputs.
+    # Tail spines from the stages down to their straps
     set jog 15.0
-    set tail_top [expr {$y_n1 + $pair_w / double($pair_nf) / 2.0 + 0.275 + 0.4}]
     foreach x0 $axes drop {-6.0 0.0 6.0} unit {A B C} {
         set y [expr {$y_tail + [dict get $straps $unit]}]
-        vwire m3 $x0 $jog $tail_top
+        vwire m3 $x0 $jog $y_n1
         hwire m3 $jog $x0 $drop 0.42
         vwire m3 $drop $y $jog
         via via2 $drop $y

@@ -219,22 +219,21 @@ Start-up at ff_100C_1v71 in band 0 has only 0.75 ns to spare.
 
 ### Drawn core
 
-`layout/athring_ring_core.tcl` draws the ring core in Magic from the kit's device generators. One delay stage is drawn by one procedure and placed three times. Each pair is split into halves placed A B B A, with the p and n sides mirrored and the MOS load caps beside each output. The 12 tail units and the reference diode share one common-centroid row (D A B C C B A R A B C C B A D, D a dummy), with the reservoir on its left and the EN switch on its right. The six stage outputs run as one bus of equal metal4 tracks at a 1.3 um pitch, p and n of a stage side by side, with a vss shield on both sides of every pair (vss p1 n1 vss p2 n2 vss p3 n3 vss). A table in the script sets the drain strap and gate line that each net takes in each row, so that p and n of a stage mirror each other.
+`layout/athring_ring_core.tcl` draws the ring core in Magic from the kit's device generators. One delay stage is drawn by one procedure and placed three times. Each pair is split into halves placed A B B A, with the p and n sides mirrored and the MOS load caps beside each output. The 12 tail units and the reference diode share one common-centroid row (D A B C C B A R A B C C B A D, D a dummy), with the reservoir on its left and the EN switch on its right. The six stage outputs run as one bus of equal metal4 tracks, p and n of a stage side by side, in the order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield track.
 
 ![Drawn ring core](doc/athring_ring_core.png)
 
 | Figure | Value |
 |---|---|
-| Size | 60.2 x 56.7 um (3414 um2), against a budget of 120 x 80 um |
-| Wiring capacitance in all | 505 fF |
-| Ring nodes p1, p2, p3 | 63.26, 63.26, 63.19 fF |
-| Ring nodes n1, n2, n3 | 62.73, 62.65, 62.60 fF |
+| Size | 60.2 x 59.0 um (3553 um2), against a budget of 120 x 80 um |
+| Wiring capacitance in all | 497 fF |
+| Ring nodes | 62.18 to 62.33 fF, n3 the lightest |
 | tref | 24.5 fF |
-| Tail nodes | 50.6 to 51.5 fF |
-| p and n of a stage to any net against its mirror (bus_symmetry) | within 0.217 fF, against a 0.2 fF aim (2.2 fF before the shields) |
+| Tail nodes | 50.0 to 51.0 fF |
+| p and n of a stage to any net against its mirror (bus_symmetry) | up to 2.20 fF (p1 to vss 10.0 fF against n1 7.7 fF, n1 to p2 5.8 fF against p1 to n2 3.7 fF), against a 0.2 fF aim |
 | DRC (KLayout's deck and Magic's full rules), LVS | clean, match (49 devices, 10 ports) |
 
-These figures are from `signoff extract` and `scripts/bus_couplings.py` on the drawn core of the run named under Results. Each stage's p carries 0.53 to 0.60 fF more wiring than its n, where the old bus had them within 0.15 fF (62.18 to 62.33 fF), and the duty mean moved by 0.04% or less at the four corners. The duty at 1.2 GHz was 48.71, 48.73, 48.36 and 49.00% at tt_025C_1v80, ss_100C_1v71, ff_000C_1v89 and ss_000C_1v71 before the new bus, and 48.69, 48.73, 48.32 and 48.99% after it, with the blocks as they then were (duty bench without mismatch samples, in a scratch copy).
+Because the bus gives p and n of a stage different neighbours, their couplings to other nets differ by up to 2.2 fF, although their totals agree within 0.15 fF. A bus with a vss shield on both sides of every pair (vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch, with a table setting each net's strap and gate line per row) brought every difference within 0.217 fF, passed DRC, LVS and core_startup, and moved the duty mean by 0.04% or less at the four corners (48.69, 48.73, 48.32 and 48.99% at tt_025C_1v80, ss_100C_1v71, ff_000C_1v89 and ss_000C_1v71, against 48.71, 48.73, 48.36 and 49.00%, duty bench without mismatch, with the blocks as they then were). It also slowed start-up in band 0 at ff_100C_1v71 from 19.6 to 22.0 ns, past the 20 ns limit of the crossing's row, so the drawn core keeps the bus above, and bus_symmetry stands open in `signoff/pending`. The shielded bus is in the project's history (commit d0dcaf7) for when the start-up margin is restored.
 
 The ring nodes carry about three times the 20 fF estimated before drawing. The MOS load caps, which exist only to set the frequency, were cut to make room for it.
 
