@@ -269,12 +269,17 @@ hold it, which stand in ``signoff/pending`` until it is built.
      - The ring bus's order p1 n1 p2 n2 p3 n3 gives p and n of a stage
        different neighbours (n1 to p2 5.77 fF against p1 to n2 3.66 fF).
      - medium
-     - A vss shield on both sides of every stage pair (vss p1 n1 vss p2 n2
-       vss p3 n3 vss at 1.3 um), with the rows' straps and gate lines set
-       per net so that p and n mirror each other. The worst difference is
-       0.217 fF against the 0.2 fF aim, listed as missed (bus_symmetry)
+     - Drawn and not landed. A vss shield on both sides of every stage pair
+       (vss p1 n1 vss p2 n2 vss p3 n3 vss at 1.3 um), with the rows' straps
+       and gate lines set per net, brought every difference within 0.217 fF
+       and moved the duty mean by 0.04% or less, so the skew was not what
+       set it. It also slowed start-up in band 0 at ff_100C_1v71 from 19.6
+       to 22.0 ns, past 20 ns, so the core keeps its bus until the tail
+       regulator's start-up repairs (T4) restore the margin. bus_symmetry
+       stands open at 2.20 fF
      - project row bus_symmetry from the extracted core; duty at every
-       corner before and after (48.36 to 49.00% both times, within 0.04%)
+       corner with either bus (48.32 to 49.00%, within 0.04% of each other);
+       startup_time_fast_hot
    * - T1
      - With the reservoir on tref, the regulator's loop has two slow nodes
        and 0 to 15 degrees of phase margin.

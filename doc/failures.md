@@ -123,7 +123,7 @@ What is left is the ring's own 3.15 mW, the buffer's 0.77 mW and the logic. The 
 
 **Layout not written whole.** `writeall` tried to write Magic's start-up cell, `(UNNAMED)`. The script deletes that cell first.
 
-**Ring bus gave p and n of a stage different neighbours.** The order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield left n1 to p2 at 5.77 fF against p1 to n2 at 3.66 fF, and p and n of a stage up to 2.2 fF apart. The bus now runs vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch. A 2.0 um pitch made the core taller and every ring node about 64.1 fF. With the shields, p and n still differed by 0.3 to 0.7 fF, because every row carried outp on its upper strap and the p-side inputs on its upper gate lines, the PMOS rows' long gate lines sat at the row edges, and the output spines crossed only one auxiliary gate line. A table in the script now sets the strap and gate line of each net in each row, both long PMOS gate lines run between the rows, and the spines start below the auxiliary pair. The worst difference is 0.217 fF against the 0.2 fF aim. Extending the bus past the end risers, mirroring single stages, ending the risers at the top shield, and all 48 pair orders and orientations on the bus gave 0.213 to 0.255 fF. The inner halves' gate links run beside the tail spine, which gives inp about 0.19 fF more to its stage's tail than inn. p now carries 0.53 to 0.60 fF more wiring than n in every stage, and the duty mean moved by 0.04% or less.
+**Ring bus gave p and n of a stage different neighbours.** The order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield left n1 to p2 at 5.77 fF against p1 to n2 at 3.66 fF, and p and n of a stage up to 2.2 fF apart. The bus now runs vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch. A 2.0 um pitch made the core taller and every ring node about 64.1 fF. With the shields, p and n still differed by 0.3 to 0.7 fF, because every row carried outp on its upper strap and the p-side inputs on its upper gate lines, the PMOS rows' long gate lines sat at the row edges, and the output spines crossed only one auxiliary gate line. A table in the script now sets the strap and gate line of each net in each row, both long PMOS gate lines run between the rows, and the spines start below the auxiliary pair. The worst difference is 0.217 fF against the 0.2 fF aim. Extending the bus past the end risers, mirroring single stages, ending the risers at the top shield, and all 48 pair orders and orientations on the bus gave 0.213 to 0.255 fF. The inner halves' gate links run beside the tail spine, which gives inp about 0.19 fF more to its stage's tail than inn. p now carries 0.53 to 0.60 fF more wiring than n in every stage, and the duty mean moved by 0.04% or less. That bus then slowed start-up in band 0 at ff_100C_1v71, the crossing with the least margin, from 19.6 to 22.0 ns against 20 ns (the crossings configuration, with the blocks as they are now), although the core alone started at 15.58 ns at ss_100C_1v71 against 15.44 ns. The ring there barely has loop gain to spare and settles slowly onto a 150 mV swing, so a few fF of extra wiring and p-n coupling on the ring nodes cost far more time than their share of the load. The core keeps its earlier bus until the start-up margin is restored, and the shielded bus stays in the project's history.
 
 ## Measurements
 
@@ -144,5 +144,7 @@ What is left is the ring's own 3.15 mW, the buffer's 0.77 mW and the logic. The 
 **Wake figure read 16 ns.** A lone CLK_OUT edge about 16 ns after PD falls, from the buffer releasing, counted as toggling rail to rail. The wake measurement now rejects periods longer than twice the settled one, which gives 232 ns at tt_025C_1v80. That lone edge clocks the divider once, while the search is still in its initial wait.
 
 **Search record empty.** The search deck's first run asked ngspice to `linearize 20p`, which takes its step from the transient and read 20p as a vector, so 14 minutes of simulation wrote nothing. The transient now runs with a 20 ps step and a 10 ps ceiling, and `linearize` takes that step.
+
+**Model core run stopped on a time step at ss_100C_1v71.** With the repaired bias and the buffers' power-down switches, the core table's run at 130.8 uA stopped with a time step too small on the ideal source that held EN. EN now comes through a logic driver's 200 Ohm, as in the other benches.
 
 **BAND read on CAL_DONE's own edge.** BAND and CAL_DONE change on the same reference edge, so reading BAND where CAL_DONE crosses mid-supply could take the band before the final one. It is read a quarter of a reference period later.
