@@ -69,7 +69,7 @@ The remaining spread is set by the input pair and the ring, about 0.52% together
 
 **Buffer stuck high under PD with its inputs parked apart.** Parking pp high and pn low drew 66 uA in each buffer and dummy and left CLK_OUT high, because the stopped ring holds both pair gates at VDD, so the pair joins pp and pn. Both are parked high, and an NMOS footer, off under PD, sits under each pull-down of the cross-coupled pair, so x2p and x2n both rest high without a fight and CLK_OUT is low.
 
-**Duty mean fell to 48.1% at tt_025C_1v80, and duty_mismatch missed.** The bias repair with the buffer's tail doubled moved the mean by -0.43%, the footers by -0.10% and the feedback switches by +0.09%. With the redrawn bus the same 12 seeds then gave a sigma of 1.12% and a 3-sigma bound of 44.36%, against 45%. The seeds' draws land on other devices once the extracted core's devices are ordered differently, so the spread reads 0.7 to 1.5% from one layout or corner to the next. The buffer's second inverters are skewed (M9 W=3.1 against M19 W=1.65), which puts their trip points apart and centres the duty near 50% (49.89% at tt_025C_1v80, 49.5% over the 12 samples, whose 3-sigma bounds are 45.95 to 53.10%).
+**Duty mean fell to 48.1% at tt_025C_1v80, and duty_mismatch missed.** The bias repair with the buffer's tail doubled moved the mean by -0.43%, the footers by -0.10% and the feedback switches by +0.09%. With the redrawn bus the same 12 seeds then gave a sigma of 1.12% and a 3-sigma bound of 44.36%, against 45%. The seeds' draws land on other devices once the extracted core's devices are ordered differently, so the spread reads 0.7 to 1.5% from one layout or corner to the next. The buffer's second inverters are skewed (M9 W=3.1 against M19 W=1.65), which puts their trip points apart and centres the duty near 50%. With the shielded bus that gave 49.89% at tt_025C_1v80 and 3-sigma bounds of 45.95 to 53.10% over the 12 samples (sigma 1.19%); with the bus the core keeps, 49.91% and 47.12 to 51.73% (sigma 0.77%).
 
 **Dummies loaded the ring 0.9 fF less than the buffer.** The input-load bench showed a dummy input stage 0.53 to 0.91 fF under the buffer's input over the corners, because the dummy lacks the buffer's later stages. Its pair is W=12.5, 0.5 um wider than the buffer's, which brings it within 0.37 fF at every corner.
 
