@@ -444,6 +444,7 @@ BLOCK_NAMES = {
     "dummy1": "dummy input stage on stage 1",
     "dummy2": "dummy input stage on stage 2",
     "div": "TSPC divide-by-16",
+    "gate": "kit gate of EN and PD",
 }
 POWER_FIGURE = re.compile(r"^(block_(\w+)_mw|transistor_mw|logic_mw|total_mw|logic_pd_ua) = (\S+)$")
 

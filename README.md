@@ -81,18 +81,25 @@ The plots are drawn with Debian's Python and matplotlib, which `make` installs w
 <!-- benches begin -->
 | Bench | Deck | What it measures | Rows | Time at tt |
 |---|---|---|---|---|
-| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 305 s |
-| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 135 s |
-| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 47 s |
-| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_time_fast_hot, startup_latch_fast_hot | 68 s |
-| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 55 s |
-| power | `benches/clock_1g2.sp` | the same run, supply power over whole periods | power | 58 s |
-| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 292 s |
-| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 2 s |
-| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 90 s |
-| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 5 s |
-| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 155 s |
-| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 27 s |
+| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 683 s |
+| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 350 s |
+| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 82 s |
+| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_time_fast_hot, startup_latch_fast_hot | 121 s |
+| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 109 s |
+| power | `benches/power.py` | the same run with each block's supply split, plus the band search after CAL_DONE from its gate netlist | power, power_aim | 117 s |
+| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 549 s |
+| search | `benches/search.sp` | the band search's first trial on transistors, with a 100 MHz reference | search_count | 1199 s |
+| input_load | `benches/input_load.sp` | input load of the buffer and of a dummy at 1.2 GHz | dummy_load | 3 s |
+| bus | `scripts/bus_couplings.py` | p and n couplings of each stage in the extracted core | bus_symmetry | 0 s |
+| bias_mirror | `benches/bias_mirror.sp` | the bias mirror's copy and headroom at its operating point | bias_copy, bias_headroom | 1 s |
+| pd_current | `benches/pd_current.sp` | supply current with PD high, REF_CLK running into the band search | pd_current | 98 s |
+| pd_wake | `benches/pd_wake.sp` | band and tuning current after PD falls, EN low | pd_wake | 3 s |
+| pd_wake_clock | `benches/pd_wake_clock.sp` | CLK_OUT after PD falls with EN high | pd_wake_clock, pd_wake_latch | 315 s |
+| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 3 s |
+| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 235 s |
+| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 8 s |
+| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 272 s |
+| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 33 s |
 <!-- benches end -->
 
 The drawn core, while you work on it:
@@ -120,41 +127,54 @@ It prints every band that the search can pick over the count phases, each with i
 ## Results
 
 <!-- results begin -->
-Figures from the make check run on commit 99e6474, which ran signoff run on each configuration.
+Figures from the make check run on commit 7a90541, which ran signoff run on each configuration.
 
 `signoff/athring.toml` ended SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Source | State |
 |---|---|---|---|---|---|
-| band_low | at most 0.8 GHz | 0.6639 GHz | ff_000C_1v89 | extracted core | met |
-| band_high | at least 1.4 GHz | 1.53 GHz | ss_100C_1v71 | extracted core | met |
-| band_overlap | at least 10 % | 63.25 % | ss_100C_1v71 | extracted core | met |
-| band_monotonic | at least 0 % | 2.484 % | ss_000C_1v71 | extracted core | met |
-| band_monotonic_mismatch | at least 0 % | 2.508 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | 0.2869 GHz/V | ff_000C_1v89 | extracted core | met |
-| startup_time | at most 20 ns | 14.61 ns | ss_000C_1v71 band=0 | extracted core | met |
+| band_low | at most 0.8 GHz | 0.655 GHz | ff_000C_1v89 | extracted core | met |
+| band_high | at least 1.4 GHz | 1.549 GHz | ss_100C_1v71 | extracted core | met |
+| band_overlap | at least 10 % | 62.61 % | ss_100C_1v71 | extracted core | met |
+| band_monotonic | at least 0 % | 2.386 % | ss_000C_1v71 | extracted core | met |
+| band_monotonic_mismatch | at least 0 % | 2.464 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | 0.2929 GHz/V | ff_000C_1v89 | extracted core | met |
+| startup_time | at most 20 ns | 14.26 ns | ss_100C_1v71 band=0 | extracted core | met |
 | startup_latch | at most 0 | 0 | tt_025C_1v80 band=0 | extracted core | met |
 | cal_targets | at least 21 | 21 | tt_025C_1v80 | model | met |
-| cal_vctrl_low | at least 0.7 V | 0.7517 V | ss_100C_1v71 | model | met |
-| cal_vctrl_high | at most 1.1 V | 1.045 V | ss_000C_1v71 | model | met |
+| cal_vctrl_low | at least 0.7 V | 0.7664 V | ss_100C_1v71 | model | met |
+| cal_vctrl_high | at most 1.1 V | 1.059 V | ss_000C_1v71 | model | met |
 | cal_time | at most 20 us | 12.4 us | ff_000C_1v89 | model | met |
-| model_fit | at most 3 % | 0.0419 % | ff_000C_1v89 | model against transistors | met |
-| phase_noise | at most -88 dBc/Hz | -75.7 dBc/Hz | ff_000C_1v89 | model | missed (stretch, gates nothing) |
-| duty | 45 to 55 % | 48.36 to 49 % | ff_000C_1v89 | extracted core | met |
-| duty_mismatch | 45 to 55 % | 45.96 to 51.6 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
-| power | at most 6 mW | 5.359 mW | tt_025C_1v80 | extracted core | met |
+| model_fit | at most 3 % | 0.06476 % | ss_000C_1v71 | model against transistors | met |
+| phase_noise | at most -88 dBc/Hz | -75.74 dBc/Hz | ff_000C_1v89 | model | missed (stretch, gates nothing) |
+| duty | 45 to 55 % | 49.91 to 50.63 % | ss_000C_1v71 | extracted core | met |
+| duty_mismatch | 45 to 55 % | 47.12 to 51.73 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
+| power | at most 6 mW | 5.499 mW | tt_025C_1v80 | extracted core, and the logic's gate netlist | met |
 | main_typical | 16 | 16 | tt_025C_1v80 | extracted core | met |
 | main | 16 | 16 | tt_025C_1v80 | extracted core | met |
-| main_band | at least 0 % | 4.616 % | ff_000C_1v89 | extracted core | met |
+| main_band | at least 0 % | 4.641 % | ff_000C_1v89 | extracted core | met |
 | logic_bench | at most 0 | 0 | tt_025C_1v80 | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | tt_025C_1v80 | RTL in Icarus | met |
-| flow_setup | at least 0 ns | 1.492 ns | tt_025C_1v80 | routed logic | met |
-| flow_hold | at least 0 ns | 0.1214 ns | tt_025C_1v80 | routed logic | met |
+| flow_setup | at least 0 ns | 1.175 ns | tt_025C_1v80 | routed logic | met |
+| flow_hold | at least 0 ns | 0.1455 ns | tt_025C_1v80 | routed logic | met |
 | flow_route | at most 0 | 0 | tt_025C_1v80 | routed logic | met |
 | flow_derate | at least 5 % | 5 % | tt_025C_1v80 | routed logic | met |
+| supply_pushing | at most 5 %/V | none |  | schematic | missed, listed in signoff/pending |
+| reg_phase_margin | at least 60 deg | none |  | schematic | missed, listed in signoff/pending |
+| reg_settle | at most 4 us | none |  | schematic | missed, listed in signoff/pending |
+| search_count | at most 1 counts | 0.2086 counts | tt_025C_1v80 | extracted core, RTL in co-simulation | met |
 | prescaler_band15 | 16 | 16 | tt_025C_1v80 | extracted core | met |
-| duty_sigma | at most 0.7 % | 0.9412 % | tt_025C_1v80, sigma of 12 samples | extracted core | missed, listed in signoff/pending |
-| bias_settle | at most 4 us | 3.106 us | ss_100C_1v71 | schematic | met |
+| power_aim | at most 5 mW | 5.499 mW | tt_025C_1v80 | extracted core, and the logic's gate netlist | missed, listed in signoff/pending |
+| duty_sigma | at most 0.7 % | 0.7677 % | tt_025C_1v80, sigma of 12 samples | extracted core | missed, listed in signoff/pending |
+| dummy_load | at most 0.5 fF | 0.4506 fF | tt_025C_1v80 | schematic | met |
+| bias_settle | at most 4 us | 3.11 us | ss_100C_1v71 | schematic | met |
+| bus_symmetry | at most 0.2 fF | 2.197 fF | tt_025C_1v80 | extracted core layout | missed, listed in signoff/pending |
+| bias_copy | at most 1 % | 0.13 % | ss_000C_1v71 | schematic | met |
+| bias_headroom | at least 50 mV | 81.82 mV | ff_000C_1v89 | schematic | met |
+| pd_current | at most 10 uA | 0.1073 uA | ss_100C_1v71 | extracted core, RTL in co-simulation | met |
+| pd_wake | at most 4 us | 3.53 us | ss_100C_1v71 | schematic | met |
+| pd_wake_clock | at most 500 ns | 340 ns | ss_000C_1v71 | extracted core | met |
+| pd_wake_latch | at most 0 | 0 | tt_025C_1v80 | extracted core | met |
 
 `signoff/athring_ring_core.toml` ended SIGNOFF PASS.
 
@@ -166,24 +186,41 @@ Figures from the make check run on commit 99e6474, which ran signoff run on each
 
 | Row | Limit | Figure | Where | Source | State |
 |---|---|---|---|---|---|
-| startup_time_fast_hot | at most 20 ns | 19.25 ns | ff_100C_1v71 band=0 | extracted core | met |
+| startup_time_fast_hot | at most 20 ns | 19.6 ns | ff_100C_1v71 band=0 | extracted core | met |
 | startup_latch_fast_hot | at most 0 | 0 | ff_100C_1v71 band=0 | extracted core | met |
 <!-- results end -->
 
-The ring core is its extracted layout (capacitance only) in every transistor bench and in the model's block simulations, and the other blocks are schematics with junction areas and the estimated loads of their routes (5 fF on each ring node, 10 fF on tref, 20 fF on CLK_OUT). signoff labels such a figure "schematic", because some cells of the bench have no layout. The netlists of the bands run and the model run at tt_025C_1v80 of that run were read: each holds the flat extracted `athring_ring_core`, 241 devices and 76 wiring capacitors, and no schematic delay cell. The model's DC sweep feeds the schematic tail array, which it lists beside the core for its reference diode.
+The ring core is its extracted layout (capacitance only) in every transistor bench and in the model's block simulations, and the other blocks are schematics with junction areas and the estimated loads of their routes (5 fF on each ring node, 10 fF on tref, 20 fF on CLK_OUT). signoff labels such a figure "schematic", because some cells of the bench have no layout. The netlist of the bands run at tt_025C_1v80 of that run was read: it holds the flat extracted `athring_ring_core`, 241 devices and 76 wiring capacitors, and no schematic delay cell. The model's DC sweep feeds the schematic tail array, which it lists beside the core for its reference diode.
 
 The rows below need a word beyond their figure, all from the same run:
 
-- **Duty spread.** The duty_mismatch row holds (46.0 to 51.6% at 3 sigma), but its sigma of 0.94% misses the 0.7% aim of the project row duty_sigma, which stands in `signoff/pending`. The buffer's sources and inverters were enlarged for it (from 1.34%), which raised the power at 1.2 GHz from 4.88 to 5.36 mW. The three trials and what is left are in `doc/failures.md`.
-- **Calibration.** Every one of the 21 targets is placed at every corner over every count phase, with the final VCTRL within 0.752 to 1.046 V, inside the 0.75 to 1.05 V aim but at both of its edges (ss_100C_1v71 and ss_000C_1v71). CAL_DONE rises within 12.4 us of reset release. The longest search is 0.85 GHz at ff_000C_1v89, below band 0, where every trial is rejected and band 0 is counted fifth.
-- **Phase noise.** The estimate is -75.7 to -79.3 dBc/Hz at 1 MHz from 1.2 GHz over the corners, against the -88 dBc/Hz stretch goal, which gates nothing. The ring's own term is -90 to -93 dBc/Hz. The tail term dominates, and most of it is flicker noise of the tail array's reference diode, which no bias filter reaches. Lowering the bias filter's pole to 0.5 MHz gained 1.5 dB and slowed the bias settling to 3.1 us (see `doc/failures.md`).
-- **Logic power.** The band search draws 0.58 mW at the flow's slow Liberty corner (0.84 mW at the fast one), from OpenSTA with its default input activity and DIV_OUT at its constrained 182 MHz, beside the 5.36 mW of the transistors at 1.2 GHz at tt_025C_1v80. Its timing slack is taken at the flow's own Liberty corners, ss_100C_1v60 and ff_n40C_1v95, although signoff files the rows under tt_025C_1v80.
+- **Duty spread.** The duty_mismatch row holds (47.1 to 51.7% at 3 sigma), but its sigma of 0.77% misses the 0.7% aim of the project row duty_sigma, which stands in `signoff/pending`. The same seeds read 0.7 to 1.5% as the extracted core or the corner changes (duty bench at the four corners with the shielded bus, outside CI), so the 12 samples bound the spread only loosely. The buffer's second inverters are skewed to centre the duty near 50% (49.9% at tt_025C_1v80) after the bias repair moved it down. The trials and what is left are in the design failures (`doc/failures.md`).
+- **Calibration.** Every one of the 21 targets is placed at every corner over every count phase, with the final VCTRL within 0.766 to 1.059 V. That is inside the specification's 0.7 to 1.1 V, but 9 mV over the 0.75 to 1.05 V design aim at ss_000C_1v71, because the repaired bias mirror no longer reads the slow corners' currents low. CAL_DONE rises within 12.4 us of reset release.
+- **Phase noise.** The estimate is -75.7 to -79.1 dBc/Hz at 1 MHz from 1.2 GHz over the corners, against the -88 dBc/Hz stretch goal, which gates nothing. The ring's own term is -90 to -93 dBc/Hz, and the tail term dominates, mostly flicker noise of the tail array's reference diode, which no bias filter reaches.
+- **Power.** The whole IP draws 5.50 mW at 1.2 GHz at tt_025C_1v80, the transistors and the band search after CAL_DONE (table below). That meets the 6 mW limit and misses the 5.0 mW aim of the project row power_aim after three recorded attempts.
+- **Power-down.** With PD high the transistors draw 0.027 to 0.107 uA over the corners (pd_current, read 1 us after PD rises with REF_CLK running into the band search in co-simulation, which draws no supply). The band search's gate netlist adds about 4.9 uA at tt_025C_1v80 (OpenSTA, mostly the reference clock gate's own clock input), about 5 uA in all against 10 uA. That share is not simulated at the other corners. After PD falls the band and tuning currents settle within 3.53 us, and CLK_OUT toggles rail to rail within 340 ns.
+- **Bias mirror.** The copy is within 0.13% of IBIAS with at least 81 mV of Vds above Vdsat on every mirror device at the four corners (bias_mirror bench). At the four crossings, run once on a scratch configuration outside CI, it held within 0.11% with at least 64 mV.
+- **Logic timing.** The flow's slack is taken at its own Liberty corners, ss_100C_1v60 and ff_n40C_1v95, although signoff files the rows under tt_025C_1v80.
 
 The datasheet (`doc/datasheet.md`) gives every row at every corner, with its source, and the main curves.
 
 ### Power
 
 <!-- power begin -->
+| Block | Power at 1.2 GHz, tt_025C_1v80 |
+|---|---|
+| ring core (three stages and their tails) | 3.164 mW |
+| CML-to-CMOS buffer | 0.768 mW |
+| band DAC, with its dump | 0.503 mW |
+| dummy input stage on stage 1 | 0.351 mW |
+| dummy input stage on stage 2 | 0.351 mW |
+| V2I | 0.090 mW |
+| TSPC divide-by-16 | 0.088 mW |
+| bias mirror | 0.036 mW |
+| kit gate of EN and PD | 0.000 mW |
+| transistors in all, with the bench current | 5.388 mW |
+| band search after CAL_DONE (gate netlist, OpenSTA at the tt Liberty) | 0.112 mW |
+| **whole IP** | **5.499 mW** |
 <!-- power end -->
 
 ### Load margin
@@ -243,7 +280,7 @@ The ring nodes carry about three times the 20 fF estimated before drawing. The M
 
 ### Cost
 
-`.ci/run` on a clean clone of commit 5447388 with an empty HOME passed in 17 minutes 36 seconds of wall time and 108 core-minutes (6451 s of user and 53 s of system CPU time) on 8 cores, against the 30-minute aim. `signoff/athring.toml` ended SIGNOFF OPEN with duty_sigma its only open item, `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, all four planted faults were caught, and the 262 tests passed. Its circuits, RTL and analog benches are those of 99e6474, whose run the tables above show. It differs in the logic bench's band tables and the behavioural view's grid, which 5447388 takes from the model, and logic_bench was met in both runs. On a machine with 2 cores the same 108 core-minutes should take about an hour (not run here). The model bench costs 50 to 110 core-seconds a corner, the flow about 4 core-minutes, and the logic bench a few seconds. One ngspice run of the VCO with its divider and the extracted core costs about 0.46 core-seconds per simulated ns (the kvco bench at tt_025C_1v80 on commit 1c4905e), and the benches step at most 10 ps.
+`.ci/run` on a clean clone of commit 7a90541 with an empty HOME passed in 49 minutes 30 seconds of wall time and 188.5 core-minutes (11239 s of user and 73 s of system CPU time) on 8 cores. It ran at a lower priority beside `make search`, which held four cores throughout, so its wall time is longer than CI's own will be. `signoff/athring.toml` ended SIGNOFF OPEN with the six items of `signoff/pending` open, `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, all four planted faults were caught, and the 342 tests passed. The run before it, on commit c85333c with the shielded ring bus, took 48 minutes 29 seconds and 183 core-minutes beside `make search`, and failed only the fast-hot crossing's start-up. On a machine with 2 cores the same 188 core-minutes should take about 95 minutes (not run here), inside CI's 120 minutes. The costliest benches are the search's first trial on transistors (about 14 core-minutes), the wake runs with EN high (about 4 core-minutes a corner) and the duty and power trims. One ngspice run of the VCO with its divider and the extracted core costs about 0.5 core-seconds per simulated ns, and the benches step at most 10 ps.
 
 ## Files
 

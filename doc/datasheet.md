@@ -11,6 +11,7 @@ The ring has three differential stages. Each takes its primary input from the st
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V, one supply for analog and logic |
 | IBIAS | input | 20 uA bench current into the bias mirror |
+| PD | input | High powers the whole IP down to leakage, whatever the other inputs do. Falling acts as a power-up |
 | VCTRL | input | Control voltage, 0.5 to 1.3 V, from the loop filter |
 | EN | input | High releases the tails. Low stops the ring with its outputs equal, while the bias, DAC and V2I stay settled |
 | RST_N | input | Asynchronous assert, synchronised release |
@@ -27,9 +28,30 @@ The ring has three differential stages. Each takes its primary input from the st
 
 A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles with BAND at 1000, for VCTRL and the filtered bias lines to settle. It then counts DIV_OUT for 32 reference cycles in each trial, so that a count is f x 80 ns against a target count of 2 x TARGET, runs four successive-approximation trials, and keeps the nearer of the two bracketing bands (the lower on a tie). EN falling aborts the search and returns BAND to 1000. A trial whose count does not return within 16 reference cycles aborts it with CAL_FAIL. You release VCTRL to the loop once CAL_DONE rises.
 
+PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate and holds the band search in reset, so CAL_BUSY, CAL_DONE and CAL_FAIL are low. PD falling restarts the IP as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts and ends with CAL_DONE.
+
+## Power
+
+The whole IP's supply power at 1.2 GHz, split by block through an ammeter on each block's supply, with the band search in its state after CAL_DONE. Its counter domain is clock-gated outside a search, so what toggles is the reference domain. The logic's share comes from its gate netlist, with activity from Icarus and power from OpenSTA at the tt Liberty, because the gate netlist on the kit's transistors runs too slowly in ngspice for a whole search. With PD high and REF_CLK running, the gate netlist draws 4.91 uA by the same method, most of it in the reference clock gate's own clock input.
+
+| Block | Power at 1.2 GHz, tt_025C_1v80 |
+|---|---|
+| ring core (three stages and their tails) | 3.164 mW |
+| CML-to-CMOS buffer | 0.768 mW |
+| band DAC, with its dump | 0.503 mW |
+| dummy input stage on stage 1 | 0.351 mW |
+| dummy input stage on stage 2 | 0.351 mW |
+| V2I | 0.090 mW |
+| TSPC divide-by-16 | 0.088 mW |
+| bias mirror | 0.036 mW |
+| kit gate of EN and PD | 0.000 mW |
+| transistors in all, with the bench current | 5.388 mW |
+| band search after CAL_DONE (gate netlist, OpenSTA at the tt Liberty) | 0.112 mW |
+| **whole IP** | **5.499 mW** |
+
 ## Results
 
-Every figure on this page comes from the make check run on commit 99e6474, which ran signoff run on each configuration, with the ring core simulated as its extracted layout (capacitance only) inside the VCO at every corner, mismatch samples included. The source column says what each figure rests on:
+Every figure on this page comes from the make check run on commit 7a90541, which ran signoff run on each configuration, with the ring core simulated as its extracted layout (capacitance only) inside the VCO at every corner, mismatch samples included. The source column says what each figure rests on:
 
 | Source | Meaning |
 |---|---|
@@ -47,36 +69,36 @@ Every figure on this page comes from the make check run on commit 99e6474, which
 
 | Row | Limit | Where | Figure | Source | State |
 |---|---|---|---|---|---|
-| band_low | at most 0.8 GHz | tt_025C_1v80 | 0.5254 GHz | extracted core | met |
-| band_low | at most 0.8 GHz | ss_100C_1v71 | 0.4456 GHz | extracted core | met |
-| band_low | at most 0.8 GHz | ff_000C_1v89 | 0.6639 GHz | extracted core | met |
-| band_low | at most 0.8 GHz | ss_000C_1v71 | 0.4168 GHz | extracted core | met |
-| band_high | at least 1.4 GHz | tt_025C_1v80 | 1.854 GHz | extracted core | met |
-| band_high | at least 1.4 GHz | ss_100C_1v71 | 1.53 GHz | extracted core | met |
-| band_high | at least 1.4 GHz | ff_000C_1v89 | 2.264 GHz | extracted core | met |
-| band_high | at least 1.4 GHz | ss_000C_1v71 | 1.532 GHz | extracted core | met |
-| band_overlap | at least 10 % | tt_025C_1v80 | 66.91 % | extracted core | met |
-| band_overlap | at least 10 % | ss_100C_1v71 | 63.25 % | extracted core | met |
-| band_overlap | at least 10 % | ff_000C_1v89 | 70.07 % | extracted core | met |
-| band_overlap | at least 10 % | ss_000C_1v71 | 65.89 % | extracted core | met |
-| band_monotonic | at least 0 % | tt_025C_1v80 | 2.741 % | extracted core | met |
-| band_monotonic | at least 0 % | ss_100C_1v71 | 2.667 % | extracted core | met |
-| band_monotonic | at least 0 % | ff_000C_1v89 | 2.659 % | extracted core | met |
-| band_monotonic | at least 0 % | ss_000C_1v71 | 2.484 % | extracted core | met |
-| band_monotonic_mismatch | at least 0 % | tt_025C_1v80, 3sigma of 12 samples | 2.508 % | extracted core | met |
-| band_monotonic_mismatch | at least 0 % | tt_025C_1v80, 3sigma of 12 samples | 2.997 % | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | tt_025C_1v80 | 0.2117 GHz/V | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | ss_100C_1v71 | 0.1484 GHz/V | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | ff_000C_1v89 | 0.2869 GHz/V | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | ss_000C_1v71 | 0.1497 GHz/V | extracted core | met |
-| startup_time | at most 20 ns | tt_025C_1v80 band=0 | 12.99 ns | extracted core | met |
-| startup_time | at most 20 ns | tt_025C_1v80 band=15 | 3.368 ns | extracted core | met |
-| startup_time | at most 20 ns | ss_100C_1v71 band=0 | 14.27 ns | extracted core | met |
-| startup_time | at most 20 ns | ss_100C_1v71 band=15 | 4.376 ns | extracted core | met |
-| startup_time | at most 20 ns | ff_000C_1v89 band=0 | 12.64 ns | extracted core | met |
-| startup_time | at most 20 ns | ff_000C_1v89 band=15 | 3.033 ns | extracted core | met |
-| startup_time | at most 20 ns | ss_000C_1v71 band=0 | 14.61 ns | extracted core | met |
-| startup_time | at most 20 ns | ss_000C_1v71 band=15 | 7.798 ns | extracted core | met |
+| band_low | at most 0.8 GHz | tt_025C_1v80 | 0.5246 GHz | extracted core | met |
+| band_low | at most 0.8 GHz | ss_100C_1v71 | 0.4511 GHz | extracted core | met |
+| band_low | at most 0.8 GHz | ff_000C_1v89 | 0.655 GHz | extracted core | met |
+| band_low | at most 0.8 GHz | ss_000C_1v71 | 0.4337 GHz | extracted core | met |
+| band_high | at least 1.4 GHz | tt_025C_1v80 | 1.857 GHz | extracted core | met |
+| band_high | at least 1.4 GHz | ss_100C_1v71 | 1.549 GHz | extracted core | met |
+| band_high | at least 1.4 GHz | ff_000C_1v89 | 2.239 GHz | extracted core | met |
+| band_high | at least 1.4 GHz | ss_000C_1v71 | 1.576 GHz | extracted core | met |
+| band_overlap | at least 10 % | tt_025C_1v80 | 67.21 % | extracted core | met |
+| band_overlap | at least 10 % | ss_100C_1v71 | 62.61 % | extracted core | met |
+| band_overlap | at least 10 % | ff_000C_1v89 | 70.93 % | extracted core | met |
+| band_overlap | at least 10 % | ss_000C_1v71 | 64.16 % | extracted core | met |
+| band_monotonic | at least 0 % | tt_025C_1v80 | 2.76 % | extracted core | met |
+| band_monotonic | at least 0 % | ss_100C_1v71 | 2.656 % | extracted core | met |
+| band_monotonic | at least 0 % | ff_000C_1v89 | 2.682 % | extracted core | met |
+| band_monotonic | at least 0 % | ss_000C_1v71 | 2.386 % | extracted core | met |
+| band_monotonic_mismatch | at least 0 % | tt_025C_1v80, 3sigma of 12 samples, mean - 3 sigma | 2.464 % | extracted core | met |
+| band_monotonic_mismatch | at least 0 % | tt_025C_1v80, 3sigma of 12 samples, mean + 3 sigma | 2.966 % | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | tt_025C_1v80 | 0.2136 GHz/V | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | ss_100C_1v71 | 0.1448 GHz/V | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | ff_000C_1v89 | 0.2929 GHz/V | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | ss_000C_1v71 | 0.1374 GHz/V | extracted core | met |
+| startup_time | at most 20 ns | tt_025C_1v80 band=0 | 13.12 ns | extracted core | met |
+| startup_time | at most 20 ns | tt_025C_1v80 band=15 | 3.525 ns | extracted core | met |
+| startup_time | at most 20 ns | ss_100C_1v71 band=0 | 14.26 ns | extracted core | met |
+| startup_time | at most 20 ns | ss_100C_1v71 band=15 | 4.544 ns | extracted core | met |
+| startup_time | at most 20 ns | ff_000C_1v89 band=0 | 12.92 ns | extracted core | met |
+| startup_time | at most 20 ns | ff_000C_1v89 band=15 | 3.198 ns | extracted core | met |
+| startup_time | at most 20 ns | ss_000C_1v71 band=0 | 14.17 ns | extracted core | met |
+| startup_time | at most 20 ns | ss_000C_1v71 band=15 | 8.578 ns | extracted core | met |
 | startup_latch | at most 0 | tt_025C_1v80 band=0 | 0 | extracted core | met |
 | startup_latch | at most 0 | tt_025C_1v80 band=15 | 0 | extracted core | met |
 | startup_latch | at most 0 | ss_100C_1v71 band=0 | 0 | extracted core | met |
@@ -89,57 +111,94 @@ Every figure on this page comes from the make check run on commit 99e6474, which
 | cal_targets | at least 21 | ss_100C_1v71 | 21 | model | met |
 | cal_targets | at least 21 | ff_000C_1v89 | 21 | model | met |
 | cal_targets | at least 21 | ss_000C_1v71 | 21 | model | met |
-| cal_vctrl_low | at least 0.7 V | tt_025C_1v80 | 0.7799 V | model | met |
-| cal_vctrl_low | at least 0.7 V | ss_100C_1v71 | 0.7517 V | model | met |
-| cal_vctrl_low | at least 0.7 V | ff_000C_1v89 | 0.7806 V | model | met |
-| cal_vctrl_low | at least 0.7 V | ss_000C_1v71 | 0.7654 V | model | met |
-| cal_vctrl_high | at most 1.1 V | tt_025C_1v80 | 1.035 V | model | met |
-| cal_vctrl_high | at most 1.1 V | ss_100C_1v71 | 1.037 V | model | met |
-| cal_vctrl_high | at most 1.1 V | ff_000C_1v89 | 1.004 V | model | met |
-| cal_vctrl_high | at most 1.1 V | ss_000C_1v71 | 1.045 V | model | met |
+| cal_vctrl_low | at least 0.7 V | tt_025C_1v80 | 0.7937 V | model | met |
+| cal_vctrl_low | at least 0.7 V | ss_100C_1v71 | 0.7664 V | model | met |
+| cal_vctrl_low | at least 0.7 V | ff_000C_1v89 | 0.7939 V | model | met |
+| cal_vctrl_low | at least 0.7 V | ss_000C_1v71 | 0.7919 V | model | met |
+| cal_vctrl_high | at most 1.1 V | tt_025C_1v80 | 1.033 V | model | met |
+| cal_vctrl_high | at most 1.1 V | ss_100C_1v71 | 1.054 V | model | met |
+| cal_vctrl_high | at most 1.1 V | ff_000C_1v89 | 0.9866 V | model | met |
+| cal_vctrl_high | at most 1.1 V | ss_000C_1v71 | 1.059 V | model | met |
 | cal_time | at most 20 us | tt_025C_1v80 | 10.8 us | model | met |
 | cal_time | at most 20 us | ss_100C_1v71 | 10.84 us | model | met |
 | cal_time | at most 20 us | ff_000C_1v89 | 12.4 us | model | met |
 | cal_time | at most 20 us | ss_000C_1v71 | 10.84 us | model | met |
-| model_fit | at most 3 % | tt_025C_1v80 | 0.005892 % | model against transistors | met |
-| model_fit | at most 3 % | ss_100C_1v71 | 0.02045 % | model against transistors | met |
-| model_fit | at most 3 % | ff_000C_1v89 | 0.0419 % | model against transistors | met |
-| model_fit | at most 3 % | ss_000C_1v71 | 0.0296 % | model against transistors | met |
-| phase_noise | at most -88 dBc/Hz | tt_025C_1v80 | -77.06 dBc/Hz | model | missed (stretch, gates nothing) |
-| phase_noise | at most -88 dBc/Hz | ss_100C_1v71 | -79.34 dBc/Hz | model | missed (stretch, gates nothing) |
-| phase_noise | at most -88 dBc/Hz | ff_000C_1v89 | -75.7 dBc/Hz | model | missed (stretch, gates nothing) |
-| phase_noise | at most -88 dBc/Hz | ss_000C_1v71 | -78.14 dBc/Hz | model | missed (stretch, gates nothing) |
-| duty | 45 to 55 % | tt_025C_1v80 | 48.71 % | extracted core | met |
-| duty | 45 to 55 % | ss_100C_1v71 | 48.73 % | extracted core | met |
-| duty | 45 to 55 % | ff_000C_1v89 | 48.36 % | extracted core | met |
-| duty | 45 to 55 % | ss_000C_1v71 | 49 % | extracted core | met |
-| duty_mismatch | 45 to 55 % | tt_025C_1v80, 3sigma of 12 samples | 45.96 % | extracted core | met |
-| duty_mismatch | 45 to 55 % | tt_025C_1v80, 3sigma of 12 samples | 51.6 % | extracted core | met |
-| power | at most 6 mW | tt_025C_1v80 | 5.359 mW | extracted core | met |
+| model_fit | at most 3 % | tt_025C_1v80 | 0.03861 % | model against transistors | met |
+| model_fit | at most 3 % | ss_100C_1v71 | 0.03909 % | model against transistors | met |
+| model_fit | at most 3 % | ff_000C_1v89 | 0.04412 % | model against transistors | met |
+| model_fit | at most 3 % | ss_000C_1v71 | 0.06476 % | model against transistors | met |
+| phase_noise | at most -88 dBc/Hz | tt_025C_1v80 | -76.79 dBc/Hz | model | missed (stretch, gates nothing) |
+| phase_noise | at most -88 dBc/Hz | ss_100C_1v71 | -79.09 dBc/Hz | model | missed (stretch, gates nothing) |
+| phase_noise | at most -88 dBc/Hz | ff_000C_1v89 | -75.74 dBc/Hz | model | missed (stretch, gates nothing) |
+| phase_noise | at most -88 dBc/Hz | ss_000C_1v71 | -77.29 dBc/Hz | model | missed (stretch, gates nothing) |
+| duty | 45 to 55 % | tt_025C_1v80 | 49.91 % | extracted core | met |
+| duty | 45 to 55 % | ss_100C_1v71 | 50.09 % | extracted core | met |
+| duty | 45 to 55 % | ff_000C_1v89 | 50.07 % | extracted core | met |
+| duty | 45 to 55 % | ss_000C_1v71 | 50.63 % | extracted core | met |
+| duty_mismatch | 45 to 55 % | tt_025C_1v80, 3sigma of 12 samples, mean - 3 sigma | 47.12 % | extracted core | met |
+| duty_mismatch | 45 to 55 % | tt_025C_1v80, 3sigma of 12 samples, mean + 3 sigma | 51.73 % | extracted core | met |
+| power | at most 6 mW | tt_025C_1v80 | 5.499 mW | extracted core, and the logic's gate netlist | met |
 | main_typical | 16 | tt_025C_1v80 | 16 | extracted core | met |
 | main | 16 | tt_025C_1v80 | 16 | extracted core | met |
 | main | 16 | ss_100C_1v71 | 16 | extracted core | met |
 | main | 16 | ff_000C_1v89 | 16 | extracted core | met |
 | main | 16 | ss_000C_1v71 | 16 | extracted core | met |
-| main_band | at least 0 % | tt_025C_1v80 | 4.909 % | extracted core | met |
-| main_band | at least 0 % | ss_100C_1v71 | 5.008 % | extracted core | met |
-| main_band | at least 0 % | ff_000C_1v89 | 4.616 % | extracted core | met |
-| main_band | at least 0 % | ss_000C_1v71 | 5.063 % | extracted core | met |
+| main_band | at least 0 % | tt_025C_1v80 | 4.97 % | extracted core | met |
+| main_band | at least 0 % | ss_100C_1v71 | 5.044 % | extracted core | met |
+| main_band | at least 0 % | ff_000C_1v89 | 4.641 % | extracted core | met |
+| main_band | at least 0 % | ss_000C_1v71 | 5.09 % | extracted core | met |
 | logic_bench | at most 0 | tt_025C_1v80 | 0 | RTL in Icarus | met |
 | logic_reset | at most 0 | tt_025C_1v80 | 0 | RTL in Icarus | met |
-| flow_setup | at least 0 ns | tt_025C_1v80 | 1.492 ns | routed logic | met |
-| flow_hold | at least 0 ns | tt_025C_1v80 | 0.1214 ns | routed logic | met |
+| flow_setup | at least 0 ns | tt_025C_1v80 | 1.175 ns | routed logic | met |
+| flow_hold | at least 0 ns | tt_025C_1v80 | 0.1455 ns | routed logic | met |
 | flow_route | at most 0 | tt_025C_1v80 | 0 | routed logic | met |
 | flow_derate | at least 5 % | tt_025C_1v80 | 5 % | routed logic | met |
+| supply_pushing | at most 5 %/V | | none | schematic | missed, listed in signoff/pending |
+| reg_phase_margin | at least 60 deg | | none | schematic | missed, listed in signoff/pending |
+| reg_settle | at most 4 us | | none | schematic | missed, listed in signoff/pending |
+| search_count | at most 1 counts | tt_025C_1v80 | 0.2086 counts | extracted core, RTL in co-simulation | met |
 | prescaler_band15 | 16 | tt_025C_1v80 | 16 | extracted core | met |
 | prescaler_band15 | 16 | ss_100C_1v71 | 16 | extracted core | met |
 | prescaler_band15 | 16 | ff_000C_1v89 | 16 | extracted core | met |
 | prescaler_band15 | 16 | ss_000C_1v71 | 16 | extracted core | met |
-| duty_sigma | at most 0.7 % | tt_025C_1v80, sigma of 12 samples | 0.9412 % | extracted core | missed, listed in signoff/pending |
-| bias_settle | at most 4 us | tt_025C_1v80 | 2.461 us | schematic | met |
-| bias_settle | at most 4 us | ss_100C_1v71 | 3.106 us | schematic | met |
-| bias_settle | at most 4 us | ff_000C_1v89 | 1.946 us | schematic | met |
-| bias_settle | at most 4 us | ss_000C_1v71 | 2.871 us | schematic | met |
+| power_aim | at most 5 mW | tt_025C_1v80 | 5.499 mW | extracted core, and the logic's gate netlist | missed, listed in signoff/pending |
+| duty_sigma | at most 0.7 % | tt_025C_1v80, sigma of 12 samples | 0.7677 % | extracted core | missed, listed in signoff/pending |
+| dummy_load | at most 0.5 fF | tt_025C_1v80 | 0.4506 fF | schematic | met |
+| dummy_load | at most 0.5 fF | ss_100C_1v71 | 0.1157 fF | schematic | met |
+| dummy_load | at most 0.5 fF | ff_000C_1v89 | 0.3305 fF | schematic | met |
+| dummy_load | at most 0.5 fF | ss_000C_1v71 | 0.4131 fF | schematic | met |
+| bias_settle | at most 4 us | tt_025C_1v80 | 2.45 us | schematic | met |
+| bias_settle | at most 4 us | ss_100C_1v71 | 3.11 us | schematic | met |
+| bias_settle | at most 4 us | ff_000C_1v89 | 1.942 us | schematic | met |
+| bias_settle | at most 4 us | ss_000C_1v71 | 2.911 us | schematic | met |
+| bus_symmetry | at most 0.2 fF | tt_025C_1v80 | 2.197 fF | extracted core layout | missed, listed in signoff/pending |
+| bus_symmetry | at most 0.2 fF | ss_100C_1v71 | 2.197 fF | extracted core layout | missed, listed in signoff/pending |
+| bus_symmetry | at most 0.2 fF | ff_000C_1v89 | 2.197 fF | extracted core layout | missed, listed in signoff/pending |
+| bus_symmetry | at most 0.2 fF | ss_000C_1v71 | 2.197 fF | extracted core layout | missed, listed in signoff/pending |
+| bias_copy | at most 1 % | tt_025C_1v80 | 0.07008 % | schematic | met |
+| bias_copy | at most 1 % | ss_100C_1v71 | 0.07338 % | schematic | met |
+| bias_copy | at most 1 % | ff_000C_1v89 | 0.04719 % | schematic | met |
+| bias_copy | at most 1 % | ss_000C_1v71 | 0.13 % | schematic | met |
+| bias_headroom | at least 50 mV | tt_025C_1v80 | 97.28 mV | schematic | met |
+| bias_headroom | at least 50 mV | ss_100C_1v71 | 107.8 mV | schematic | met |
+| bias_headroom | at least 50 mV | ff_000C_1v89 | 81.82 mV | schematic | met |
+| bias_headroom | at least 50 mV | ss_000C_1v71 | 84.9 mV | schematic | met |
+| pd_current | at most 10 uA | tt_025C_1v80 | 0.03151 uA | extracted core, RTL in co-simulation | met |
+| pd_current | at most 10 uA | ss_100C_1v71 | 0.1073 uA | extracted core, RTL in co-simulation | met |
+| pd_current | at most 10 uA | ff_000C_1v89 | 0.05545 uA | extracted core, RTL in co-simulation | met |
+| pd_current | at most 10 uA | ss_000C_1v71 | 0.02726 uA | extracted core, RTL in co-simulation | met |
+| pd_wake | at most 4 us | tt_025C_1v80 | 2.872 us | schematic | met |
+| pd_wake | at most 4 us | ss_100C_1v71 | 3.53 us | schematic | met |
+| pd_wake | at most 4 us | ff_000C_1v89 | 2.314 us | schematic | met |
+| pd_wake | at most 4 us | ss_000C_1v71 | 3.438 us | schematic | met |
+| pd_wake_clock | at most 500 ns | tt_025C_1v80 | 235.2 ns | extracted core | met |
+| pd_wake_clock | at most 500 ns | ss_100C_1v71 | 252.5 ns | extracted core | met |
+| pd_wake_clock | at most 500 ns | ff_000C_1v89 | 188.3 ns | extracted core | met |
+| pd_wake_clock | at most 500 ns | ss_000C_1v71 | 340 ns | extracted core | met |
+| pd_wake_latch | at most 0 | tt_025C_1v80 | 0 | extracted core | met |
+| pd_wake_latch | at most 0 | ss_100C_1v71 | 0 | extracted core | met |
+| pd_wake_latch | at most 0 | ff_000C_1v89 | 0 | extracted core | met |
+| pd_wake_latch | at most 0 | ss_000C_1v71 | 0 | extracted core | met |
 
 ### The drawn ring core
 
@@ -162,8 +221,8 @@ Every figure on this page comes from the make check run on commit 99e6474, which
 
 | Row | Limit | Where | Figure | Source | State |
 |---|---|---|---|---|---|
-| startup_time_fast_hot | at most 20 ns | ff_100C_1v71 band=0 | 19.25 ns | extracted core | met |
-| startup_time_fast_hot | at most 20 ns | ff_100C_1v71 band=15 | 3.888 ns | extracted core | met |
+| startup_time_fast_hot | at most 20 ns | ff_100C_1v71 band=0 | 19.6 ns | extracted core | met |
+| startup_time_fast_hot | at most 20 ns | ff_100C_1v71 band=15 | 4.07 ns | extracted core | met |
 | startup_latch_fast_hot | at most 0 | ff_100C_1v71 band=0 | 0 | extracted core | met |
 | startup_latch_fast_hot | at most 0 | ff_100C_1v71 band=15 | 0 | extracted core | met |
 
@@ -201,17 +260,24 @@ The drawn ring core.
 
 | Bench | Deck | What it measures | Rows | Time at tt |
 |---|---|---|---|---|
-| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 305 s |
-| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 135 s |
-| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 47 s |
-| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_time_fast_hot, startup_latch_fast_hot | 68 s |
-| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 55 s |
-| power | `benches/clock_1g2.sp` | the same run, supply power over whole periods | power | 58 s |
-| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 292 s |
-| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 2 s |
-| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 90 s |
-| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 5 s |
-| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 155 s |
-| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 27 s |
+| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 683 s |
+| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 350 s |
+| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 82 s |
+| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_time_fast_hot, startup_latch_fast_hot | 121 s |
+| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 109 s |
+| power | `benches/power.py` | the same run with each block's supply split, plus the band search after CAL_DONE from its gate netlist | power, power_aim | 117 s |
+| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 549 s |
+| search | `benches/search.sp` | the band search's first trial on transistors, with a 100 MHz reference | search_count | 1199 s |
+| input_load | `benches/input_load.sp` | input load of the buffer and of a dummy at 1.2 GHz | dummy_load | 3 s |
+| bus | `scripts/bus_couplings.py` | p and n couplings of each stage in the extracted core | bus_symmetry | 0 s |
+| bias_mirror | `benches/bias_mirror.sp` | the bias mirror's copy and headroom at its operating point | bias_copy, bias_headroom | 1 s |
+| pd_current | `benches/pd_current.sp` | supply current with PD high, REF_CLK running into the band search | pd_current | 98 s |
+| pd_wake | `benches/pd_wake.sp` | band and tuning current after PD falls, EN low | pd_wake | 3 s |
+| pd_wake_clock | `benches/pd_wake_clock.sp` | CLK_OUT after PD falls with EN high | pd_wake_clock, pd_wake_latch | 315 s |
+| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 3 s |
+| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 235 s |
+| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 8 s |
+| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 272 s |
+| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 33 s |
 
 The time is the wall time of the bench's runs at tt_025C_1v80 in that run, taken from the file times of each run's folder, with up to eight runs sharing the machine.
