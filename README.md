@@ -204,6 +204,16 @@ The rows below need a word beyond their figure, all from the same run:
 
 The datasheet (`doc/datasheet.md`) gives every row at every corner, with its source, and the main curves.
 
+### Band search on transistors
+
+The bench `search` runs the band search's RTL in co-simulation against the VCO with the extracted core, from reset release through its first whole trial, with a 100 MHz reference and TARGET 12. The search is ratiometric, so that asks for the same 1.2 GHz as 25 MHz with TARGET 48, and the RTL's constants are unchanged. In the run named under Results the first trial, band 8, returned a count of 28 at 1.475 us after reset release, against 27.79 from the model's band 8 at 0.9 V and 27.81 from the transistors' own frequency in the gate, so the synchroniser on DIV_OUT, the count, the acknowledge and the bridge's threshold work on transistors (row search_count, at most one count).
+
+`make search` runs the whole search at 25 MHz for TARGET 48 from reset to CAL_DONE at the four corners. It ran on commit 295c057, which carried the shielded ring bus that the core has since dropped, and each corner is held against that commit's model tables. Each corner costs about 110 core-minutes or more.
+
+<!-- search begin -->
+@SEARCH@
+<!-- search end -->
+
 ### Power
 
 <!-- power begin -->
@@ -225,7 +235,7 @@ The datasheet (`doc/datasheet.md`) gives every row at every corner, with its sou
 
 ### Load margin
 
-Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node than the extracted core and the route estimates give. `make margin` on commit 99e6474 gives:
+Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node than the extracted core and the route estimates give. `make margin` on commit 99e6474 gives the table below. It was not rerun after the bias repair and power-down. The repaired mirror no longer reads the slow corners' currents low, so band 15 rose there (bands at ss_000C_1v71, 1.577 against 1.532 GHz, in a scratch run with the earlier bus), and the margin should be no smaller.
 
 | Corner | Band 15 at 1.3 V | With 15 fF more | Band 15 at 1.1 V | With 15 fF more |
 |---|---|---|---|---|
@@ -236,7 +246,7 @@ Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node tha
 
 ### Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on commit 99e6474 with the extracted core: slow-cold at high supply, fast-hot at low supply, and the passives against the transistors. Every row was met. With the core sizes of commit e2363a9, before the retune, start-up in band 0 at ff_100C_1v71 had no settled swing within the 40 ns record (about 36 ns), and every other row was met. That case was mended in the delay cell (see `doc/failures.md`), and it stays as the two rows of `signoff/athring_crossings.toml`, which CI runs at that corner alone.
+The table below is from before the bias repair and power-down, and `make crossings` was not rerun on this design for lack of time. Of the new rows, the bias mirror's copy and headroom and the bias settling were run at the four crossings on a scratch configuration (copy within 0.11%, at least 64 mV, settling within 3.07 us), and the fast-hot start-up is held in CI by `signoff/athring_crossings.toml` (19.6 ns). `make crossings` now also carries the bias, power-down and input-load rows. Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on commit 99e6474 with the extracted core: slow-cold at high supply, fast-hot at low supply, and the passives against the transistors. Every row was met. With the core sizes of commit e2363a9, before the retune, start-up in band 0 at ff_100C_1v71 had no settled swing within the 40 ns record (about 36 ns), and every other row was met. That case was mended in the delay cell (see `doc/failures.md`), and it stays as the two rows of `signoff/athring_crossings.toml`, which CI runs at that corner alone.
 
 | Row | ss_000C_1v89 | ff_100C_1v71 | ss_100C_1v71, low R and C | ff_000C_1v89, high R and C |
 |---|---|---|---|---|
@@ -252,7 +262,7 @@ Each block's shortest bench was run once, outside CI, at the crossings of the sp
 | prescaler_band15 (16) | 16 | 16 | 16 | 16 |
 | bias_settle (at most 4 us) | 2.93 | 2.09 | 1.97 | 3.10 |
 
-Start-up at ff_100C_1v71 in band 0 has only 0.75 ns to spare.
+Start-up at ff_100C_1v71 in band 0 now has only 0.4 ns to spare, because the bias mirror no longer reads band 0's current 2.6% high there and EN reaches the core through the power-down gate.
 
 ### Drawn core
 

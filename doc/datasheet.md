@@ -30,6 +30,10 @@ A search starts when RST_N is released with EN high, when EN rises, when BAND_OV
 
 PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate and holds the band search in reset, so CAL_BUSY, CAL_DONE and CAL_FAIL are low. PD falling restarts the IP as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts and ends with CAL_DONE.
 
+## Band search on transistors
+
+The row search_count runs the band search's RTL in co-simulation against the VCO with the extracted core from reset release through its first whole trial, with a 100 MHz reference and TARGET 12, which asks for the same 1.2 GHz as 25 MHz with TARGET 48. Its count must lie within one of the model's prediction for band 8 at 0.9 V. The whole search at 25 MHz at the four corners is `make search`, whose results are in the README.
+
 ## Power
 
 The whole IP's supply power at 1.2 GHz, split by block through an ammeter on each block's supply, with the band search in its state after CAL_DONE. Its counter domain is clock-gated outside a search, so what toggles is the reference domain. The logic's share comes from its gate netlist, with activity from Icarus and power from OpenSTA at the tt Liberty, because the gate netlist on the kit's transistors runs too slowly in ngspice for a whole search. With PD high and REF_CLK running, the gate netlist draws 4.91 uA by the same method, most of it in the reference clock gate's own clock input.
