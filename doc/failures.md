@@ -147,4 +147,6 @@ What is left is the ring's own 3.15 mW, the buffer's 0.77 mW and the logic. The 
 
 **Model core run stopped on a time step at ss_100C_1v71.** With the repaired bias and the buffers' power-down switches, the core table's run at 130.8 uA stopped with a time step too small on the ideal source that held EN. EN now comes through a logic driver's 200 Ohm, as in the other benches.
 
+**Whole search at ss_000C_1v71 stopped on a time step.** `make search` on commit 295c057 stopped at 7.33 us, in the second trial, with a time step too small at the body junction of the band DAC's dump device, after the first trial had returned 97 counts against the model's 97.4. The dump device carries only the unselected units' current, which changes at each band step. The run was not repeated in the session, and the dump node's convergence is open.
+
 **BAND read on CAL_DONE's own edge.** BAND and CAL_DONE change on the same reference edge, so reading BAND where CAL_DONE crosses mid-supply could take the band before the final one. It is read a quarter of a reference period later.
