@@ -213,9 +213,9 @@ The bench `search` runs the band search's RTL in co-simulation against the VCO w
 <!-- search begin -->
 | Corner | CAL_DONE after reset release | CAL_FAIL | BAND | Bands the model allows | CLK_OUT after CAL_DONE | Off the model |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | not finished when the session's results were written (the run was still going after 2 hours 15 minutes) | | | | | |
+| tt_025C_1v80 | 10.72 us | 0 | 5 | 5 | 1.1868 GHz against 1.1856 GHz | 0.03301 half band steps |
 | ss_100C_1v71 | 10.72 us | 0 | 8 | 8 | 1.1787 GHz against 1.1781 GHz | 0.02479 half band steps |
-| ff_000C_1v89 | not finished when the session's results were written (the run was still going after 2 hours 15 minutes) | | | | | |
+| ff_000C_1v89 | not finished when the session's results were written (the run was still going after 2 hours 20 minutes) | | | | | |
 | ss_000C_1v71 | none: the transient stopped at 7.33 us, in the second trial, with a time step too small at the band DAC's dump device | 0 until then | 1000, then 0100 | 8 | | first trial: count 97 against 97.4 |
 <!-- search end -->
 
