@@ -208,14 +208,14 @@ The datasheet (`doc/datasheet.md`) gives every row at every corner, with its sou
 
 The bench `search` runs the band search's RTL in co-simulation against the VCO with the extracted core, from reset release through its first whole trial, with a 100 MHz reference and TARGET 12. The search is ratiometric, so that asks for the same 1.2 GHz as 25 MHz with TARGET 48, and the RTL's constants are unchanged. In the run named under Results the first trial, band 8, returned a count of 28 at 1.475 us after reset release, against 27.79 from the model's band 8 at 0.9 V and 27.81 from the transistors' own frequency in the gate, so the synchroniser on DIV_OUT, the count, the acknowledge and the bridge's threshold work on transistors (row search_count, at most one count).
 
-`make search` runs the whole search at 25 MHz for TARGET 48 from reset to CAL_DONE at the four corners. It ran on commit 295c057, which carried the shielded ring bus that the core has since dropped, and each corner is held against that commit's model tables. Each corner costs about 110 core-minutes or more.
+`make search` runs the whole search at 25 MHz for TARGET 48 from reset to CAL_DONE at the four corners. It ran on commit 295c057, which carried the shielded ring bus that the core has since dropped, and each corner is held against that commit's model tables. Three corners ended with CAL_DONE in the model's band within a twentieth of a half band step, and ss_000C_1v71 stopped early. Each corner took 2 to 2.4 hours of one core, beside CI.
 
 <!-- search begin -->
 | Corner | CAL_DONE after reset release | CAL_FAIL | BAND | Bands the model allows | CLK_OUT after CAL_DONE | Off the model |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | 10.72 us | 0 | 5 | 5 | 1.1868 GHz against 1.1856 GHz | 0.03301 half band steps |
 | ss_100C_1v71 | 10.72 us | 0 | 8 | 8 | 1.1787 GHz against 1.1781 GHz | 0.02479 half band steps |
-| ff_000C_1v89 | not finished when the session's results were written (the run was still going after 2 hours 20 minutes) | | | | | |
+| ff_000C_1v89 | 10.72 us | 0 | 2 | 2 | 1.1652 GHz against 1.1644 GHz | 0.01577 half band steps |
 | ss_000C_1v71 | none: the transient stopped at 7.33 us, in the second trial, with a time step too small at the band DAC's dump device | 0 until then | 1000, then 0100 | 8 | | first trial: count 97 against 97.4 |
 <!-- search end -->
 
