@@ -1,6 +1,6 @@
 # athring build and checks
 
-LEAVES := athring_delay_cell athring_tail_array athring_bias_mirror athring_v2i athring_band_dac athring_cml2cmos athring_cml2cmos_input athring_tspc_div2
+LEAVES := athring_delay_cell athring_tail_array athring_tail_regulator athring_bias_mirror athring_v2i athring_band_dac athring_cml2cmos athring_cml2cmos_input athring_tspc_div2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_025C_1v80
 PYTHON ?= python3
@@ -17,12 +17,12 @@ build: netlists core rtl gates layout
 netlists:
 	scripts/netlist.sh build/xschem $(LEAVES)
 
-# ring core schematic for LVS and simulation: the hand-written level and its two leaves
+# ring core schematic for LVS and simulation: the hand-written level and its three leaves
 core: build/netlist/athring_ring_core.spice
 
 build/netlist/athring_ring_core.spice: spice/athring_ring_core.spice netlists
 	mkdir -p build/netlist
-	cat spice/athring_ring_core.spice build/xschem/athring_delay_cell.spice build/xschem/athring_tail_array.spice > $@
+	cat spice/athring_ring_core.spice build/xschem/athring_delay_cell.spice build/xschem/athring_tail_array.spice build/xschem/athring_tail_regulator.spice > $@
 
 # ring core layout, drawn in Magic from the kit's device generators
 layout:

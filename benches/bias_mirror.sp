@@ -15,7 +15,8 @@ vctrl vc_src 0 0.9
 rctrl vc_src vctrl 1k
 xv2i vctrl vbpc tref vdd 0 athring_v2i
 ven en 0 {vdd}
-xtail tref vdd vdd vdd en vdd 0 athring_tail_array
+xtail tref gline vdd vdd vdd en vdd 0 athring_tail_array
+xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
 
 .control
 op

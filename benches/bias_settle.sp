@@ -19,7 +19,8 @@ xv2i vctrl vbpc v2i_out vdd 0 athring_v2i
 vsense_dac dac_out tref 0
 vsense_v2i v2i_out tref 0
 ven en 0 {vdd}
-xtail tref vdd vdd vdd en vdd 0 athring_tail_array
+xtail tref gline vdd vdd vdd en vdd 0 athring_tail_array
+xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
 
 * record twice the 4 us limit, so that the final value is read well after it
 .control

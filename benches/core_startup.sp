@@ -18,7 +18,8 @@ ren en_src en 200
 
 * drawn core, its ring nodes loaded by a buffer input stage (about 13 fF) and
 * the estimated route to it (5 fF), and tref by its route to the DAC and V2I
-xcore p1 n1 p2 n2 p3 n3 tref en vdd 0 athring_ring_core
+xcore p1 n1 p2 n2 p3 n3 tref en vbp vbn gline gline vdd 0 athring_ring_core
+.include $ROOT/benches/core_bias.spice
 cl_p1 p1 0 18f
 cl_n1 n1 0 18f
 cl_p2 p2 0 18f

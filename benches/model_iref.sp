@@ -25,7 +25,8 @@ vsense_v2i v2i_out tref 0
 * level only keeps the tail devices in their operating region.
 ven en 0 {vdd}
 vtail tail 0 0.6
-xtail tref tail tail tail en vdd 0 athring_tail_array
+xtail tref gline tail tail tail en vdd 0 athring_tail_array
+xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
 
 .control
 save vsense_dac#branch vsense_v2i#branch tref

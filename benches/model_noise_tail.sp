@@ -25,7 +25,8 @@ vsense_reference reference tref 0
 ven en 0 {vdd}
 vtail tail_level 0 0.6
 vsense_tail tail_level tails 0
-xtail tref tails tails tails en vdd 0 athring_tail_array
+xtail tref gline tails tails tails en vdd 0 athring_tail_array
+xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
 
 * route estimate of the VCO
 @ROUTES@

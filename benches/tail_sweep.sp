@@ -8,7 +8,7 @@ ven en 0 {vdd}
 iref vdd tref 50u
 rref vdd tref 100meg
 
-xcore p1 n1 p2 n2 p3 n3 tref en vdd 0 athring_ring_core
+xcore p1 n1 p2 n2 p3 n3 tref en vbp vbn gline gline vdd 0 athring_ring_core
 
 * bias for the buffer input stages, which load every stage as in the VCO
 ibias vdd ibias 20u

@@ -9,27 +9,30 @@ T {reference diode and tail units: W=20 L=0.25 each. The width leaves the tail i
 at band 15 and ss_000C_1v71, where W=10 lost 5% of frequency; L=0.18 lost 8% to channel-
 length modulation} 560 -160 0 0 0.3 0.3 {}
 T {each stage tail is 4 separate units of the diode's size, drawn common-centroid} 560 -70 0 0 0.3 0.3 {}
+T {reference device MD: drain on tref, gate on the gate line, which the tail regulator drives so that MD
+carries the band and tuning current at the replica's tail voltage} -800 -360 0 0 0.3 0.3 {}
 T {EN low: the transmission gate MS, MSP opens and MC clamps the tail gates to vss, so every tail is
-off and the ring stops with equal outputs, while tref, the DAC and V2I stay at their operating point} -800 640 0 0 0.3 0.3 {}
-T {EN high: the tail gates take their charge from MR at once, so the tails start within a nanosecond
-instead of waiting for the band current to charge them. MR (W=20 L=5, about 0.85 pF of gate oxide)
-also filters tref} -800 720 0 0 0.3 0.3 {}
-T {MS, MSP W=4 and MC W=2 at minimum length: under 1 kOhm against the 0.6 pF of the tail gates. MSP is
-needed because the NMOS alone is off with tref at 0.9 V on a 1.71 V supply at ss_000C_1v71; inverter
+off and the ring stops with equal outputs, while the gate line, tref, the DAC and V2I stay at their
+operating point} -800 640 0 0 0.3 0.3 {}
+T {EN high: the tail gates share charge with the gate line and the regulator restores it. MR (W=4 L=5,
+about 0.17 pF) is all the reservoir the loop's second pole allows at band 0} -800 720 0 0 0.3 0.3 {}
+T {MS, MSP W=8 in two fingers and MC W=2 at minimum length: the switch's resistance against the 0.6 pF
+of the tail gates kept 3 degrees of tuning lag at 2.5 MHz in band 15 at ss_000C_1v71 with W=4. MSP is
+needed because the NMOS alone is off with the gate line at 0.9 V on a 1.71 V supply; inverter
 at minimum size} -800 800 0 0 0.3 0.3 {}
-N -800 20 120 20 {lab=tref}
-N 120 20 120 80 {lab=tref}
+N -800 20 -540 20 {lab=tref}
+N -400 20 120 20 {lab=gline}
+N 120 20 120 80 {lab=gline}
 N -540 20 -540 80 {lab=tref}
-N -580 50 -580 110 {lab=tref}
-N -580 50 -540 50 {lab=tref}
+N -580 50 -580 110 {lab=gline}
 N -540 110 -540 140 {lab=vss}
-N -400 110 -380 110 {lab=tref}
-N -400 20 -400 110 {lab=tref}
+N -400 110 -380 110 {lab=gline}
+N -400 20 -400 110 {lab=gline}
 N -340 80 -340 140 {lab=vss}
 N -540 140 -540 180 {lab=vss}
 N -540 180 -340 180 {lab=vss}
 N -340 140 -340 180 {lab=vss}
-N -180 20 -180 80 {lab=tref}
+N -180 20 -180 80 {lab=gline}
 N -180 140 -180 200 {lab=tgate}
 N 120 140 120 200 {lab=tgate}
 N -180 110 -80 110 {lab=vss}
@@ -137,9 +140,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 1160 560 0 0 {name=MT12 W=20 L=0.25 nf=4 model=nf
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MC W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -460 400 0 0 {name=MIP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -460 520 0 0 {name=MIN W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -200 110 0 0 {name=MS W=4 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 140 110 0 1 {name=MSP W=4 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -360 110 0 0 {name=MR W=20 L=5 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 110 0 0 {name=MS W=8 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 140 110 0 1 {name=MSP W=8 L=0.15 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -360 110 0 0 {name=MR W=4 L=5 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -540 180 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} -80 110 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 110 0 0 {name=l3 lab=vdd}
@@ -161,6 +164,9 @@ C {lab_pin.sym} 780 610 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 980 610 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1180 610 0 1 {name=l20 lab=vss}
 C {iopin.sym} -800 20 0 1 {name=p_tref lab=tref}
+C {iopin.sym} -800 -60 0 1 {name=p_gline lab=gline}
+C {lab_pin.sym} -580 50 0 0 {name=lg1 lab=gline}
+C {lab_pin.sym} -400 20 0 1 {name=lg2 lab=gline}
 C {iopin.sym} 1400 50 0 0 {name=p_tail1 lab=tail1}
 C {iopin.sym} 1400 270 0 0 {name=p_tail2 lab=tail2}
 C {iopin.sym} 1400 490 0 0 {name=p_tail3 lab=tail3}
