@@ -24,6 +24,29 @@ def read_wrdata(path, signals):
     return time, [data[:, 2 * k + 1] for k in range(signals)]
 
 
+def read_ac(path, signals):
+    """Read an ngspice wrdata file of `signals` complex AC vectors into (frequency, [values]).
+
+    Each complex vector takes three columns: frequency, real and imaginary part.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 3 * signals:
+        raise MeasureError(
+            f"{path}: expected {signals} complex vectors, read {data.shape[1] / 3:g} in {data.shape[0]} rows"
+        )
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    frequency = data[:, 0]
+    if np.any(data[:, 0::3] != frequency[:, None]):
+        raise MeasureError(f"{path}: the vectors do not share one frequency sweep")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequencies not positive and rising")
+    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(signals)]
+
+
 def crossings(time, value, level, edge="rise"):
     """Times where `value` crosses `level`, linearly interpolated."""
     above = value >= level
@@ -256,15 +279,19 @@ def largest_slope(controls, frequencies):
     )
 
 
-def settle_time(time, value, start, tolerance=0.01, tail=0.1):
+def settle_time(time, value, start, tolerance=0.01, tail=0.1, moved=False):
     """Time from `start` until `value` stays within `tolerance` of its final value.
 
     The final value is the mean over the last `tail` share of the record.
+    With `moved`, the value at `start` must lie outside the tolerance, so that
+    a record that never stepped gives no time rather than zero.
     """
     late = time >= time[-1] - tail * (time[-1] - time[0])
     final = np.mean(value[late])
     if final == 0:
         raise MeasureError("final value is zero")
+    if moved and abs(sample(time, value, start) / final - 1) <= tolerance:
+        raise MeasureError(f"already within {100 * tolerance:g}% of the final {final:.4g} at {start:.4g} s")
     outside = np.where((time >= start) & (np.abs(value / final - 1) > tolerance))[0]
     if len(outside) == 0:
         return 0.0
@@ -372,3 +399,93 @@ def rail_to_rail_since(time, clock, vdd, start, minimum=4, low=0.2, high=0.8, st
     if len(edges) - 1 - first < minimum:
         raise MeasureError(f"{len(edges) - 1 - first} rail-to-rail periods at the end, fewer than {minimum}")
     return edges[first]
+
+
+def double_injection_gain(tv, ti):
+    """Loop gain from the voltage and current injection ratios at one break.
+
+    Middlebrook's double-injection formula, T = (Tv Ti - 1) / (Tv + Ti + 2),
+    holds whatever the impedances on either side of the break.
+    """
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    if tv.shape != ti.shape or tv.size == 0:
+        raise MeasureError(f"voltage and current ratios of {tv.size} and {ti.size} points")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise MeasureError("non-finite injection ratios")
+    denominator = tv + ti + 2
+    if np.any(denominator == 0):
+        raise MeasureError("Tv + Ti + 2 is zero, so the loop gain is unbounded")
+    return (tv * ti - 1) / denominator
+
+
+def sweep_phase(frequency, response):
+    """Log frequency and the phase of `response` in degrees, unwrapped from the lowest frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or frequency.size < 2:
+        raise MeasureError(f"{frequency.size} frequencies against {response.size} responses")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasureError("non-finite frequencies or responses")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies not positive and rising")
+    if np.any(response == 0):
+        raise MeasureError("a response of exactly zero has no phase")
+    return np.log(frequency), np.degrees(np.unwrap(np.angle(response)))
+
+
+Margins = namedtuple("Margins", "phase_deg gain_db crossover_hz gain_bound")
+
+
+def loop_margins(frequency, gain):
+    """Phase and gain margins of a loop gain `gain` swept over `frequency`.
+
+    Returns Margins. `phase_deg` is the smallest of 180 + phase over every
+    crossing of |T| = 1, and `crossover_hz` is where it occurs. `gain_db` is
+    -20 log10 |T| where the phase first falls through -180 deg. When the phase
+    never gets there, `gain_bound` is True and `gain_db` is taken at the
+    highest frequency, a lower bound while |T| keeps falling.
+
+    A loop that is positive feedback raises MeasureError, so that no margin
+    is printed for it. It is recognised by a phase beyond 90 deg either way at
+    the lowest frequency, or by a phase above 0 deg where |T| falls through 1,
+    which is what a positive-feedback loop whose first pole lies below the
+    sweep shows. A loop whose |T| never exceeds 1, or is still above 1 at the
+    highest frequency, raises MeasureError as well.
+    """
+    log_frequency, phase = sweep_phase(frequency, gain)
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"positive feedback: the loop gain's phase is {phase[0]:.4g} deg at the lowest frequency")
+    if magnitude.max() <= 1:
+        raise MeasureError(f"|T| peaks at {magnitude.max():.4g}, never above 1")
+    if magnitude[-1] >= 1:
+        raise MeasureError(f"|T| is still {magnitude[-1]:.4g} at {frequency[-1]:.4g} Hz, the top of the sweep")
+
+    # take the worst phase margin over every unity crossing
+    level = np.log(magnitude)
+    falls = crossings(log_frequency, level, 0.0, "fall")
+    leading = np.interp(falls, log_frequency, phase) > 0
+    if np.any(leading):
+        raise MeasureError(f"positive feedback: the phase leads where |T| falls through 1 at "
+                           f"{np.exp(falls[leading][0]):.4g} Hz")
+    unity = np.concatenate((falls, crossings(log_frequency, level, 0.0, "rise")))
+    margins = 180 + np.interp(unity, log_frequency, phase)
+    worst = np.argmin(margins)
+
+    # read the gain margin where the phase first falls through -180 deg
+    decibels = 20 * np.log10(magnitude)
+    inverted = crossings(log_frequency, phase, -180.0, "fall")
+    if len(inverted):
+        gain_db = -np.interp(inverted[0], log_frequency, decibels)
+    else:
+        gain_db = -decibels[-1]
+    return Margins(float(margins[worst]), float(gain_db), float(np.exp(unity[worst])), len(inverted) == 0)
+
+
+def phase_lag_deg(frequency, response, at):
+    """Phase lag of `response` at frequency `at` behind its phase at the lowest frequency, in degrees."""
+    log_frequency, phase = sweep_phase(frequency, response)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.4g} Hz lies outside the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    return float(phase[0] - np.interp(math.log(at), log_frequency, phase))

@@ -513,6 +513,16 @@ def test_settle_time_of_an_overshoot_counts_the_last_excursion():
     assert measure.settle_time(time, value, 0.0) == pytest.approx(2.5e-6, abs=2e-9)
 
 
+def test_settle_time_can_require_a_step_at_its_start():
+    time = np.linspace(0, 4e-6, 4001)
+    value = np.where(time < 1e-6, 1.8, 0.6)
+    assert measure.settle_time(time, value, 0.5e-6, moved=True) == pytest.approx(0.5e-6, abs=2e-9)
+    # already settled when timing starts
+    assert measure.settle_time(time, value, 1.5e-6) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 1.5e-6, moved=True)
+
+
 def test_settle_time_still_moving_fails():
     time = np.linspace(0, 4e-6, 4001)
     value = 1 + time / 1e-6
@@ -664,3 +674,174 @@ def test_post_script_reads_a_latched_wake(tmp_path):
     code, figures = post("pd_wake_clock", tmp_path)
     assert code == 0
     assert float(figures["latched"]) == 1
+
+
+# tail regulator
+
+REGULATOR = CASES / "regulator"
+LOOP_SWEEP = np.geomspace(1e3, 10e9, 141)
+
+
+def two_pole(frequency, dc, first, second):
+    return dc / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def injection_ratios(forward, source, load):
+    """Tv and Ti at a break between a source of gain `forward` behind `source` ohms and a `load`."""
+    return forward + source / load, (forward + 1) * load / source
+
+
+def test_double_injection_gives_the_loop_gain_whatever_the_impedances():
+    frequency = LOOP_SWEEP
+    forward = two_pole(frequency, 300.0, 50e3, 20e6)
+    source = 5e3 + 2j * math.pi * frequency * 1e-6
+    load = 2e3 / (1 + 2j * math.pi * frequency * 2e3 * 1e-12)
+    tv, ti = injection_ratios(forward, source, load)
+    loop = measure.double_injection_gain(tv, ti)
+    assert loop == pytest.approx(forward * load / (load + source), rel=1e-9)
+    # the impedances load the loop, so neither ratio alone is the answer
+    assert abs(loop[0] / tv[0] - 1) > 0.2
+    assert abs(loop[0] / ti[0] - 1) > 0.2
+
+
+def test_double_injection_of_a_bad_pair_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection_gain([1.0, 2.0], [1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection_gain([1.0, math.nan], [1.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection_gain([-1.0], [-1.0])
+
+
+def test_margins_of_a_two_pole_loop_crossing_on_its_second_pole():
+    # |T| = 1 exactly at the second pole for this DC gain, where the phase is
+    # -atan(f2 / f1) - 45 deg
+    first, second = 10e3, 10e6
+    dc = math.sqrt(2 * (1 + (second / first) ** 2))
+    loop = two_pole(LOOP_SWEEP, dc, first, second)
+    margins = measure.loop_margins(LOOP_SWEEP, loop)
+    assert margins.phase_deg == pytest.approx(135 - math.degrees(math.atan(second / first)), abs=0.01)
+    assert margins.crossover_hz == pytest.approx(second, rel=1e-3)
+    assert margins.gain_bound
+    assert margins.gain_db == pytest.approx(-20 * math.log10(abs(loop[-1])), abs=1e-9)
+
+
+def test_margins_of_a_two_pole_loop_in_closed_form():
+    dc, first, second = 1000.0, 1e3, 30e6
+    # |T|^2 = 1 is a quadratic in f^2
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - dc ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    phase_margin = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+    margins = measure.loop_margins(LOOP_SWEEP, two_pole(LOOP_SWEEP, dc, first, second))
+    print(f"closed form: {phase_margin:.3f} deg at {crossover / 1e6:.4f} MHz")
+    assert margins.phase_deg == pytest.approx(phase_margin, abs=0.02)
+    assert margins.crossover_hz == pytest.approx(crossover, rel=1e-3)
+
+
+def test_gain_margin_of_three_equal_poles():
+    # the phase reaches -180 deg at sqrt(3) times the pole, where |T| = dc / 8
+    dc, pole = 4.0, 1e6
+    loop = dc / (1 + 1j * LOOP_SWEEP / pole) ** 3
+    margins = measure.loop_margins(LOOP_SWEEP, loop)
+    crossover = pole * math.sqrt(dc ** (2 / 3) - 1)
+    assert not margins.gain_bound
+    assert margins.gain_db == pytest.approx(20 * math.log10(8 / dc), abs=0.05)
+    assert margins.crossover_hz == pytest.approx(crossover, rel=1e-3)
+    # straight lines between 20 points a decade bend this phase by about 0.1 deg
+    assert margins.phase_deg == pytest.approx(180 - 3 * math.degrees(math.atan(crossover / pole)), abs=0.2)
+
+
+def piecewise_loop(decibels, degrees, points_per_decade=20):
+    """Loop gain with magnitude and phase straight between (log10 f, value) knots."""
+    exponent = np.linspace(3, 10, 7 * points_per_decade + 1)
+    magnitude = 10 ** (np.interp(exponent, *zip(*decibels)) / 20)
+    phase = np.radians(np.interp(exponent, *zip(*degrees)))
+    return 10 ** exponent, magnitude * np.exp(1j * phase)
+
+
+def test_the_worst_of_three_crossovers_in_either_order():
+    # |T| falls through 1 at 10^4.6 Hz, rises at 10^5.5 Hz and falls again at 10^6.5 Hz
+    decibels = [(3, 40), (5, -10), (6, 10), (7.5, -20), (10, -60)]
+    worst_last = [(3, 0), (4.6, -68), (5.5, -95), (6.5, -125), (10, -150)]
+    worst_first = [(3, 0), (4.6, -118), (5.5, -100), (6.5, -80), (10, -150)]
+    margins = measure.loop_margins(*piecewise_loop(decibels, worst_last))
+    assert margins.phase_deg == pytest.approx(55, abs=0.01)
+    assert margins.crossover_hz == pytest.approx(10 ** 6.5, rel=1e-3)
+    margins = measure.loop_margins(*piecewise_loop(decibels, worst_first))
+    assert margins.phase_deg == pytest.approx(62, abs=0.01)
+    assert margins.crossover_hz == pytest.approx(10 ** 4.6, rel=1e-3)
+
+
+def test_gain_margin_is_read_where_the_phase_first_reaches_minus_180():
+    # the phase dips through -180 deg at 10^5 Hz and again at 10^8 Hz
+    decibels = [(3, 40), (5, 20), (7, 0), (8, -10), (10, -30)]
+    degrees = [(3, 0), (5, -180), (5.5, -190), (6, -170), (7, -120), (8, -180), (10, -200)]
+    margins = measure.loop_margins(*piecewise_loop(decibels, degrees))
+    assert not margins.gain_bound
+    assert margins.gain_db == pytest.approx(-20, abs=0.01)
+    decibels = [(3, 40), (5, -10), (7, -20), (8, 10), (10, -30)]
+    margins = measure.loop_margins(*piecewise_loop(decibels, degrees))
+    assert margins.gain_db == pytest.approx(10, abs=0.01)
+
+
+def test_positive_feedback_never_reads_a_margin():
+    loop = two_pole(LOOP_SWEEP, 1000.0, 1e3, 30e6)
+    # a sign inversion, and a phase of -175 deg at the lowest frequency
+    for positive in (-loop, loop * np.exp(-1j * math.radians(175))):
+        with pytest.raises(measure.MeasureError):
+            measure.loop_margins(LOOP_SWEEP, positive)
+    # With its first pole at 1 Hz, this one has lost 90 deg below the sweep and
+    # would read about 180 deg of margin at 1 MHz.
+    positive = -two_pole(LOOP_SWEEP, 1e8, 1.0, 10e3)
+    assert abs(np.angle(positive[0], deg=True)) < 90
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(LOOP_SWEEP, positive)
+
+
+def test_a_loop_that_never_crosses_unity_in_the_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(LOOP_SWEEP, two_pole(LOOP_SWEEP, 0.9, 1e3, 30e6))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(LOOP_SWEEP, two_pole(LOOP_SWEEP, 1e6, 1e6, 1e12))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_margins(LOOP_SWEEP[::-1], two_pole(LOOP_SWEEP, 1000.0, 1e3, 30e6)[::-1])
+
+
+def test_phase_lag_of_a_single_pole_and_its_negation():
+    pole, at = 15e6, 2.5e6
+    expected = math.degrees(math.atan(at / pole) - math.atan(LOOP_SWEEP[0] / pole))
+    response = 0.8 / (1 + 1j * LOOP_SWEEP / pole)
+    assert measure.phase_lag_deg(LOOP_SWEEP, response, at) == pytest.approx(expected, abs=0.01)
+    assert measure.phase_lag_deg(LOOP_SWEEP, -response, at) == pytest.approx(expected, abs=0.01)
+    # a decade past the pole, between sweep points
+    expected = math.degrees(math.atan(10) - math.atan(LOOP_SWEEP[0] / pole))
+    assert measure.phase_lag_deg(LOOP_SWEEP, response, 10 * pole) == pytest.approx(expected, abs=0.03)
+
+
+def test_phase_lag_outside_the_sweep_fails():
+    response = 1 / (1 + 1j * LOOP_SWEEP / 15e6)
+    for at in (500.0, 20e9):
+        with pytest.raises(measure.MeasureError):
+            measure.phase_lag_deg(LOOP_SWEEP, response, at)
+
+
+def test_read_ac_of_a_known_case():
+    frequency, (tv, ti) = measure.read_ac(REGULATOR / "loop.txt", 2)
+    assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(10e9)
+    assert np.all(np.iscomplex(tv[1:])) and np.all(np.iscomplex(ti[1:]))
+
+
+def test_read_ac_of_a_bad_file_fails(tmp_path):
+    for name in ("loop_truncated.txt", "loop_garbled.txt"):
+        with pytest.raises(measure.MeasureError):
+            measure.read_ac(REGULATOR / name, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_ac(tmp_path / "absent.txt", 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_ac(REGULATOR / "tuning.txt", 2)
+    # two vectors on different sweeps
+    rows = np.loadtxt(REGULATOR / "loop.txt")
+    rows[5, 3] *= 1.01
+    np.savetxt(tmp_path / "skewed.txt", rows)
+    with pytest.raises(measure.MeasureError):
+        measure.read_ac(tmp_path / "skewed.txt", 2)
