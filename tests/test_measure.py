@@ -845,3 +845,46 @@ def test_read_ac_of_a_bad_file_fails(tmp_path):
     np.savetxt(tmp_path / "skewed.txt", rows)
     with pytest.raises(measure.MeasureError):
         measure.read_ac(tmp_path / "skewed.txt", 2)
+
+
+def regulator_run(folder, loop="loop.txt", tuning="tuning.txt", settle="settle.txt"):
+    for name, source in (("loop.txt", loop), ("tuning.txt", tuning), ("settle.txt", settle)):
+        if source is not None:
+            (folder / name).write_text((REGULATOR / source).read_text())
+
+
+def test_post_script_reads_a_known_regulator_run(tmp_path):
+    regulator_run(tmp_path)
+    code, figures = post("regulator", tmp_path)
+    assert code == 0
+    assert float(figures["phase_margin_deg"]) == pytest.approx(135 - math.degrees(math.atan(1000)), abs=0.01)
+    assert float(figures["crossover_mhz"]) == pytest.approx(10, rel=1e-3)
+    assert float(figures["gain_margin_db"]) > 100
+    assert float(figures["tuning_lag_deg"]) == pytest.approx(math.degrees(math.atan(2.5 / 15)), abs=0.01)
+    # the gate line is within 1% of 0.6 V once 1.2 V exp(-t / 0.3 us) is below 6 mV
+    assert float(figures["settle_us"]) == pytest.approx(0.3 * math.log(200), rel=0.01)
+
+
+def test_post_script_fails_on_a_missing_or_bad_regulator_run(tmp_path):
+    cases = [
+        {"loop": None}, {"tuning": None}, {"settle": None},
+        {"loop": "loop_truncated.txt"}, {"loop": "loop_garbled.txt"}, {"loop": "loop_short.txt"},
+        {"loop": "loop_positive.txt"}, {"tuning": "tuning_short.txt"}, {"settle": "settle_truncated.txt"},
+    ]
+    for k, case in enumerate(cases):
+        folder = tmp_path / str(k)
+        folder.mkdir()
+        regulator_run(folder, **case)
+        code, figures = post("regulator", folder)
+        print(f"{case}: exit {code}")
+        assert code != 0
+        assert not figures
+
+
+def test_post_script_fails_on_a_gate_line_that_never_moved(tmp_path):
+    regulator_run(tmp_path)
+    time, (bench, gline) = measure.read_wrdata(REGULATOR / "settle.txt", 2)
+    write_wrdata(tmp_path / "settle.txt", time, bench, np.full_like(gline, 0.6))
+    code, figures = post("regulator", tmp_path)
+    assert code != 0
+    assert "settle_us" not in figures
