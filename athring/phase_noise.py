@@ -40,7 +40,7 @@ SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set n
 VALUE = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
 SECTION = re.compile(r"^section\s+(\w+)\s*$")
 
-BLOCKS = {"xbias": "bias mirror", "xdac": "band DAC", "xv2i": "V2I", "xtail": "tail array"}
+BLOCKS = {"xbias": "bias mirror", "xdac": "band DAC", "xv2i": "V2I", "xtail": "tail array", "xreg": "tail regulator"}
 
 
 class PhaseNoiseError(spice.SpiceError):
