@@ -105,6 +105,37 @@ def band_steps(folder, vdd):
     print(f"step_min_pct = {measure.smallest_step_pct(frequency):.4g}")
 
 
+# supply step of the pushing bench, 50 mV toward the typical supply
+PUSHING_BANDS = (0, 8, 15)
+PUSHING_STEP = 0.05
+TYPICAL_SUPPLY = 1.8
+
+
+def pushing_step(vdd):
+    """Supply step that the pushing bench makes from `vdd`, up from the typical supply itself."""
+    return -PUSHING_STEP if vdd > TYPICAL_SUPPLY + 1e-3 else PUSHING_STEP
+
+
+def pushing(folder, vdd):
+    expected = pushing_step(vdd)
+    figures = []
+    for band in PUSHING_BANDS:
+        time, (clock, supply) = measure.read_wrdata(folder / f"pushing_{band}.txt", 2)
+        result = measure.pushing_at_step(time, clock, supply)
+        step = result.step
+
+        # check the record's supply against the corner's, stepped toward the typical supply
+        if abs(step.before - vdd) > 1e-3 or abs(step.after - step.before - expected) > 1e-3:
+            raise measure.MeasureError(
+                f"band {band}: the supply steps from {step.before:.4g} to {step.after:.4g} V, "
+                f"not from {vdd:.4g} to {vdd + expected:.4g} V"
+            )
+        print(f"band {band}: {result.before / 1e9:.5f} GHz at {step.before:.3f} V, "
+              f"{result.after / 1e9:.5f} GHz at {step.after:.3f} V, {result.pct_v:+.3f} %/V")
+        figures.append(result.pct_v)
+    print(f"pushing_pct_v = {measure.worst_pushing(figures):.4g}")
+
+
 def kvco(folder, vdd):
     found = kvco_runs(folder)
     controls = list(found)
@@ -378,6 +409,7 @@ BENCHES = {
     "pd_wake_clock": pd_wake_clock,
     "bands": bands,
     "band_steps": band_steps,
+    "pushing": pushing,
     "kvco": kvco,
     "startup": startup,
     "core_startup": core_startup,
