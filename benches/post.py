@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from athring import measure, search as band_search  # noqa: E402
@@ -121,19 +123,24 @@ def pushing(folder, vdd):
     expected = pushing_step(vdd)
     figures = []
     for band in PUSHING_BANDS:
-        time, (clock, supply) = measure.read_wrdata(folder / f"pushing_{band}.txt", 2)
-        result = measure.pushing_at_step(time, clock, supply)
-        step = result.step
+        runs = []
+        for name in ("corner", "stepped"):
+            time, (clock, supply) = measure.read_wrdata(folder / f"pushing_{band}_{name}.txt", 2)
+            level = float(np.mean(supply))
+            edges = measure.settled_edges(time, clock, 0.2 * level, 0.8 * level)
+            runs.append((measure.frequency(edges), level))
+        (before, supply_before), (after, supply_after) = runs
 
-        # check the record's supply against the corner's, stepped toward the typical supply
-        if abs(step.before - vdd) > 1e-3 or abs(step.after - step.before - expected) > 1e-3:
+        # check each run's supply against the corner's, stepped toward the typical supply
+        if abs(supply_before - vdd) > 1e-3 or abs(supply_after - supply_before - expected) > 1e-3:
             raise measure.MeasureError(
-                f"band {band}: the supply steps from {step.before:.4g} to {step.after:.4g} V, "
-                f"not from {vdd:.4g} to {vdd + expected:.4g} V"
+                f"band {band}: runs at {supply_before:.4g} and {supply_after:.4g} V, "
+                f"not at {vdd:.4g} and {vdd + expected:.4g} V"
             )
-        print(f"band {band}: {result.before / 1e9:.5f} GHz at {step.before:.3f} V, "
-              f"{result.after / 1e9:.5f} GHz at {step.after:.3f} V, {result.pct_v:+.3f} %/V")
-        figures.append(result.pct_v)
+        figure = measure.pushing_pct_v(before, after, supply_before, supply_after)
+        print(f"band {band}: {before / 1e9:.5f} GHz at {supply_before:.3f} V, "
+              f"{after / 1e9:.5f} GHz at {supply_after:.3f} V, {figure:+.3f} %/V")
+        figures.append(figure)
     print(f"pushing_pct_v = {measure.worst_pushing(figures):.4g}")
 
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Tail regulator} -1000 -640 0 0 0.5 0.5 {}
 T {Replica of a stage at a quarter of a tail unit} -1000 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -420 0 0 {name=MRP W=21 L=0.35 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -420 0 0 {name=MRP W=17.5 L=0.35 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -14,9 +14,10 @@ C {lab_pin.sym} -680 -450 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -720 -420 0 0 {name=l2 lab=vrd}
 C {lab_pin.sym} -680 -390 0 1 {name=l3 lab=vrd}
 C {lab_pin.sym} -680 -420 0 1 {name=l4 lab=vdd}
-T {load as the stage loads (low Vt, L=0.35), three times a side's share,
-which puts V_rep at the running ring's mean tail voltage
-within 45 mV at tt and ss_000C_1v71, bands 0 and 15} -640 -480 0 0 0.3 0.3 {}
+T {load as the stage loads (low Vt, L=0.35), two and a half times a side's
+share, which puts V_rep near the running ring's mean tail voltage (at
+three times, within 45 mV at tt and ss_000C_1v71, bands 0 and 15) and
+leaves the least supply pushing in band 15 at tt} -640 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 -260 0 0 {name=MRN W=4.8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
