@@ -106,6 +106,12 @@ sweep: build plot-tools
 margin: build
 	signoff sim signoff/athring.toml load_margin --corner tt_025C_1v80,ss_100C_1v71,ff_000C_1v89,ss_000C_1v71
 
+# band 8 with a 10 mV tone on the supply at 1, 10 and 100 MHz, outside CI
+# (about 20 core-minutes, most of it the 2 us record at 1 MHz)
+.PHONY: pushing-tone
+pushing-tone: build
+	signoff sim signoff/athring.toml pushing_tone --corner tt_025C_1v80 --at tone=1meg,10meg,100meg -j 2 --out build/pushing_tone
+
 # model tables and calibration at every corner, read by python3 -m athring.model
 .PHONY: model
 model: build

@@ -476,3 +476,50 @@ def worst_pushing(figures):
         raise MeasureError(f"pushing figures {list(figures)} are not all numbers")
     return max(abs(figure) for figure in figures)
 
+
+Tone = namedtuple("Tone", "mean amplitude phase periods")
+
+
+def sine_fit(time, value, frequency, start, stop, periods=2):
+    """Sine at `frequency` in `value` over the whole tone periods from `start` to `stop`.
+
+    A least-squares fit of mean + slope t + a cos + b sin, so a slow drift
+    does not leak into the tone. Returns the mean, the peak amplitude and
+    the phase of the sine in radians, and the whole periods fitted.
+    """
+    time, value = np.asarray(time), np.asarray(value)
+    if not (frequency > 0 and math.isfinite(frequency)):
+        raise MeasureError(f"tone frequency {frequency!r} is not a positive number")
+    whole = math.floor((stop - start) * frequency + 1e-9)
+    if whole < periods:
+        raise MeasureError(f"{(stop - start) * frequency:.3g} periods of the {frequency:.4g} Hz tone "
+                           f"in the window, fewer than {periods}")
+    start = stop - whole / frequency
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8 * whole:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples for {whole} periods of the tone")
+
+    # fit on a centred time so the slope does not take up the mean
+    t, v = time[inside], value[inside]
+    angle = 2 * math.pi * frequency * t
+    basis = np.vstack([np.ones_like(t), t - t.mean(), np.cos(angle), np.sin(angle)]).T
+    (mean, _, cosine, sine), *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return Tone(float(mean), float(math.hypot(cosine, sine)), float(math.atan2(cosine, sine)), whole)
+
+
+def frequency_deviation(edges, frequency, start, stop, periods=2):
+    """Peak deviation at `frequency` of the period-by-period frequency between `edges`.
+
+    Each period's frequency stands at the middle of its period. Averaging
+    over a period scales the tone by sinc(tone / clock), which is divided out.
+    """
+    edges = np.asarray(edges)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} clock edges from {start:.4g} to {stop:.4g} s")
+    durations = np.diff(edges)
+    if not np.all(durations > 0):
+        raise MeasureError("clock edges do not advance")
+    middles = (edges[:-1] + edges[1:]) / 2
+    fit = sine_fit(middles, 1 / durations, frequency, start, stop, periods)
+    return fit._replace(amplitude=fit.amplitude / np.sinc(frequency / fit.mean))

@@ -1,5 +1,6 @@
 """Figures from the waveforms that a testbench wrote into its run folder."""
 
+import math
 import os
 import re
 import sys
@@ -134,6 +135,31 @@ def pushing(folder, vdd):
               f"{result.after / 1e9:.5f} GHz at {step.after:.3f} V, {result.pct_v:+.3f} %/V")
         figures.append(result.pct_v)
     print(f"pushing_pct_v = {measure.worst_pushing(figures):.4g}")
+
+
+# the tone on the supply starts at 20 ns, once the ring has settled from its pattern
+TONE_START = 20e-9
+TONE_AMPLITUDE = 0.01
+
+
+def pushing_tone(folder, vdd):
+    tone = spice_number(os.environ.get("SIGNOFF_TONE", "none"))
+    time, (clock, supply) = measure.read_wrdata(folder / "tone.txt", 2)
+
+    # check the supply's own tone against the 10 mV that the deck sets
+    ripple = measure.sine_fit(time, supply, tone, TONE_START, time[-1])
+    if abs(ripple.amplitude / TONE_AMPLITUDE - 1) > 0.02:
+        raise measure.MeasureError(f"the supply carries {ripple.amplitude * 1e3:.4g} mV at {tone:.4g} Hz, "
+                                   f"not {TONE_AMPLITUDE * 1e3:g} mV")
+
+    # fit the deviation of CLK_OUT at the tone
+    edges = measure.crossings(time, clock, vdd / 2, "rise")
+    deviation = measure.frequency_deviation(edges, tone, TONE_START, time[-1])
+    lag = math.degrees(ripple.phase - deviation.phase) % 360
+    print(f"tone {tone / 1e6:g} MHz over {deviation.periods} periods: supply {ripple.amplitude * 1e3:.4g} mV peak, "
+          f"CLK_OUT {deviation.mean / 1e9:.5f} GHz, deviation lags the supply by {lag:.1f} degrees")
+    print(f"deviation_mhz = {deviation.amplitude / 1e6:.4g}")
+    print(f"pushing_pct_v = {100 * deviation.amplitude / deviation.mean / ripple.amplitude:.4g}")
 
 
 def kvco(folder, vdd):
@@ -410,6 +436,7 @@ BENCHES = {
     "bands": bands,
     "band_steps": band_steps,
     "pushing": pushing,
+    "pushing_tone": pushing_tone,
     "kvco": kvco,
     "startup": startup,
     "core_startup": core_startup,

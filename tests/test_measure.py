@@ -814,3 +814,92 @@ def test_post_script_fails_on_a_missing_or_garbled_pushing_run(tmp_path):
     assert code != 0
     assert "pushing_pct_v" not in figures
 
+
+# supply tone
+
+def modulated_clock(center, deviation, tone, stop, start=20e-9, phase=0.3, step=2e-12):
+    """CLK_OUT whose frequency swings by `deviation` peak at `tone` from `start`, with its supply."""
+    time = np.arange(0, stop, step)
+    since = np.clip(time - start, 0, None)
+    swing = deviation / (2 * math.pi * tone) * (np.cos(phase) - np.cos(2 * math.pi * tone * since + phase))
+    cycles = center * time + swing
+    supply = VDD + TONE * np.sin(2 * math.pi * tone * since) * (time >= start)
+    clock = VDD / 2 * (1 + np.tanh(4 * np.sin(2 * math.pi * cycles)))
+    return time, clock, supply
+
+
+TONE = 0.01
+
+
+def test_frequency_deviation_of_a_known_tone():
+    for tone, stop in ((10e6, 220e-9), (100e6, 120e-9)):
+        time, clock, _ = modulated_clock(1.4e9, 2.6e6, tone, stop)
+        edges = measure.crossings(time, clock, VDD / 2, "rise")
+        found = measure.frequency_deviation(edges, tone, 20e-9, time[-1])
+        assert found.mean == pytest.approx(1.4e9, rel=1e-4)
+        # within 0.5%, where averaging over each period alone loses 0.85% at 100 MHz
+        assert found.amplitude == pytest.approx(2.6e6, rel=0.005)
+        # phase against time zero, where the tone started at 20 ns with phase 0.3
+        expected = 0.3 - 2 * math.pi * tone * 20e-9
+        assert math.cos(found.phase - expected) == pytest.approx(1.0, abs=1e-3)
+
+
+def test_frequency_deviation_catches_a_factor_of_two():
+    time, clock, _ = modulated_clock(1.4e9, 1.3e6, 10e6, 220e-9)
+    edges = measure.crossings(time, clock, VDD / 2, "rise")
+    found = measure.frequency_deviation(edges, 10e6, 20e-9, time[-1])
+    assert found.amplitude == pytest.approx(1.3e6, rel=0.02)
+    assert found.periods == 2
+
+
+def test_sine_fit_ignores_a_slow_drift():
+    time = np.linspace(0, 200e-9, 20001)
+    value = 1.8 + 0.01 * np.sin(2 * math.pi * 10e6 * time) + 0.05 * time / 200e-9
+    found = measure.sine_fit(time, value, 10e6, 0, 200e-9)
+    assert found.amplitude == pytest.approx(0.01, rel=0.01)
+
+
+def test_frequency_deviation_of_too_short_a_record_fails():
+    time, clock, _ = modulated_clock(1.4e9, 2.6e6, 10e6, 160e-9)
+    edges = measure.crossings(time, clock, VDD / 2, "rise")
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_deviation(edges, 10e6, 20e-9, time[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.frequency_deviation(edges, 0.0, 20e-9, time[-1])
+
+
+def post_tone(folder, tone):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    environment.pop("SIGNOFF_TONE", None)
+    if tone is not None:
+        environment["SIGNOFF_TONE"] = tone
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "post.py"), "pushing_tone"],
+        env=environment, capture_output=True, text=True,
+    )
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+def test_post_script_reads_a_known_tone_run(tmp_path):
+    time, clock, supply = modulated_clock(1.4e9, 2.6e6, 10e6, 220e-9)
+    write_wrdata(tmp_path / "tone.txt", time, clock, supply)
+    code, figures, output = post_tone(tmp_path, "10meg")
+    assert code == 0, output
+    assert float(figures["deviation_mhz"]) == pytest.approx(2.6, rel=0.02)
+    assert float(figures["pushing_pct_v"]) == pytest.approx(100 * 2.6e6 / 1.4e9 / 0.01, rel=0.02)
+
+
+def test_post_script_fails_on_a_tone_run_it_cannot_read(tmp_path):
+    code, figures, _ = post_tone(tmp_path, "10meg")
+    assert code != 0
+    (tmp_path / "tone.txt").write_text((CASES / "pushing_garbled.txt").read_text())
+    code, figures, _ = post_tone(tmp_path, "10meg")
+    assert code != 0
+    assert "deviation_mhz" not in figures
+
+    # no tone named, or a tone that the supply does not carry
+    time, clock, supply = modulated_clock(1.4e9, 2.6e6, 10e6, 220e-9)
+    write_wrdata(tmp_path / "tone.txt", time, clock, supply)
+    assert post_tone(tmp_path, None)[0] != 0
+    assert post_tone(tmp_path, "5meg")[0] != 0
