@@ -18,15 +18,38 @@ set cap_l 0.5
 set tail_w 20
 set tail_l 0.25
 set tail_nf 4
-set reservoir_w 20
+set reservoir_w 4
 set reservoir_l 5
-set reservoir_nf 2
-set switch_n_w 4
-set switch_p_w 4
+set switch_w 8
+set switch_nf 2
 set clamp_w 2
 set inverter_p_w 1
 set inverter_n_w 0.5
 set switch_l 0.15
+set replica_p_w 21
+set replica_p_l 0.35
+set replica_p_nf 6
+set replica_n_w 4.8
+set replica_n_l 0.15
+set amp_tail_w 32
+set amp_tail_nf 4
+set amp_in_w 16
+set amp_in_nf 2
+set amp_l 1
+set mirror_w 12
+set mirror_l 2
+set filter_cap_w 10
+set filter_cap_l 10
+set filter_res_w 0.35
+set filter_res_l 25
+set zero_res_w 1
+set zero_res_l 4
+set mim_size 20
+set pulldown_p_w 0.42
+set pulldown_p_l 20
+set pulldown_bias_w 2
+set pulldown_w 0.42
+set pulldown_l 1
 
 # Ring bus taps of each stage: out p, out n, in p, in n, aux p, aux n
 set stages {
@@ -36,7 +59,7 @@ set stages {
 }
 set tracks {p1 n1 p2 n2 p3 n3}
 
-# Tail array units from left to right: D dummy, R reference diode
+# Tail array units from left to right: D dummy, R reference
 set tail_units {D A B C C B A R A B C C B A D}
 
 # Floor plan
@@ -49,6 +72,8 @@ set y_bus 32.9
 set y_p2 49.1
 set y_p1 54.1
 set ring_x 23.6
+set ring_left -30.2
+set replica_x -27.0
 
 # Riser columns about each stage axis
 set column [dict create outp -1.2 outn 1.2 tail 0 auxp -2.65 auxn 2.65 inp -4.1 inn 4.1]
@@ -379,11 +404,39 @@ proc ring {kind x1 y1 x2 y2} {
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
 }
 
+# Resistor segment of the kit's generator, turned to run along x when across is set
+proc resistor {name w l x y {across 0}} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        w $w wmax $w l $l guard 0]
+    set use [getcell $cell [expr {$across ? "90" : "0"}] child 0 0 parent [coord $x] [coord $y]]
+    select cell $use
+    identify $name
+    select clear
+    # Centre of each end contact, measured from the body centre
+    return [expr {$l / 2.0 + 0.58}]
+}
+
+# Diode strap: gate strap of one side joined to the given strips
+proc diode {d side strips} {
+    set y [pad_y $d $side]
+    set xs {}
+    foreach k $strips {
+        set x [strip_x $d $k]
+        lappend xs $x
+        rect m1 [expr {$x - 0.115}] [dict get $d y] [expr {$x + 0.115}] $y
+    }
+    gate_strap $side [list $d] $xs
+}
+
 proc build {} {
-    global stages tracks tail_units stage_pitch track_pitch ring_x
+    global stages tracks tail_units stage_pitch track_pitch ring_x ring_left replica_x
     global y_tail y_n1 y_n2 y_p1 y_p2 y_bus column
-    global tail_w tail_l tail_nf reservoir_w reservoir_l reservoir_nf cap_w
-    global switch_n_w switch_p_w clamp_w inverter_p_w inverter_n_w switch_l
+    global tail_w tail_l tail_nf reservoir_w reservoir_l cap_w
+    global switch_w switch_nf clamp_w inverter_p_w inverter_n_w switch_l
+    global replica_p_w replica_p_l replica_p_nf replica_n_w replica_n_l
+    global amp_tail_w amp_tail_nf amp_in_w amp_in_nf amp_l mirror_w mirror_l
+    global filter_cap_w filter_cap_l filter_res_w filter_res_l zero_res_w zero_res_l mim_size
+    global pulldown_p_w pulldown_p_l pulldown_bias_w pulldown_w pulldown_l
 
     units internal
     snap internal
@@ -420,125 +473,160 @@ proc build {} {
         }
     }
 
-    # NMOS and PMOS guard rings of the stages
+    # NMOS and PMOS guard rings of the stages, the replica stage on the left
     set n_bottom [expr {$y_n2 - $cap_w / 2.0 - 0.44 - 1.0}]
     set p_top [expr {$y_p1 + 3.5}]
-    ring p -$ring_x $n_bottom $ring_x $n_top
-    ring n -$ring_x $p_bottom $ring_x $p_top
+    ring p $ring_left $n_bottom $ring_x $n_top
+    ring n $ring_left $p_bottom $ring_x $p_top
 
     # Supply lines to the ring sides
-    foreach y [list [expr {$y_n2 - 2.0}] [expr {$y_n2 + 2.0}]] {
-        hwire m2 $y -$ring_x $ring_x
-        via via1 -$ring_x $y
-        via via1 $ring_x $y
-    }
-    foreach y [list $y_p2 $y_p1] {
-        hwire m2 $y -$ring_x $ring_x
-        via via1 -$ring_x $y
+    foreach y [list [expr {$y_n2 - 2.0}] [expr {$y_n2 + 2.0}] $y_p2 $y_p1] {
+        hwire m2 $y $ring_left $ring_x
+        via via1 $ring_left $y
         via via1 $ring_x $y
     }
 
-    # Tail array: one row of shared diffusion
-    puts "athring_ring_core: tail array, reservoir and EN switch"
-    set unit_w [expr {$tail_w / double($tail_nf)}]
-    set units [llength $tail_units]
-    set tail [device tail nfet_01v8 $unit_w $tail_l [expr {$units * $tail_nf}] 0 $y_tail]
-    set nf [dict get $tail nf]
-    set row_left [strip_x $tail 0]
-    set row_right [strip_x $tail $nf]
-    set straps [dict create A 1.6 B 0.8 C 0.0 D -0.8 R -1.6]
-    set ring_half [expr {$reservoir_w / double($reservoir_nf) / 2.0 + 1.44}]
-
-    # Reservoir on the left, EN switch and inverter on the right
-    set reservoir_half [expr {($reservoir_nf * ($reservoir_l + 0.29) + 0.29) / 2.0}]
-    set reservoir_x [expr {$row_left - 1.345 - $reservoir_half}]
-    set p_left [expr {$reservoir_x - $reservoir_half - 1.0}]
-    set switch_x [expr {$row_right + 1.1}]
+    # Replica stage: diode load in the load row, diode pair device in the pair row
+    puts "athring_ring_core: replica stage"
     set top {topc 1 botc 0}
     set bottom {topc 0 botc 1}
-    set reservoir [device reservoir nfet_01v8 [expr {$reservoir_w / double($reservoir_nf)}] \
-        $reservoir_l $reservoir_nf $reservoir_x $y_tail 0 $top]
-    set clamp [device clamp nfet_01v8 $clamp_w $switch_l 1 [expr {$switch_x + 1.1}] $y_tail 0 $bottom]
-    set pass_n [device pass_n nfet_01v8 $switch_n_w $switch_l 1 [expr {$switch_x + 2.3}] $y_tail 0 $top]
-    set inv_n [device inv_n nfet_01v8 $inverter_n_w $switch_l 1 [expr {$switch_x + 3.5}] $y_tail 0 $top]
-    set p_right [expr {$switch_x + 4.8}]
-    set n_left [expr {$p_right + 1.2}]
-    set pass_p [device pass_p pfet_01v8 $switch_p_w $switch_l 1 [expr {$n_left + 1.2}] $y_tail 0 $bottom]
-    set inv_p [device inv_p pfet_01v8 $inverter_p_w $switch_l 1 [expr {$n_left + 2.5}] $y_tail 0 $top]
-    set n_right [expr {$n_left + 3.7}]
-
-    # Straps along the row: the tail nets, vss out to the clamp and the
-    # ring, tref out to the reservoir and the pass devices
-    dict for {unit offset} $straps {
-        set x1 $row_left
-        set x2 $row_right
-        if {$unit eq "D"} {
-            set x1 $p_left
-            set x2 [strip_x $clamp 0]
-        }
-        if {$unit eq "R"} {
-            set x1 $reservoir_x
-            set x2 [strip_x $pass_p 0]
-        }
-        hwire m2 [expr {$y_tail + $offset}] $x1 $x2
+    set load [device replica_p pfet_01v8_lvt [expr {$replica_p_w / double($replica_p_nf)}] \
+        $replica_p_l $replica_p_nf $replica_x $y_p1 0 $top]
+    set pair [device replica_n nfet_01v8_lvt $replica_n_w $replica_n_l 1 $replica_x $y_n1 0 $top]
+    set y_vrd [expr {$y_p1 - 1.2}]
+    for {set k 0} {$k <= $replica_p_nf} {incr k} {
+        via via1 [strip_x $load $k] [expr {$k % 2 ? $y_vrd : $y_p1}]
     }
-    via via1 $p_left [expr {$y_tail + [dict get $straps D]}]
+    hwire m2 $y_vrd [strip_x $load 1] [strip_x $load [expr {$replica_p_nf - 1}]]
+    diode $load top {1 3 5}
+    diode $pair top {1}
+    set x_vrd [strip_x $pair 1]
+    stack $x_vrd [expr {$y_n1 + 1.0}] via2
+    vwire m3 $x_vrd [expr {$y_n1 + 1.0}] $y_vrd
+    via via2 $x_vrd $y_vrd
+
+    # Tail row fingers: the replica unit T at the left end beside a dummy
+    # finger, two dummy fingers on the right to keep the row centred
+    puts "athring_ring_core: tail array, reservoir and EN switch"
+    set fingers {T D}
+    foreach unit $tail_units {
+        lappend fingers {*}[lrepeat $tail_nf $unit]
+    }
+    lappend fingers D D
+    set unit_w [expr {$tail_w / double($tail_nf)}]
+    set nf [llength $fingers]
+    set tail [device tail nfet_01v8 $unit_w $tail_l $nf 0 $y_tail]
+    set row_left [strip_x $tail 0]
+    set row_right [strip_x $tail $nf]
+    set straps [dict create A 1.6 B 0.8 C 0.0 D -0.8 R -1.6 T 1.6]
+    set ring_half [expr {$unit_w / 2.0 + 3.94}]
+    set y_gline [expr {$y_tail + 3.76}]
+    set y_low [expr {$y_tail - 3.74}]
+
+    # Reservoir on the left, EN switch and inverter on the right
+    set reservoir_x [expr {$row_left - 1.6 - ($reservoir_l + 0.29) / 2.0}]
+    set p_left [expr {$reservoir_x - ($reservoir_l + 0.29) / 2.0 - 1.3}]
+    set switch_x [expr {$row_right + 1.1}]
+    set reservoir [device reservoir nfet_01v8 $reservoir_w $reservoir_l 1 $reservoir_x $y_tail 0 $top]
+    set switch_fw [expr {$switch_w / double($switch_nf)}]
+    set clamp [device clamp nfet_01v8 $clamp_w $switch_l 1 [expr {$switch_x + 1.1}] $y_tail 0 $bottom]
+    set pass_n [device pass_n nfet_01v8 $switch_fw $switch_l $switch_nf [expr {$switch_x + 2.6}] $y_tail]
+    set inv_n [device inv_n nfet_01v8 $inverter_n_w $switch_l 1 [expr {$switch_x + 4.3}] $y_tail 0 $top]
+    set p_right [expr {$switch_x + 5.6}]
+    set n_left [expr {$p_right + 1.2}]
+    set pass_p [device pass_p pfet_01v8 $switch_fw $switch_l $switch_nf [expr {$n_left + 1.4}] $y_tail]
+    set inv_p [device inv_p pfet_01v8 $inverter_p_w $switch_l 1 [expr {$n_left + 3.1}] $y_tail 0 $top]
+    set n_right [expr {$n_left + 4.3}]
 
     # Tap sources and drains by unit
+    set taps [dict create]
     for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2 == 0} {
+        if {$k == 0} {
+            set unit T
+        } elseif {$k % 2 == 0} {
             set unit D
         } else {
-            set unit [lindex $tail_units [expr {$k / $tail_nf}]]
+            set unit [lindex $fingers $k]
         }
-        via via1 [strip_x $tail $k] [expr {$y_tail + [dict get $straps $unit]}]
+        set x [strip_x $tail $k]
+        via via1 $x [expr {$y_tail + [dict get $straps $unit]}]
+        dict lappend taps $unit $x
     }
 
-    # Strap the gates: tail units on two segments, reference and dummies apart
+    # Straps along the row: tail nets over their units, vss out to the
+    # reservoir and the clamp, tref and vrep out to the regulator
+    set x_tref -31.6
+    set x_gline -32.4
+    set x_vrep -30.8
+    foreach unit {A B C} {
+        set xs [lsort -real [dict get $taps $unit]]
+        hwire m2 [expr {$y_tail + [dict get $straps $unit]}] [lindex $xs 0] [lindex $xs end]
+    }
+    hwire m2 [expr {$y_tail + [dict get $straps D]}] $p_left [strip_x $clamp 0]
+    hwire m2 [expr {$y_tail + [dict get $straps R]}] $x_tref [lindex [dict get $taps R] end]
+    hwire m2 [expr {$y_tail + [dict get $straps T]}] $x_vrep $row_left
+    via via1 $p_left [expr {$y_tail + [dict get $straps D]}]
+
+    # Strap the gates: tail units on two segments, the rest by unit
+    set tail_x {}
     foreach side {top bottom} {
         set y [pad_y $tail $side]
         set sign [expr {$side eq "top" ? 1 : -1}]
         set groups [dict create]
         for {set j 0} {$j < $nf} {incr j} {
             if {($side eq "top") != ($j % 2 == 1)} continue
-            set u [expr {$j / $tail_nf}]
-            set unit [lindex $tail_units $u]
+            set unit [lindex $fingers $j]
+            set half [expr {$j < $nf / 2 ? "left" : "right"}]
             set x [expr {[dict get $tail x] + ($j - ($nf - 1) / 2.0) * [dict get $tail pitch]}]
             if {$unit in {A B C}} {
-                set key [expr {$u < $units / 2 ? "left" : "right"}]
+                dict lappend groups tail_$half $x
+            } elseif {$unit eq "D"} {
+                dict lappend groups D_$half $x
             } else {
-                set key $u
+                dict lappend groups $unit $x
             }
-            dict lappend groups $key $x
         }
         dict for {key xs} $groups {
             set x1 [expr {[lindex $xs 0] - 0.145}]
             set x2 [expr {[lindex $xs end] + 0.145}]
-            set unit [expr {[string is integer $key] ? [lindex $tail_units $key] : "T"}]
-            if {$unit eq "R"} {
-                # Diode: the gate strap reaches the drain strips
-                set first [expr {$key * $tail_nf + 1}]
-                set last [expr {($key + 1) * $tail_nf - 1}]
-                set x1 [expr {min($x1, [strip_x $tail $first] - 0.115)}]
-                set x2 [expr {max($x2, [strip_x $tail $last] + 0.115)}]
-                for {set k $first} {$k <= $last} {incr k 2} {
-                    set sx [strip_x $tail $k]
-                    rect m1 [expr {$sx - 0.115}] $y_tail [expr {$sx + 0.115}] $y
+            rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+            switch -glob $key {
+                D_* {
+                    # Dummy gates out to the ring
+                    set x [lindex $xs 0]
+                    rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y_tail + $sign * $ring_half}]
+                }
+                tail_* {
+                    via via1 [expr {($x1 + $x2) / 2.0}] $y
+                    lappend tail_x $x1
+                }
+                R {
+                    # Reference gates to the gate line, the bottom ones over metal3
+                    if {$side eq "top"} {
+                        set x_link [lindex $xs end]
+                    }
+                    set x $x_link
+                    rect m1 $x1 [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+                    set y_end [expr {$side eq "top" ? $y_gline : $y_low}]
+                    rect m1 [expr {$x - 0.145}] [expr {min($y, $y_end)}] [expr {$x + 0.145}] [expr {max($y, $y_end)}]
+                    stack $x $y_end via2
+                }
+                T {
+                    # Replica gate to the gate line beside the row
+                    set x [lindex $xs 0]
+                    set x_replica [expr {$row_left - 0.8}]
+                    rect m1 [expr {$x - 0.145}] $y_low [expr {$x + 0.145}] $y
+                    hwire m1 $y_low $x_replica $x 0.29
+                    stack $x_replica $y_low via2
+                    vwire m3 $x_replica $y_low $y_gline
+                    via via2 $x_replica $y_gline
                 }
             }
-            rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-            if {$unit eq "D"} {
-                # Dummy gates out to the ring
-                set x [lindex $xs 0]
-                rect m1 [expr {$x - 0.145}] $y [expr {$x + 0.145}] [expr {$y_tail + $sign * $ring_half}]
-            }
-            if {$unit eq "T"} {
-                via via1 [expr {($x1 + $x2) / 2.0}] $y
-            }
         }
-        hwire m2 $y $row_left $switch_x
+        hwire m2 $y [lindex [lsort -real $tail_x] 0] $switch_x
         via via2 $switch_x $y
     }
+    vwire m3 $x_link $y_low $y_gline
     vwire m3 $switch_x [pad_y $tail bottom] [pad_y $tail top]
 
     # Tail spines from the stages down to their straps
@@ -551,33 +639,49 @@ proc build {} {
         via via2 $drop $y
     }
 
-    # Reservoir: body, source and drain on vss, gate up to tref
-    for {set k 0} {$k <= $reservoir_nf} {incr k} {
+    # Reservoir: body, source and drain on vss, gate on the gate line
+    foreach k {0 1} {
         via via1 [strip_x $reservoir $k] [expr {$y_tail + [dict get $straps D]}]
     }
     gate_strap top [list $reservoir]
-    set y [pad_y $reservoir top]
-    set y_tref [expr {$y_tail + [dict get $straps R]}]
-    stack $reservoir_x $y via2
-    vwire m3 $reservoir_x $y_tref $y
-    via via2 $reservoir_x $y_tref
+    rect m1 [expr {$reservoir_x - 0.145}] [pad_y $reservoir top] [expr {$reservoir_x + 0.145}] $y_gline
+    via via1 $reservoir_x $y_gline
+
+    # Gate line from the regulator over the row to the pass devices
+    set x_pass [dict get $pass_n x]
+    hwire m2 $y_gline $x_gline $x_pass
+    via via2 $x_gline $y_gline
 
     # tgate: tail gates, pass devices and clamp
     set y [expr {$y_tail + 1.6}]
-    hwire m2 $y $switch_x [strip_x $pass_p 1]
+    hwire m2 $y $switch_x [strip_x $pass_p 2]
     via via2 $switch_x $y
-    via via1 [strip_x $pass_n 0] $y
-    via via1 [strip_x $pass_p 1] $y
+    foreach d [list $pass_n $pass_p] {
+        via via1 [strip_x $d 0] $y
+        via via1 [strip_x $d 2] $y
+    }
     set y [expr {$y_tail + 0.6}]
     hwire m2 $y [strip_x $clamp 1] [strip_x $pass_n 0]
     via via1 [strip_x $clamp 1] $y
     via via1 [strip_x $pass_n 0] $y
 
-    # Clamp source to vss, pass devices to tref
+    # Clamp source to vss, pass devices to the gate line
     via via1 [strip_x $clamp 0] [expr {$y_tail + [dict get $straps D]}]
-    via via1 [strip_x $pass_n 1] $y_tref
-    via via1 [strip_x $pass_p 0] $y_tref
-    label_port tref m2 $p_right $y_tref
+    set y [expr {$y_tail + [dict get $straps R]}]
+    hwire m2 $y $x_pass [strip_x $pass_p 1]
+    via via1 [strip_x $pass_n 1] $y
+    via via1 [strip_x $pass_p 1] $y
+    via via2 $x_pass $y
+    vwire m3 $x_pass $y $y_gline
+    via via2 $x_pass $y_gline
+
+    # Pass gates on both sides, linked beside the devices
+    foreach d [list $pass_n $pass_p] {
+        set x [expr {[dict get $d x] + [dict get $d pitch] + 0.45}]
+        gate_strap top [list $d] $x
+        gate_strap bottom [list $d] $x
+        gate_link $d $x
+    }
 
     # en: pass NMOS and inverter gates
     set y_en [pad_y $pass_n top]
@@ -586,11 +690,12 @@ proc build {} {
         rect m1 [expr {$x - 0.145}] [pad_y $d top] [expr {$x + 0.145}] $y_en
     }
     set x_en [expr {[dict get $inv_p x] + 0.6}]
-    hwire m2 $y_en [dict get $pass_n x] $x_en
-    foreach d [list $pass_n $inv_n $inv_p] {
+    hwire m2 $y_en $x_pass $x_en
+    foreach d [list $inv_n $inv_p] {
         gate_strap top [list $d]
         via via1 [dict get $d x] $y_en
     }
+    via via1 $x_pass $y_en
     label_port en m2 $x_en $y_en
 
     # en_b: inverter drains, clamp and pass PMOS gates
@@ -616,16 +721,194 @@ proc build {} {
     ring p $p_left [expr {$y_tail - $ring_half}] $p_right [expr {$y_tail + $ring_half}]
     ring n $n_left [expr {$y_tail - 3.3}] $n_right [expr {$y_tail + 3.3}]
 
+    # Regulator: mirror and pull-down in an NMOS ring, the amplifier's PMOS,
+    # the filter capacitor and the bias device in a PMOS ring above it
+    puts "athring_ring_core: tail regulator"
+    set y_an 7.85
+    set y_ap 24.2
+    set y_bias 31.3
+    set x_mirror -44.3
+    set mirror_pitch [expr {$mirror_l + 0.29}]
+    set mirror [device mirror nfet_01v8 $mirror_w $mirror_l 2 $x_mirror $y_an 0 $top]
+    set bias_n [device pulldown_bias nfet_01v8 $pulldown_bias_w $pulldown_l 1 -38.5 $y_an 0 $bottom]
+    set pulldown [device pulldown nfet_01v8 $pulldown_w $pulldown_l 1 -35.5 $y_an 0 $bottom]
+    set amp_fw [expr {$amp_in_w / double($amp_in_nf)}]
+    set in_ref [device amp_ref pfet_01v8_lvt $amp_fw $amp_l $amp_in_nf \
+        [expr {$x_mirror - $mirror_pitch}] $y_ap 0 $top]
+    set in_rep [device amp_rep pfet_01v8_lvt $amp_fw $amp_l $amp_in_nf \
+        [expr {$x_mirror + $mirror_pitch}] $y_ap 0 $bottom]
+    set amp_tail [device amp_tail pfet_01v8 [expr {$amp_tail_w / double($amp_tail_nf)}] \
+        $amp_l $amp_tail_nf -36.9 $y_ap 0 $bottom]
+    set filter_cap [device filter_cap pfet_01v8 $filter_cap_w $filter_cap_l 1 -55.0 $y_ap 0 $bottom]
+    set bias_p [device pulldown_load pfet_01v8 $pulldown_p_w $pulldown_p_l 1 \
+        [expr {-37.855 - ($pulldown_p_l + 0.29) / 2.0}] $y_bias 0 $bottom]
+    set reg_right -33.0
+    set reg_left -61.7
+    ring p -50.0 0.6 $reg_right 15.1
+    ring n $reg_left 16.9 $reg_right 33.0
+
+    # Mirror: vmir on the left strip, aout on the right, vss between
+    diode $mirror top {0}
+    via via1 [strip_x $mirror 1] [expr {$y_an - 3.0}]
+    hwire m2 [expr {$y_an - 3.0}] -50.0 [strip_x $mirror 1]
+    via via1 -50.0 [expr {$y_an - 3.0}]
+
+    # Pull-down sources up to the ring
+    foreach d [list $bias_n $pulldown] {
+        vwire m1 [strip_x $d 0] $y_an 15.1 0.23
+    }
+
+    # Amplifier: amps on the input outer strips and the tail drains
+    set y_amps [expr {$y_ap - 2.5}]
+    set y_vdd [expr {$y_ap + 2.5}]
+    foreach d [list $in_ref $in_rep] {
+        via via1 [strip_x $d 0] $y_amps
+        via via1 [strip_x $d 2] $y_amps
+    }
+    foreach k {0 1 2 3 4} {
+        via via1 [strip_x $amp_tail $k] [expr {$k % 2 ? $y_amps : $y_vdd}]
+    }
+    hwire m2 $y_amps [strip_x $in_ref 0] [strip_x $amp_tail 3]
+    via via1 [strip_x $filter_cap 0] $y_vdd
+    via via1 [strip_x $filter_cap 1] $y_vdd
+    hwire m2 $y_vdd $reg_left $reg_right
+    via via1 $reg_left $y_vdd
+    via via1 $reg_right $y_vdd
+
+    # vmir and aout up from the mirror to the input drains
+    foreach k {0 2} d [list $in_ref $in_rep] net {vmir aout} {
+        set x [strip_x $mirror $k]
+        stack $x $y_an via2
+        vwire m3 $x $y_an $y_ap
+        stack $x $y_ap via2
+    }
+    label_port aout m3 [strip_x $mirror 2] [expr {($y_an + $y_ap) / 2.0}]
+
+    # Input gates: tref on top, vrepf below; the tail gate takes vbp
+    gate_strap top [list $in_ref]
+    set y_ref [pad_y $in_ref top]
+    via via1 [dict get $in_ref x] $y_ref
+    hwire m2 $y_ref [dict get $in_ref x] $x_tref
+    set y_vrepf 18.3
+    foreach d [list $in_rep $filter_cap] {
+        gate_strap bottom [list $d]
+        set x [dict get $d x]
+        rect m1 [expr {$x - 0.145}] $y_vrepf [expr {$x + 0.145}] [pad_y $d bottom]
+        via via1 $x $y_vrepf
+    }
+    set x_vrepf -34.0
+    hwire m2 $y_vrepf [dict get $filter_cap x] $x_vrepf
+    gate_strap bottom [list $amp_tail]
+    via via1 [dict get $amp_tail x] [pad_y $amp_tail bottom]
+    label_port vbp m2 [dict get $amp_tail x] [pad_y $amp_tail bottom]
+
+    # Pull-down: pdg from the bias pair to the pull-down gate
+    gate_strap bottom [list $bias_n]
+    via via1 [dict get $bias_n x] [pad_y $bias_n bottom]
+    label_port vbn m2 [dict get $bias_n x] [pad_y $bias_n bottom]
+    set x_pdg [strip_x $bias_n 1]
+    set y_pdg [pad_y $pulldown bottom]
+    stack $x_pdg $y_an via2
+    rect m2 [expr {$x_pdg - 0.14}] $y_pdg [expr {$x_pdg + 0.14}] $y_an
+    hwire m2 $y_pdg $x_pdg [dict get $pulldown x] 0.28
+    gate_strap bottom [list $pulldown]
+    via via1 [dict get $pulldown x] $y_pdg
+    vwire m3 $x_pdg $y_an $y_bias
+    stack [strip_x $bias_p 1] $y_bias via2
+    set x [strip_x $pulldown 1]
+    via via1 $x $y_an
+    hwire m2 $y_an $x $x_gline
+    via via2 $x_gline $y_an
+
+    # Bias device: source to its ring, gate on vss
+    set x [strip_x $bias_p 0]
+    rect m1 [expr {$x - 0.115}] $y_bias [expr {$x + 0.115}] 33.0
+    gate_strap bottom [list $bias_p]
+    via via1 [dict get $bias_p x] [pad_y $bias_p bottom]
+
+    # Filter resistor: series segments along x above the PMOS ring,
+    # joined at alternate ends
+    set segments 4
+    set res_x [expr {-31.0 - $filter_res_l / 2.0 - 0.58}]
+    set res_y 34.6
+    for {set i 0} {$i < $segments} {incr i} {
+        set end [resistor filter_res[expr {$i + 1}] $filter_res_w $filter_res_l $res_x [expr {$res_y + 2.0 * $i}] 1]
+    }
+    set x_right [expr {$res_x + $end}]
+    set x_left [expr {$res_x - $end}]
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set x [expr {$i % 2 ? $x_right : $x_left}]
+        vwire m1 $x [expr {$res_y + 2.0 * $i}] [expr {$res_y + 2.0 * ($i + 1)}] 0.3
+    }
+    set y_vrepf_end [expr {$res_y + 2.0 * ($segments - 1)}]
+    via via1 $x_right $res_y
+    hwire m2 $res_y $x_right $x_vrep
+    via via2 $x_vrep $res_y
+    via via1 $x_right $y_vrepf_end
+    hwire m2 $y_vrepf_end $x_right $x_vrepf
+    via via2 $x_vrepf $y_vrepf_end
+    vwire m3 $x_vrepf $y_vrepf $y_vrepf_end
+    via via2 $x_vrepf $y_vrepf
+
+    # vrep from the replica pair and the replica unit to the filter
+    set x [strip_x $pair 0]
+    set y [expr {$y_n1 - 1.0}]
+    via via1 $x $y
+    hwire m2 $y $x $x_vrep
+    via via2 $x_vrep $y
+    set y_t [expr {$y_tail + [dict get $straps T]}]
+    via via2 $x_vrep $y_t
+    vwire m3 $x_vrep $y_t $res_y
+
+    # Compensation: MIM above the filter, zero resistor beside it
+    set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $mim_size l $mim_size bconnect 0]
+    set mim_x -47.0
+    set mim_y [expr {$y_vrepf_end + 2.0 + $mim_size / 2.0 + 0.5}]
+    set use [getcell $mim child 0 0 parent [coord $mim_x] [coord $mim_y]]
+    select cell $use
+    identify compensation
+    select clear
+    set zero_x -33.6
+    set zero_y [expr {$mim_y - 2.0}]
+    set end [resistor zero_res $zero_res_w $zero_res_l $zero_x $zero_y]
+    set y [expr {$zero_y - $end}]
+    stack $zero_x $y via2
+    hwire m3 $y $zero_x $x_gline
+    vwire m3 $x_gline $y_an $y
+    set y [expr {$zero_y + $end}]
+    stack $zero_x $y via2
+    hwire m3 $y [expr {$mim_x + $mim_size / 2.0}] $zero_x 0.5
+
+    # tref: MD drain strap up to the MIM top plate and the amplifier
+    set y_r [expr {$y_tail + [dict get $straps R]}]
+    via via2 $x_tref $y_r
+    via via2 $x_tref $y_ref
+    # Enter the top plate from above, because its right edge carries the
+    # bottom plate's contact column
+    set y [expr {$mim_y + $mim_size / 2.0 + 1.0}]
+    vwire m3 $x_tref $y_r $y
+    via via3 $x_tref $y
+    hwire m4 $y [expr {$mim_x + $mim_size / 4.0}] $x_tref 1.0
+    vwire m4 [expr {$mim_x + $mim_size / 4.0}] [expr {$mim_y + $mim_size / 4.0}] $y 1.0
+    label_port tref m2 [expr {$x_tref + 1.0}] $y_r
+    label_port gline m2 [expr {$x_gline + 1.0}] $y_gline
+
     # Supply rails and edge straps
-    set left [expr {min(-$ring_x - 2.4, $p_left - 1.9)}]
+    set left [expr {$reg_left - 3.0}]
     set right [expr {max($ring_x + 2.4, $n_right + 1.9)}]
     set top [expr {$y_p1 + 3.5}]
     rect m1 $left 0 $right 1.2
     rect m1 $left [expr {$top - 0.2}] $right [expr {$top + 1.4}]
-    rect m1 $left 0 [expr {$left + 1.4}] [expr {$y_n2 + 0.4}]
-    rect m1 $left [expr {$y_n2 - 0.4}] -$ring_x [expr {$y_n2 + 0.4}]
+    rect m1 $left 0 [expr {$left + 1.4}] [expr {[pad_y $bias_p bottom] + 0.4}]
     rect m1 [expr {$right - 1.4}] [expr {$y_tail - 0.4}] $right [expr {$top + 1.4}]
     rect m1 $n_right [expr {$y_tail - 0.4}] $right [expr {$y_tail + 0.4}]
+    hwire m2 [pad_y $bias_p bottom] [expr {$left + 0.7}] [dict get $bias_p x]
+    via via1 [expr {$left + 0.7}] [pad_y $bias_p bottom]
+    vwire m1 [expr {$reg_left + 2.2}] 33.0 $top 0.4
+    foreach x [list [expr {-$ring_x + 3.0}] [expr {$ring_x - 3.0}]] {
+        vwire m1 $x [expr {$y_tail + $ring_half}] $n_bottom 0.4
+    }
     label_port vdd m1 0 [expr {$top + 0.6}]
     label_port vss m1 0 0.6
 
