@@ -6,7 +6,7 @@ S {}
 E {}
 T {Tail regulator} -1000 -640 0 0 0.5 0.5 {}
 T {Replica of a stage at a quarter of a tail unit} -1000 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -420 0 0 {name=MRP W=17.5 L=0.35 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -420 0 0 {name=MRP W=17.5 L=0.35 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -37,7 +37,7 @@ C {lab_pin.sym} -720 -100 0 0 {name=l10 lab=gline}
 C {lab_pin.sym} -680 -70 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -680 -100 0 1 {name=l12 lab=vss}
 T {one finger of a tail unit: I_ref / 4} -640 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -100 0 0 {name=MRS W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -900 -100 0 0 {name=MRS W=0.42 L=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
