@@ -43,7 +43,7 @@ set filter_cap_l 10
 set filter_res_w 0.35
 set filter_res_l 25
 set zero_res_w 1
-set zero_res_l 4
+set zero_res_l 11
 set mim_size 20
 set pulldown_p_w 0.42
 set pulldown_p_l 20
@@ -885,7 +885,7 @@ proc build {} {
     identify compensation
     select clear
     set zero_x -33.6
-    set zero_y [expr {$mim_y - 2.0}]
+    set zero_y [expr {$mim_y - 3.4}]
     set end [resistor zero_res $zero_res_w $zero_res_l $zero_x $zero_y]
     set y [expr {$zero_y - $end}]
     stack $zero_x $y via2

@@ -114,13 +114,15 @@ T {Miller capacitor, gate line to tref} 700 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -420 0 0 {name=CM model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 -450 0 1 {name=l44 lab=tref}
 C {lab_pin.sym} 760 -390 0 1 {name=l45 lab=zm}
-T {0.8 pF: crossover near 35 to 60 MHz} 820 -450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 760 -260 0 0 {name=RZ W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+T {0.8 pF: crossover 45 to 110 MHz, phase margin
+at least 85 degrees on the schematic} 820 -450 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 760 -260 0 0 {name=RZ W=1 L=11 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 760 -290 0 1 {name=l46 lab=zm}
 C {lab_pin.sym} 760 -230 0 1 {name=l47 lab=gline}
 C {lab_pin.sym} 740 -260 0 0 {name=l48 lab=vss}
-T {about 1.4 kOhm, near 1/gm of the reference device
-at band 0: moves the right-half-plane zero out} 820 -290 0 0 0.3 0.3 {}
+T {about 4 kOhm: with 1.4 kOhm the gate line's dip when EN rises
+reached tref through CM, turned the amplifier the wrong way and
+delayed start-up in band 0 at ss_000C_1v71 past 40 ns} 820 -290 0 0 0.3 0.3 {}
 T {Gate line held at vss without bias} 700 -60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 60 0 0 {name=MDP W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
