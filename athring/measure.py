@@ -490,47 +490,6 @@ def phase_lag_deg(frequency, response, at):
         raise MeasureError(f"{at:.4g} Hz lies outside the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
     return float(phase[0] - np.interp(math.log(at), log_frequency, phase))
 
-Step = namedtuple("Step", "start stop before after")
-
-
-def supply_step(time, supply, low=0.1, high=0.9):
-    """The one step of the supply in the record, from its first to its last level.
-
-    `start` and `stop` are where the supply passes `low` and `high` of the way
-    from the first sample to the last.
-    """
-    before, after = float(supply[0]), float(supply[-1])
-    if not abs(after - before) >= 1e-3:
-        raise MeasureError(f"the supply moves {(after - before) * 1e3:.3g} mV, no step in the record")
-    edge = "rise" if after > before else "fall"
-    start = single_crossing(time, supply, before + low * (after - before), edge)
-    stop = single_crossing(time, supply, before + high * (after - before), edge)
-    return Step(start, stop, before, after)
-
-
-Window = namedtuple("Window", "frequency drift periods")
-
-
-def window(edges, start, stop, minimum=8):
-    """Frequency over the whole periods between `start` and `stop`, and its drift.
-
-    The drift is the change of frequency per second as a share of the
-    frequency, from a quadratic through the edge times, which averages out
-    the prescaler's pattern of alternating periods.
-    """
-    edges = np.asarray(edges)
-    kept = edges[(edges >= start) & (edges <= stop)]
-    if len(kept) - 1 < minimum:
-        raise MeasureError(f"{len(kept) - 1} whole periods from {start:.4g} to {stop:.4g} s, fewer than {minimum}")
-
-    # fit t = a + b k + c k^2 on a centred count, so the period is b + 2 c k
-    count = np.arange(len(kept)) - (len(kept) - 1) / 2
-    _, period, curve = np.polynomial.polynomial.polyfit(count, kept - kept.mean(), 2)
-    if not period > 0:
-        raise MeasureError(f"edges from {start:.4g} to {stop:.4g} s do not advance")
-    return Window(frequency(kept), -2 * curve / period ** 2, len(kept) - 1)
-
-
 def pushing_pct_v(before, after, supply_before, supply_after):
     """Change of frequency per volt of supply, in percent of the frequency before."""
     if not (before > 0 and after > 0):
@@ -538,50 +497,6 @@ def pushing_pct_v(before, after, supply_before, supply_after):
     if supply_after == supply_before:
         raise MeasureError("the supply did not change")
     return 100 * (after - before) / before / (supply_after - supply_before)
-
-
-def drift_pct_v(drift, horizon, supply_before, supply_after):
-    """Change of the pushing figure if a window's drift went on for `horizon`."""
-    return 100 * abs(drift) * horizon / abs(supply_after - supply_before)
-
-
-Pushing = namedtuple("Pushing", "before after step pct_v")
-
-
-def pushing_at_step(time, clock, supply, before=18e-9, after=50e-9, horizon=318e-9, floor_pct_v=0.5, share=0.1):
-    """Supply pushing from one run whose supply steps once.
-
-    The frequency before is taken in the `before` seconds ahead of the step,
-    the frequency after in the last `after` seconds of the record. The drift
-    at the end, carried on for `horizon` (the slowest time constant
-    expected), may move the figure by at most `floor_pct_v` or `share` of the
-    figure, whichever is larger, so a record that ends while the frequency
-    still moves fails. The drift before the step is held to the same bound
-    over its own window.
-    """
-    step = supply_step(time, supply)
-    if time[-1] - after < step.stop:
-        raise MeasureError(f"the record ends {(time[-1] - step.stop) * 1e9:.3g} ns after the step, "
-                           f"short of the {after * 1e9:.3g} ns window")
-    if step.start - before < time[0]:
-        raise MeasureError(f"the step at {step.start * 1e9:.3g} ns leaves no {before * 1e9:.3g} ns window ahead of it")
-
-    # measure both windows, from edges at mid-supply
-    edges = crossings(time, clock, 0.25 * (step.before + step.after), "rise")
-    first = window(edges, step.start - before, step.start)
-    last = window(edges, time[-1] - after, time[-1])
-    figure = pushing_pct_v(first.frequency, last.frequency, step.before, step.after)
-
-    # check that both windows have settled
-    # The ring starts from its pattern with every bias line at its operating
-    # point, so before the step only the ring's own start can still move.
-    allowed = max(floor_pct_v, share * abs(figure))
-    for name, found, span in (("before the step", first, before), ("at the end", last, horizon)):
-        moving = drift_pct_v(found.drift, span, step.before, step.after)
-        if moving > allowed:
-            raise MeasureError(f"frequency {name} not settled: its drift over {span * 1e9:.3g} ns "
-                               f"moves the figure by {moving:.3g} %/V, more than {allowed:.3g}")
-    return Pushing(first.frequency, last.frequency, step, figure)
 
 
 def worst_pushing(figures):

@@ -436,32 +436,46 @@ TUNING_AT = 2.5e6
 
 
 def regulator(folder, vdd):
-    # read every run before printing a figure, so that a broken one gives none
-    frequency, (tv, ti) = measure.read_ac(folder / "loop.txt", 2)
-    gain = measure.double_injection_gain(tv, ti)
-    margins = measure.loop_margins(frequency, gain)
-    tuning_frequency, (tuning,) = measure.read_ac(folder / "tuning.txt", 1)
-    lag = measure.phase_lag_deg(tuning_frequency, tuning, TUNING_AT)
-    time, (bench, gline) = measure.read_wrdata(folder / "settle.txt", 2)
-    if not bench[-1] > 0:
-        raise measure.MeasureError(f"bench current ends at {bench[-1]:.4g} A, not on")
-    switched_on = measure.single_crossing(time, bench, bench[-1] / 2, "rise")
-    seconds = measure.settle_time(time, gline, switched_on, moved=True)
+    # Each group prints its figures or says why it has none, and the run goes
+    # on, so that the deck's own reg_error_mv still counts when the loop
+    # gives no margin. A row whose figure is missing fails as not measured.
+    try:
+        frequency, (tv, ti) = measure.read_ac(folder / "loop.txt", 2)
+        gain = measure.double_injection_gain(tv, ti)
+        margins = measure.loop_margins(frequency, gain)
+    except measure.MeasureError as error:
+        print(f"no loop margins: {error}")
+    else:
+        print(f"loop gain {20 * math.log10(abs(gain[0])):.4g} dB at {frequency[0] / 1e3:.4g} kHz")
+        if margins.gain_bound:
+            print(f"the phase stays above -180 deg up to {frequency[-1] / 1e9:.4g} GHz, "
+                  "so the gain margin is a lower bound taken there")
+        print(f"phase_margin_deg = {margins.phase_deg:.4g}")
+        print(f"gain_margin_db = {margins.gain_db:.4g}")
+        print(f"crossover_mhz = {margins.crossover_hz / 1e6:.4g}")
 
-    # print the loop's figures
-    print(f"loop gain {20 * math.log10(abs(gain[0])):.4g} dB at {frequency[0] / 1e3:.4g} kHz")
-    if margins.gain_bound:
-        print(f"the phase stays above -180 deg up to {frequency[-1] / 1e9:.4g} GHz, "
-              "so the gain margin is a lower bound taken there")
-    print(f"phase_margin_deg = {margins.phase_deg:.4g}")
-    print(f"gain_margin_db = {margins.gain_db:.4g}")
-    print(f"crossover_mhz = {margins.crossover_hz / 1e6:.4g}")
+    # tuning lag
+    try:
+        tuning_frequency, (tuning,) = measure.read_ac(folder / "tuning.txt", 1)
+        lag = measure.phase_lag_deg(tuning_frequency, tuning, TUNING_AT)
+    except measure.MeasureError as error:
+        print(f"no tuning lag: {error}")
+    else:
+        print(f"tuning_lag_deg = {lag:.4g}")
 
-    # print the tuning lag and the settling time
-    print(f"tuning_lag_deg = {lag:.4g}")
-    print(f"bench current {bench[-1] * 1e6:.4f} uA, on at {switched_on * 1e6:.4g} us, "
-          f"gate line ends at {gline[-1]:.4g} V")
-    print(f"settle_us = {seconds * 1e6:.4g}")
+    # settling after the bench current turns on
+    try:
+        time, (bench, gline) = measure.read_wrdata(folder / "settle.txt", 2)
+        if not bench[-1] > 0:
+            raise measure.MeasureError(f"bench current ends at {bench[-1]:.4g} A, not on")
+        switched_on = measure.single_crossing(time, bench, bench[-1] / 2, "rise")
+        seconds = measure.settle_time(time, gline, switched_on, moved=True)
+    except measure.MeasureError as error:
+        print(f"no settling time: {error}")
+    else:
+        print(f"bench current {bench[-1] * 1e6:.4f} uA, on at {switched_on * 1e6:.4g} us, "
+              f"gate line ends at {gline[-1]:.4g} V")
+        print(f"settle_us = {seconds * 1e6:.4g}")
 
 
 BENCHES = {

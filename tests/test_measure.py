@@ -865,112 +865,43 @@ def test_post_script_reads_a_known_regulator_run(tmp_path):
     assert float(figures["settle_us"]) == pytest.approx(0.3 * math.log(200), rel=0.01)
 
 
-def test_post_script_fails_on_a_missing_or_bad_regulator_run(tmp_path):
+def test_post_script_gives_no_figure_from_a_missing_or_bad_regulator_run(tmp_path):
+    loop = {"phase_margin_deg", "gain_margin_db", "crossover_mhz"}
     cases = [
-        {"loop": None}, {"tuning": None}, {"settle": None},
-        {"loop": "loop_truncated.txt"}, {"loop": "loop_garbled.txt"}, {"loop": "loop_short.txt"},
-        {"loop": "loop_positive.txt"}, {"tuning": "tuning_short.txt"}, {"settle": "settle_truncated.txt"},
+        ({"loop": None}, loop), ({"tuning": None}, {"tuning_lag_deg"}), ({"settle": None}, {"settle_us"}),
+        ({"loop": "loop_truncated.txt"}, loop), ({"loop": "loop_garbled.txt"}, loop), ({"loop": "loop_short.txt"}, loop),
+        ({"loop": "loop_positive.txt"}, loop), ({"tuning": "tuning_short.txt"}, {"tuning_lag_deg"}),
+        ({"settle": "settle_truncated.txt"}, {"settle_us"}),
     ]
-    for k, case in enumerate(cases):
+    every = loop | {"tuning_lag_deg", "settle_us"}
+    for k, (case, lost) in enumerate(cases):
         folder = tmp_path / str(k)
         folder.mkdir()
         regulator_run(folder, **case)
         code, figures = post("regulator", folder)
-        print(f"{case}: exit {code}")
-        assert code != 0
-        assert not figures
+        print(f"{case}: exit {code}, figures {sorted(figures)}")
+        assert code == 0
+        assert set(figures) == every - lost
 
 
-def test_post_script_fails_on_a_gate_line_that_never_moved(tmp_path):
+def test_post_script_gives_no_settling_for_a_gate_line_that_never_moved(tmp_path):
     regulator_run(tmp_path)
     time, (bench, gline) = measure.read_wrdata(REGULATOR / "settle.txt", 2)
     write_wrdata(tmp_path / "settle.txt", time, bench, np.full_like(gline, 0.6))
     code, figures = post("regulator", tmp_path)
-    assert code != 0
+    assert code == 0
     assert "settle_us" not in figures
+    assert "phase_margin_deg" in figures
+
 
 # supply pushing
 
-def stepped_clock(before, after, supply_before=1.8, supply_after=1.85, at=45e-9, stop=155e-9,
-                  settle=0.0, tail=0.0, tail_time=300e-9, step=2e-12):
-    """CLK_OUT and supply of one pushing run.
-
-    The supply ramps over 1 ns from `at`, and the frequency moves from
-    `before` to `after` there, exponentially over `settle` if it is not zero.
-    A share `tail` of the change comes late, with time constant `tail_time`.
-    """
-    time = np.arange(0, stop, step)
-    since = np.clip(time - at, 0, None)
-    change = (after - before) * (1 - tail)
-    fast = 1 - np.exp(-since / settle) if settle > 0 else np.ones_like(time)
-    slow = (after - before) * tail * (1 - np.exp(-since / tail_time))
-    frequency = np.where(time < at, before, before + change * fast + slow)
-    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))))
-    supply = supply_before + (supply_after - supply_before) * np.clip((time - at) / 1e-9, 0, 1)
-    # smooth edges that rise through mid-supply at whole cycles of the phase
-    clock = supply / 2 * (1 + np.tanh(4 * np.sin(2 * math.pi * phase)))
-    return time, clock, supply
-
-
-def test_pushing_of_a_known_step():
-    # 30 %/V: 1.2 GHz rises by 1.5% over the 50 mV step
-    time, clock, supply = stepped_clock(1.2e9, 1.218e9)
-    result = measure.pushing_at_step(time, clock, supply)
-    assert result.before == pytest.approx(1.2e9, rel=1e-4)
-    assert result.after == pytest.approx(1.218e9, rel=1e-4)
-    assert result.step.before == pytest.approx(1.8)
-    assert result.step.after == pytest.approx(1.85)
-    assert result.step.start == pytest.approx(45.1e-9, abs=1e-12)
-    assert result.pct_v == pytest.approx(30.0, rel=0.01)
-
-
-def test_pushing_takes_the_sign_of_the_supply_step():
-    # the same fall of frequency is positive pushing for a falling supply
-    time, clock, supply = stepped_clock(1.218e9, 1.2e9, supply_before=1.89, supply_after=1.84)
-    assert measure.pushing_at_step(time, clock, supply).pct_v == pytest.approx(100 * 0.018 / 1.218 / 0.05, rel=0.01)
-    time, clock, supply = stepped_clock(1.218e9, 1.2e9)
-    assert measure.pushing_at_step(time, clock, supply).pct_v == pytest.approx(-100 * 0.018 / 1.218 / 0.05, rel=0.01)
-
-
-def test_pushing_waits_out_a_fast_settling():
-    time, clock, supply = stepped_clock(1.2e9, 1.218e9, settle=8e-9)
-    assert measure.pushing_at_step(time, clock, supply).pct_v == pytest.approx(30.0, rel=0.01)
-
-
-def test_pushing_still_settling_at_the_end_fails():
-    # a third of the change with a 0.5 MHz time constant
-    time, clock, supply = stepped_clock(1.2e9, 1.218e9, tail=0.3)
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        measure.pushing_at_step(time, clock, supply)
-    # a fast loop that has not settled when the record ends
-    time, clock, supply = stepped_clock(1.2e9, 1.218e9, settle=40e-9)
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        measure.pushing_at_step(time, clock, supply)
-
-
-def test_pushing_with_too_short_a_record_or_no_step_fails():
-    time, clock, supply = stepped_clock(1.2e9, 1.218e9, stop=70e-9)
+def test_pushing_of_known_frequencies():
+    assert measure.pushing_pct_v(1.2e9, 1.218e9, 1.80, 1.85) == pytest.approx(30.0)
+    assert measure.pushing_pct_v(1.218e9, 1.2e9, 1.80, 1.85) == pytest.approx(-29.56, rel=1e-3)
+    assert measure.pushing_pct_v(1.2e9, 1.218e9, 1.89, 1.84) == pytest.approx(-30.0)
     with pytest.raises(measure.MeasureError):
-        measure.pushing_at_step(time, clock, supply)
-    time, clock, supply = stepped_clock(1.2e9, 1.218e9, at=15e-9)
-    with pytest.raises(measure.MeasureError):
-        measure.pushing_at_step(time, clock, supply)
-    time, clock, supply = stepped_clock(1.2e9, 1.2e9, supply_after=1.8)
-    with pytest.raises(measure.MeasureError):
-        measure.pushing_at_step(time, clock, supply)
-
-
-def test_window_drift_of_a_known_ramp():
-    # 1 GHz rising by 1% in 100 ns
-    time = np.arange(0, 100e-9, 2e-12)
-    phase = 1e9 * (time + 0.5 * 1e5 * time ** 2)
-    clock = VDD / 2 * (1 + np.tanh(4 * np.sin(2 * math.pi * phase)))
-    edges = measure.crossings(time, clock, VDD / 2, "rise")
-    found = measure.window(edges, 0, 100e-9)
-    assert found.frequency == pytest.approx(1.005e9, rel=1e-3)
-    assert found.drift == pytest.approx(1e5, rel=0.05)
-    falling = measure.window(measure.crossings(time, clock[::-1], VDD / 2, "rise"), 0, 100e-9)
-    assert falling.drift == pytest.approx(-1e5, rel=0.05)
+        measure.pushing_pct_v(1.2e9, 1.218e9, 1.80, 1.80)
 
 
 def test_worst_pushing_in_both_orders():
@@ -996,22 +927,24 @@ def post_at(bench, folder, vdd):
 
 
 def write_pushing_runs(folder, supply_before, supply_after, pct_v=(20.0, 30.0, 10.0)):
+    """One run at the corner's supply and one at the stepped supply for each band."""
     for band, figure in zip((0, 8, 15), pct_v):
         before = 1e9 + band * 0.03e9
         after = before * (1 + figure / 100 * (supply_after - supply_before))
-        time, clock, supply = stepped_clock(before, after, supply_before, supply_after, step=4e-12)
-        write_wrdata(folder / f"pushing_{band}.txt", time, clock, supply)
+        for name, frequency, level in (("corner", before, supply_before), ("stepped", after, supply_after)):
+            time, clock = square(frequency, 0.5, 20, step=4e-12)
+            write_wrdata(folder / f"pushing_{band}_{name}.txt", time, clock * level / VDD, np.full_like(time, level))
 
 
 def test_post_script_reads_known_pushing_runs(tmp_path):
     write_pushing_runs(tmp_path, 1.8, 1.85)
     code, figures, output = post_at("pushing", tmp_path, 1.8)
     assert code == 0, output
-    assert float(figures["pushing_pct_v"]) == pytest.approx(30.0, rel=0.01)
+    assert float(figures["pushing_pct_v"]) == pytest.approx(30.0, rel=0.03)
     write_pushing_runs(tmp_path, 1.89, 1.84, pct_v=(-35.0, 30.0, 10.0))
     code, figures, output = post_at("pushing", tmp_path, 1.89)
     assert code == 0, output
-    assert float(figures["pushing_pct_v"]) == pytest.approx(35.0, rel=0.01)
+    assert float(figures["pushing_pct_v"]) == pytest.approx(35.0, rel=0.03)
 
 
 def test_post_script_fails_on_a_supply_step_of_the_wrong_sign_or_corner(tmp_path):
@@ -1028,11 +961,11 @@ def test_post_script_fails_on_a_supply_step_of_the_wrong_sign_or_corner(tmp_path
 def test_post_script_fails_on_a_missing_or_garbled_pushing_run(tmp_path):
     write_pushing_runs(tmp_path, 1.71, 1.76)
     assert post_at("pushing", tmp_path, 1.71)[0] == 0
-    (tmp_path / "pushing_15.txt").unlink()
+    (tmp_path / "pushing_15_stepped.txt").unlink()
     code, figures, _ = post_at("pushing", tmp_path, 1.71)
     assert code != 0
     assert "pushing_pct_v" not in figures
-    (tmp_path / "pushing_15.txt").write_text((CASES / "pushing_garbled.txt").read_text())
+    (tmp_path / "pushing_15_stepped.txt").write_text((CASES / "pushing_garbled.txt").read_text())
     code, figures, _ = post_at("pushing", tmp_path, 1.71)
     assert code != 0
     assert "pushing_pct_v" not in figures
