@@ -29,7 +29,12 @@ GRID_STEP = 0.05
 
 IREF_COLUMNS = ("band", "vctrl_v", "iref_ua")
 FCORE_COLUMNS = ("iref_ua", "f_ghz")
+SUPPLY_COLUMNS = ("vdd_v", "stepped_vdd_v")
 CALIBRATION_COLUMNS = ("target_ghz", "band", "vctrl_v", "cal_done_us")
+
+# the second set of tables is 50 mV toward the typical supply
+SUPPLY_STEP = 0.05
+TYPICAL_SUPPLY = 1.8
 
 # grid points closer than this are the same control voltage
 VOLT_TOLERANCE = 1e-6
@@ -152,6 +157,39 @@ class Model:
         return [self.frequency(band, vctrl) for band in range(BANDS)]
 
 
+def stepped_supply(vdd):
+    """Supply of the second set of tables, 50 mV toward 1.8 V, and up from 1.8 V itself."""
+    return vdd - SUPPLY_STEP if vdd > TYPICAL_SUPPLY + 1e-3 else vdd + SUPPLY_STEP
+
+
+class SupplyModel:
+    """f(band, VCTRL) at the corner's supply and at the stepped supply, linear in the supply between them."""
+
+    def __init__(self, corner, stepped, supply, stepped_supply):
+        if not (math.isfinite(supply) and math.isfinite(stepped_supply)
+                and 1e-3 <= abs(stepped_supply - supply) <= 0.2):
+            raise ModelError(f"tables at {supply:g} and {stepped_supply:g} V are not 1 to 200 mV apart")
+        self.corner = corner
+        self.stepped = stepped
+        self.supply = supply
+        self.stepped_supply = stepped_supply
+
+    def share(self, change):
+        """Share of the way to the stepped supply that a change of `change` volts goes."""
+        share = change / (self.stepped_supply - self.supply)
+        if not -ROUNDING <= share <= 1 + ROUNDING:
+            raise ModelError(
+                f"a supply change of {change * 1e3:+g} mV leaves the tables, "
+                f"which run from {self.supply:g} to {self.stepped_supply:g} V")
+        return share
+
+    def frequency(self, band, vctrl, change=0.0):
+        """Frequency with the supply moved by `change` volts from the corner's toward the stepped supply."""
+        share = self.share(change)
+        low = self.corner.frequency(band, vctrl)
+        return low + (self.stepped.frequency(band, vctrl) - low) * share
+
+
 # Table files
 
 def _rows(path, columns):
@@ -218,6 +256,34 @@ def read_core(path):
 def read_model(folder):
     folder = Path(folder)
     return Model(read_reference(folder / "iref.csv"), read_core(folder / "fcore.csv"))
+
+
+def read_supply(path):
+    """The corner's supply and the stepped supply of a model run's tables, in volts."""
+    rows = _rows(path, SUPPLY_COLUMNS)
+    if len(rows) != 1:
+        raise ModelError(f"{path}: {len(rows)} rows, expected one")
+    supply, stepped = rows[0]
+    if not (supply > 0 and stepped > 0):
+        raise ModelError(f"{path}: supplies must be positive")
+    return supply, stepped
+
+
+def read_supply_model(folder):
+    folder = Path(folder)
+    supply, stepped = read_supply(folder / "supply.csv")
+    stepped_model = Model(read_reference(folder / "iref_stepped.csv"), read_core(folder / "fcore_stepped.csv"))
+    try:
+        return SupplyModel(read_model(folder), stepped_model, supply, stepped)
+    except ModelError as error:
+        raise ModelError(f"{folder / 'supply.csv'}: {error}") from error
+
+
+def write_supply(path, supply, stepped):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(SUPPLY_COLUMNS)
+        writer.writerow([f"{supply:.4f}", f"{stepped:.4f}"])
 
 
 def write_reference(path, table):
@@ -364,6 +430,16 @@ def corner_names(path=LIMITS):
     return names
 
 
+def corner_supply(name, path=LIMITS):
+    for corner in _limits(path).get("corner", []):
+        if corner.get("name") == name:
+            try:
+                return float(corner["vdd"])
+            except (KeyError, TypeError, ValueError) as error:
+                raise ModelError(f"{path}: corner {name} has no supply ({error})") from error
+    raise ModelError(f"{path}: no corner {name}")
+
+
 def latest_run(corner, under=ROOT / "build" / "signoff"):
     """Folder of the newest model bench run at `corner`."""
     found = [table.parent for table in Path(under).glob(f"*/spec/model/{corner}/fcore.csv")
@@ -390,7 +466,12 @@ def main(argv=None):
     action.add_argument("--target", type=float, help="target frequency in GHz, 0.85 to 1.35")
     action.add_argument("--logic-table", action="store_true", help="print band,f_ghz at VCTRL 0.9 V")
     action.add_argument("--grid", action="store_true", help="print band,vctrl_v,f_ghz over 0.4 to 1.4 V")
+    parser.add_argument("--ripple-mv", type=float,
+                        help="with --target, the frequency error of each band after this supply change in mV, "
+                             "from the corner's supply toward 1.8 V")
     arguments = parser.parse_args(argv)
+    if arguments.ripple_mv is not None and arguments.target is None:
+        parser.error("--ripple-mv needs --target")
 
     try:
         corners = corner_names()
@@ -416,6 +497,18 @@ def main(argv=None):
         if not low - 1e-9 <= arguments.target <= high + 1e-9:
             raise ModelError(f"target {arguments.target:g} GHz is outside {low:g} to {high:g} GHz")
         target = place(model, target_code(arguments.target))
+
+        # read the stepped tables, which must belong to this corner
+        supplies = None
+        if arguments.ripple_mv is not None:
+            supplies = read_supply_model(folder)
+            expected = corner_supply(arguments.corner)
+            if abs(supplies.supply - expected) > 1e-6:
+                raise ModelError(f"the tables in {folder} are at {supplies.supply:g} V, "
+                                 f"but {arguments.corner} runs at {expected:g} V")
+            # check that the change lies between the two supplies
+            change = arguments.ripple_mv * 1e-3
+            supplies.share(change)
     except (ModelError, search.SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -427,6 +520,19 @@ def main(argv=None):
             print(f"band {placement.band}: no VCTRL, {placement.reason}")
         else:
             print(f"band {placement.band}: VCTRL {placement.vctrl:.3f} V, CAL_DONE within {placement.done_us:.2f} us")
+
+    # report each band's error after the supply change, at its calibrated VCTRL
+    for placement in target.placements if supplies is not None else ():
+        if placement.vctrl is None:
+            continue
+        try:
+            moved = supplies.frequency(placement.band, placement.vctrl, change)
+        except ModelError as error:
+            print(f"error: band {placement.band}: {error}", file=sys.stderr)
+            return 1
+        error_ghz = moved - target.ghz
+        print(f"band {placement.band}: {arguments.ripple_mv:+g} mV from {supplies.supply:g} V gives "
+              f"{moved:.5f} GHz, an error of {error_ghz * 1e3:+.3f} MHz ({100 * error_ghz / target.ghz:+.4f}%)")
     if any(placement.vctrl is None for placement in target.placements):
         print("error: a band that the search can pick does not reach the target", file=sys.stderr)
         return 1

@@ -23,6 +23,8 @@ CORE_PERIODS = 8
 RING_LEVEL = 0.05
 FIT_BAND = 8
 VCTRL_POINTS = 101
+# The stepped supply's sweep only scales the corner's table, so a coarse grid serves.
+STEPPED_VCTRL_POINTS = 21
 
 SPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 ROUTED_NODES = ["p1", "n1", "p2", "n2", "p3", "n3", "tref", "clk_out"]
@@ -46,15 +48,15 @@ def deck(folder, template, values=None):
                             values or {})
 
 
-def reference_table(folder):
+def reference_table(folder, points=VCTRL_POINTS):
     """I_ref against band and VCTRL, in uA, from the DC sweeps."""
     grid = None
     currents = []
     tref = []
     for band in range(model.BANDS):
         vctrl, (dac, v2i, level) = measure.read_wrdata(folder / f"iref_{band}.txt", 3)
-        if len(vctrl) != VCTRL_POINTS:
-            raise BenchError(f"iref_{band}.txt: {len(vctrl)} control voltages, expected {VCTRL_POINTS}")
+        if len(vctrl) != points:
+            raise BenchError(f"iref_{band}.txt: {len(vctrl)} control voltages, expected {points}")
         if grid is None:
             grid = vctrl
         elif np.max(np.abs(vctrl - grid)) > model.VOLT_TOLERANCE:
@@ -99,6 +101,46 @@ def pattern_level(folder, current):
     return (positive[0] + negative[0]) / 2
 
 
+def vctrl_step(points):
+    return f"{(model.VCTRL_HIGH - model.VCTRL_LOW) / (points - 1):.6g}"
+
+
+def scaled_reference(reference, coarse):
+    """The corner's reference table scaled band by band by a coarse table's ratio to it.
+
+    The ratio is interpolated linearly in VCTRL, so the fine grid's shape is
+    kept and the two tables differ only by the smooth effect of the supply.
+    """
+    nearest = np.min(np.abs(coarse.vctrl[:, None] - reference.vctrl[None, :]), axis=1)
+    if np.any(nearest > model.VOLT_TOLERANCE):
+        raise BenchError("the coarse table's control voltages are not on the fine grid")
+    scaled = []
+    for band in range(model.BANDS):
+        ratio = coarse.currents[band] / np.interp(coarse.vctrl, reference.vctrl, reference.currents[band])
+        scaled.append(reference.currents[band] * np.interp(reference.vctrl, coarse.vctrl, ratio))
+    return model.ReferenceTable(reference.vctrl, scaled)
+
+
+def stepped_tables(folder, step, reference, currents):
+    """I_ref and F_core at the supply moved by `step`, run in a folder of their own, and their cost."""
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    seconds = spice.run(deck(folder, "model_iref.sp", {
+        "SUPPLY_STEP": f"{step:g}",
+        "VCTRL_STEP": vctrl_step(STEPPED_VCTRL_POINTS),
+    }))
+    coarse, _ = reference_table(folder, STEPPED_VCTRL_POINTS)
+    seconds += spice.run(deck(folder, "model_core.sp", {
+        "SUPPLY_STEP": f"{step:g}",
+        "ROUTES": route_loads(),
+        "FIRST_STOP": f"{FIRST_STOP * 1e9:g}n",
+        "PERIODS": str(CORE_PERIODS),
+        "CURRENTS": " ".join(f"{current:g}u" for current in currents),
+    }))
+    core, _, simulated = core_table(folder, currents)
+    return model.Model(scaled_reference(reference, coarse), core), simulated, seconds
+
+
 def fit_frequency(folder, vdd):
     time_points, (clock,) = measure.read_wrdata(folder / "fit.txt", 1)
     edges = measure.settled_edges(time_points, clock, 0.2 * vdd, 0.8 * vdd)
@@ -114,7 +156,7 @@ def main():
 
     # sweep the reference current over every band and VCTRL
     print(f"model bench at {corner}")
-    core_seconds += spice.run(deck(folder, "model_iref.sp"))
+    core_seconds += spice.run(deck(folder, "model_iref.sp", {"SUPPLY_STEP": "0", "VCTRL_STEP": vctrl_step(VCTRL_POINTS)}))
     reference, tref = reference_table(folder)
     model.write_reference(folder / "iref.csv", reference)
     print(f"I_ref {reference.currents.min():.4g} to {reference.currents.max():.4g} uA, "
@@ -123,6 +165,7 @@ def main():
     # time the ring core against reference current
     currents = core_currents(reference)
     core_seconds += spice.run(deck(folder, "model_core.sp", {
+        "SUPPLY_STEP": "0",
         "ROUTES": route_loads(),
         "FIRST_STOP": f"{FIRST_STOP * 1e9:g}n",
         "PERIODS": str(CORE_PERIODS),
@@ -131,6 +174,21 @@ def main():
     core, levels, core_time = core_table(folder, currents)
     model.write_core(folder / "fcore.csv", core)
     behaviour = model.Model(reference, core)
+
+    # tabulate both again at the supply stepped 50 mV toward 1.8 V
+    stepped = model.stepped_supply(vdd)
+    print(f"stepped tables at {stepped:.3f} V")
+    stepped_model, stepped_time, seconds = stepped_tables(folder / "stepped", stepped - vdd, reference, currents)
+    core_seconds += seconds
+    model.write_reference(folder / "iref_stepped.csv", stepped_model.reference)
+    model.write_core(folder / "fcore_stepped.csv", stepped_model.core)
+    model.write_supply(folder / "supply.csv", vdd, stepped)
+    supplies = model.SupplyModel(behaviour, stepped_model, vdd, stepped)
+    for band in (0, FIT_BAND, model.BANDS - 1):
+        low = supplies.frequency(band, model.VCTRL_HOLD)
+        high = supplies.frequency(band, model.VCTRL_HOLD, stepped - vdd)
+        print(f"band {band} at {model.VCTRL_HOLD} V: {low:.5f} GHz at {vdd:.3f} V, {high:.5f} GHz at {stepped:.3f} V, "
+              f"{100 * (high - low) / low / (stepped - vdd):+.2f} %/V")
 
     # run the whole VCO, started at the core's common mode for its current
     current = reference(FIT_BAND, model.VCTRL_HOLD)
@@ -162,9 +220,9 @@ def main():
         print(line)
 
     # report the cost and the figures
-    print(f"simulated {(core_time + fit_time) * 1e9:.4g} ns of transient "
-          f"({core_time * 1e9:.4g} ns core, {fit_time * 1e9:.4g} ns VCO) and a DC sweep "
-          f"in {core_seconds:.1f} core-seconds")
+    print(f"simulated {(core_time + stepped_time + fit_time) * 1e9:.4g} ns of transient "
+          f"({core_time * 1e9:.4g} ns core, {stepped_time * 1e9:.4g} ns core at the stepped supply, "
+          f"{fit_time * 1e9:.4g} ns VCO) and two DC sweeps in {core_seconds:.1f} core-seconds")
     for name, value in model.figures(targets).items():
         print(f"{name} = {value:.6g}")
     print(f"freq_error_pct = {error:.4g}")

@@ -3,8 +3,9 @@ athring ring core frequency against tail reference current
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-* supply, ring enabled through a logic driver's output resistance
-vdd vdd 0 {vdd}
+* supply, moved by the model bench for its stepped tables, and the ring enabled
+* through a logic driver's output resistance
+vdd vdd 0 {vdd + @SUPPLY_STEP@}
 ven en_src 0 {vdd}
 ren en_src en 200
 

@@ -4,8 +4,9 @@ athring tail reference current against band and control voltage
 .include $SIGNOFF_NETLIST
 .param bandcode=0
 
-* supply, and the 20 uA bench current into the bias mirror
-vdd vdd 0 {vdd}
+* supply, moved by the model bench for its stepped tables, and the 20 uA bench
+* current into the bias mirror
+vdd vdd 0 {vdd + @SUPPLY_STEP@}
 ibias vdd ibias 20u
 rbias vdd ibias 100meg
 xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
@@ -32,7 +33,7 @@ save vsense_dac#branch vsense_v2i#branch tref
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam bandcode=$band
   reset
-  dc vctrl 0.4 1.4 0.01
+  dc vctrl 0.4 1.4 @VCTRL_STEP@
   wrdata iref_{$band}.txt vsense_dac#branch vsense_v2i#branch v(tref)
   destroy all
 end

@@ -283,6 +283,88 @@ def test_latest_run_is_the_newest_of_the_corner(tmp_path):
         model.latest_run("ss_100C_1v71", tmp_path)
 
 
+# supply axis
+
+STEPPED = CASES / "stepped"
+
+
+@pytest.mark.parametrize("vdd, stepped", [(1.8, 1.85), (1.71, 1.76), (1.89, 1.84)])
+def test_stepped_supply_is_50_mv_toward_1v8(vdd, stepped):
+    assert model.stepped_supply(vdd) == pytest.approx(stepped)
+
+
+def test_supply_model_is_linear_between_its_tables():
+    # 1.2 GHz needs 120 uA; at 1.85 V that is 121 uA into a core 1% faster
+    supplies = model.read_supply_model(STEPPED)
+    vctrl = supplies.corner.solve_vctrl(10, 1.2)
+    assert supplies.frequency(10, vctrl) == pytest.approx(1.2, abs=1e-12)
+    assert supplies.frequency(10, vctrl, 0.05) == pytest.approx(1.01 * 1.21, abs=1e-12)
+    assert supplies.frequency(10, vctrl, 0.01) == pytest.approx(1.2 + 0.2 * 0.0221, abs=1e-12)
+    for change in (-0.01, 0.06):
+        with pytest.raises(model.ModelError, match="leaves the tables"):
+            supplies.frequency(10, vctrl, change)
+
+
+def test_written_supply_reads_back(tmp_path):
+    model.write_supply(tmp_path / "supply.csv", 1.89, 1.84)
+    assert model.read_supply(tmp_path / "supply.csv") == (pytest.approx(1.89), pytest.approx(1.84))
+
+
+def copy_stepped(folder, supply="1.8,1.85"):
+    for table in STEPPED.glob("*.csv"):
+        (folder / table.name).write_text(table.read_text())
+    (folder / "supply.csv").write_text(f"vdd_v,stepped_vdd_v\n{supply}\n")
+
+
+def test_command_prints_the_error_after_a_supply_change():
+    result = cli("--corner", "tt_025C_1v80", "--target", "1.2", "--ripple-mv", "10", "--run", str(STEPPED))
+    assert result.returncode == 0
+    lines = [line for line in result.stdout.splitlines() if "mV from 1.8 V" in line]
+    assert lines and all("an error of +4.420 MHz (+0.3683%)" in line for line in lines)
+
+
+def test_command_takes_the_supply_change_toward_1v8_at_a_high_corner(tmp_path):
+    copy_stepped(tmp_path, "1.89,1.84")
+    result = cli("--corner", "ff_000C_1v89", "--target", "1.2", "--ripple-mv", "-25", "--run", str(tmp_path))
+    assert result.returncode == 0
+    assert "an error of +11.050 MHz" in result.stdout
+    result = cli("--corner", "ff_000C_1v89", "--target", "1.2", "--ripple-mv", "10", "--run", str(tmp_path))
+    assert result.returncode != 0
+    assert "leaves the tables" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--corner", "tt_025C_1v80", "--logic-table", "--ripple-mv", "10"],
+    ["--corner", "tt_025C_1v80", "--target", "1.2", "--ripple-mv", "60"],
+    ["--corner", "tt_025C_1v80", "--target", "1.2", "--ripple-mv", "-10"],
+    ["--corner", "ss_100C_1v71", "--target", "1.2", "--ripple-mv", "10"],
+])
+def test_command_refuses_a_supply_change_outside_the_tables_or_their_corner(arguments):
+    result = cli(*arguments, "--run", str(STEPPED))
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["missing core", "missing supply", "garbled supply", "two supplies", "same supply"])
+def test_command_fails_on_a_garbled_or_missing_stepped_table(tmp_path, damage):
+    copy_stepped(tmp_path)
+    if damage == "missing core":
+        (tmp_path / "fcore_stepped.csv").unlink()
+    elif damage == "missing supply":
+        (tmp_path / "supply.csv").unlink()
+    elif damage == "garbled supply":
+        (tmp_path / "supply.csv").write_text("vdd_v,stepped_vdd_v\n1.8,1.8x5\n")
+    elif damage == "two supplies":
+        (tmp_path / "supply.csv").write_text("vdd_v,stepped_vdd_v\n1.8,1.85\n1.8,1.75\n")
+    else:
+        (tmp_path / "supply.csv").write_text("vdd_v,stepped_vdd_v\n1.8,1.8\n")
+    result = cli("--corner", "tt_025C_1v80", "--target", "1.2", "--ripple-mv", "10", "--run", str(tmp_path))
+    assert result.returncode != 0
+    assert "error:" in result.stderr
+    # the tables at the corner's own supply still serve a plain target
+    assert cli("--corner", "tt_025C_1v80", "--target", "1.2", "--run", str(tmp_path)).returncode == 0
+
+
 # model bench tables
 
 def test_route_loads_are_read_from_the_vco():
@@ -319,6 +401,24 @@ def test_reference_table_with_a_short_sweep_fails(tmp_path):
     write_sweeps(tmp_path, points=100)
     with pytest.raises(bench.BenchError, match="control voltages"):
         bench.reference_table(tmp_path)
+
+
+def test_scaled_reference_keeps_the_fine_grid_and_takes_the_coarse_ratio(linear):
+    # 1% more current at 0.4 V rising to 3% more at 1.4 V, given on 0.5 V steps
+    coarse_vctrl = np.array([0.4, 0.9, 1.4])
+    ratio = 1.01 + 0.02 * (coarse_vctrl - 0.4)
+    coarse = model.ReferenceTable(coarse_vctrl, [np.interp(coarse_vctrl, linear.reference.vctrl, band) * ratio
+                                                 for band in linear.reference.currents])
+    scaled = bench.scaled_reference(linear.reference, coarse)
+    assert list(scaled.vctrl) == list(linear.reference.vctrl)
+    assert scaled(3, 0.7) == pytest.approx(linear.reference(3, 0.7) * 1.016, rel=1e-12)
+    assert scaled(15, 1.4) == pytest.approx(linear.reference(15, 1.4) * 1.03, rel=1e-12)
+
+
+def test_scaled_reference_off_the_fine_grid_fails(linear):
+    coarse = model.ReferenceTable([0.4, 0.95, 1.4], [[80.0, 90.0, 100.0]] * 16)
+    with pytest.raises(bench.BenchError, match="grid"):
+        bench.scaled_reference(linear.reference, coarse)
 
 
 def test_core_currents_span_the_band_currents(linear):

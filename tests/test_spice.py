@@ -19,7 +19,8 @@ from athring.spice import SpiceError  # noqa: E402
     ("model_noise_tail.sp", {"BAND", "VCTRL", "OFFSET", "ROUTES"}),
     ("model_noise_ring.sp", {"IREF", "POINTS", "LOW", "HIGH", "ROUTES"}),
     ("model_noise_slope.sp", {"IREF", "STOP", "STEP", "ROUTES"}),
-    ("model_core.sp", {"ROUTES", "FIRST_STOP", "PERIODS", "CURRENTS"}),
+    ("model_core.sp", {"SUPPLY_STEP", "ROUTES", "FIRST_STOP", "PERIODS", "CURRENTS"}),
+    ("model_iref.sp", {"SUPPLY_STEP", "VCTRL_STEP"}),
     ("model_fit.sp", {"SHIFT"}),
 ])
 def test_templates_take_exactly_the_values_given(tmp_path, template, keys):
