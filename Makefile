@@ -86,12 +86,18 @@ schematics-check:
 	  echo "schematics-check: xschem/$$name matches its writer"; \
 	done
 
-# everything CI runs
+# everything CI runs; the configurations run side by side, each into its own
+# log, which is printed whole once all have finished
 check: schematics-check build test
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/check; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config, log in build/check/$$name.log"; \
+	  signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	exit $$failed
 
 # each block's shortest bench at the crossing corners, outside CI
 crossings: build
