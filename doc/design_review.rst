@@ -6,8 +6,10 @@ concrete cases by hand. A second reading of the plan added the cases S1 to S4.
 A second round, P1 to P5, read the plan's sections on the ring core layout,
 the model, the logic bench and flow, and the faults against the landed band
 tables. A third round, D1 to D5 and T1 to T5, read the built design and the
-plan for power-down, power and the tail regulator. Each finding below names
-the fix and the run that covers it.
+plan for power-down, power and the tail regulator. A fourth round, L1 to L4
+and M1 to M5, read power-down and the search on transistors as built, and
+the plan for the drawn VCO and the modes. Each finding below names the fix
+and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -197,9 +199,8 @@ Third round: the built design, and the plan for power-down, power and the tail r
 A reader who had no part in the design read the landed netlists, the drawn
 core's script and extraction, the benches and the RTL, and ran probe decks at
 one corner at a time (D1 to D5). A second reader worked the plan's new sections
-on power-down, power and the tail regulator by hand (T1 to T5). The tail
-regulator is the next step of the plan, so T1 to T5 name the rows that will
-hold it, which stand in ``signoff/pending`` until it is built.
+on power-down, power and the tail regulator by hand (T1 to T5). T1 to T5
+are met by the regulator as built and drawn with the core.
 
 .. list-table::
    :header-rows: 1
@@ -274,9 +275,10 @@ hold it, which stand in ``signoff/pending`` until it is built.
        and gate lines set per net, brought every difference within 0.217 fF
        and moved the duty mean by 0.04% or less, so the skew was not what
        set it. It also slowed start-up in band 0 at ff_100C_1v71 from 19.6
-       to 22.0 ns, past 20 ns, so the core keeps its bus until the tail
-       regulator's start-up repairs (T4) restore the margin. bus_symmetry
-       stands open at 2.20 fF
+       to 22.0 ns, past 20 ns, so the core keeps its bus. The tail
+       regulator has since brought that start-up to 13.9 ns (T4), and the
+       shielded bus waits to be brought back and checked on its own.
+       bus_symmetry stands open at 2.18 fF
      - project row bus_symmetry from the extracted core; duty at every
        corner with either bus (48.32 to 49.00%, within 0.04% of each other);
        startup_time_fast_hot
@@ -284,33 +286,43 @@ hold it, which stand in ``signoff/pending`` until it is built.
      - With the reservoir on tref, the regulator's loop has two slow nodes
        and 0 to 15 degrees of phase margin.
      - high
-     - The gate line is the dominant pole: the reservoir moves onto it, with a
-       Miller capacitor from the gate line to tref. Not built yet.
-     - locked row reg_phase_margin at bands 0 and 15, every corner, when the
-       regulator is built (pending)
+     - The reservoir (0.17 pF) sits on the gate line, and a 0.8 pF Miller
+       capacitor with about 4 kOhm in series runs from the gate line to tref.
+       The replica reaches the amplifier through a 2 MHz filter, because its
+       own path around the amplifier is positive feedback and cost all the
+       margin in band 0. The loop is probed at the amplifier's output, which
+       leaves the core as its own port (aout) for that.
+     - locked row reg_phase_margin at bands 0 and 15, every corner, on the
+       extracted core (bench regulator, double injection)
    * - T2
      - The V2I current reaches the tails through the regulator's loop, so a
        closed-loop bandwidth below 1 MHz puts a pole inside the PLL's loop.
      - high
-     - At most 10 degrees of lag from VCTRL to tail current at 2.5 MHz (about
-       15 MHz of closed-loop bandwidth). Not built yet.
-     - project row tuning_lag, when the regulator is built
+     - The loop crosses over at 30 to 110 MHz. The EN switch is twice as wide,
+       because its resistance against the tail gates added 3 degrees in band
+       15 at ss_000C_1v71.
+     - project row tuning_lag at bands 0 and 15, every corner (bench
+       regulator)
    * - T3
      - An NMOS input pair drops out at the replica's low tail node (about
        0.3 V in band 15 at ss_000C_1v71).
      - high
-     - A low-Vt PMOS or complementary input pair, for 0.25 to 1.2 V at
-       1.71 V. Not built yet.
-     - project row reg_error at every corner and crossing, when the regulator
-       is built
+     - A low-Vt PMOS pair with a long NMOS mirror, so that the mirror sits
+       mid-range and the systematic offset stays small. A 1.2 uA sink on the
+       replica keeps V_rep inside the pair's range when the gate line starts
+       from 0 V.
+     - project row reg_error at bands 0 and 15, every corner, and at the
+       fast-hot crossing (reg_error_fast_hot)
    * - T4
      - EN rising shares the gate line's charge with 12 tail gates at 0 V, and
        start-up in band 0 at the fast-hot crossing has 0.75 ns to spare.
      - high
-     - The reservoir on the gate line, and an output stage that sources at
-       least twice band 0's I_ref while slewing. Not built yet.
-     - startup, core_startup and the fast-hot crossing's rows, with the
-       regulator in place
+     - The amplifier's tail is 80 uA, twice band 0's I_ref. The zero
+       resistor keeps the gate line's dip off tref, where through the Miller
+       capacitor it had turned the amplifier the wrong way. Start-up is at
+       most 12.2 ns at the four corners and 13.9 ns at ff_100C_1v71
+     - startup, core_startup, the fast-hot crossing's rows, and the project
+       rows startup_aim and startup_aim_fast_hot (at most 15 ns)
    * - T5
      - A search trial on transistors costs about 42 core-minutes at 25 MHz,
        and reg_settle with the ring running about 4.5 us a case, which would
@@ -318,6 +330,91 @@ hold it, which stand in ``signoff/pending`` until it is built.
      - high
      - CI's search case runs at tt with a 100 MHz reference and TARGET 12
        (about 14 core-minutes); the whole search at every corner is
-       ``make search``. The regulator's benches will hold the stages at their
-       DC point.
+       ``make search``. The regulator's bench holds every stage at its DC
+       point with 1 Ohm across p and n, so each run takes seconds.
      - CI wall time and core-minutes, recorded in the README
+
+Fourth round: power-down and the search as built, and the plan for the drawn VCO
+--------------------------------------------------------------------------------
+
+A reader who had no part in the design read the landed power-down and search
+benches and ran short probes (L1 to L4). A second reader worked the plan's
+sections on the drawn VCO and the modes by hand (M1 to M5). The tail regulator
+came first in the plan, so these findings are answered by the stages after it,
+as the last column says. None is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With PD high and IBIAS still driven, the mirror holds the IBIAS pin at
+       VSS, so a PMOS bias source keeps its 20 uA flowing, which pd_current
+       can't see.
+     - high
+     - Under PD the IBIAS pin goes to VDD or opens, and the PD benches feed
+       IBIAS from a PMOS mirror on the IP's supply.
+     - pd_current at every corner, in the stage after the tail regulator
+   * - L2
+     - pd_current runs at no fast-hot corner, and the logic's current under PD
+       was taken with a DIV_OUT clock that PD holds still.
+     - medium
+     - pd_current at ff_100C_1v89 as well, with the logic's current from its
+       gate netlist and only REF_CLK defined.
+     - pd_current on a configuration of its own, and a planted fault that
+       removes the reference clock gate, in the stage after the tail
+       regulator
+   * - L3
+     - search_count passes by quantisation, so a DIV_OUT edge lost at the
+       synchroniser still passes in most phases.
+     - medium
+     - The RTL's count must equal the DIV_OUT edges counted from the waveform
+       inside the gate.
+     - search at tt, in the stage after the tail regulator
+   * - L4
+     - dummy_load holds only at the corners it was tuned on (0.567 fF at tt,
+       0 C, 1.89 V).
+     - low
+     - Copies of the buffer's second inverters on each dummy, the pair back
+       at W=12.
+     - input_load at every corner and crossing, in the stage after the tail
+       regulator
+   * - M1
+     - Drawn routes replace the 5 fF estimate that the fast-hot start-up was
+       met with.
+     - high
+     - Each ring node's route and input-stage wiring at most 5 fF, unless
+       start-up is first at most 15 ns at every crossing. The regulator has
+       brought it to 13.9 ns at ff_100C_1v71 (startup_aim_fast_hot).
+     - vco_startup on the extracted macro, when the VCO is drawn
+   * - M2
+     - The model and the power bench lose their route loads when the
+       estimates leave the VCO level.
+     - high
+     - A generated include of each port net's route capacitance from the
+       macro's extraction.
+     - model rows at every corner, when the VCO is drawn
+   * - M3
+     - Every finger extracted as a device pushes CI past its budget.
+     - high
+     - Core-seconds per simulated ns of the extracted macro measured before
+       it is listed, merged fingers where needed, configurations side by
+       side. ``make check`` now runs the configurations side by side.
+     - CI wall time and core-minutes, when the clock path is drawn
+   * - M4
+     - With capacitance-only extraction a leaf's DC row can't fail on a bad
+       layout.
+     - medium
+     - Each leaf's own row is a figure its drawn wiring can move.
+     - each leaf's configuration, when the clock path and the bias blocks
+       are drawn
+   * - M5
+     - Window thresholds from a ladder on VDD flag a locked loop at 100 C.
+     - medium
+     - Thresholds that don't follow VDD, with rows at 3 sigma of offset.
+     - the monitor's rows, with the modes

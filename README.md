@@ -2,15 +2,16 @@
 
 athring is a self-calibrating differential ring VCO for the clock PLL of an accelerator die, in SKY130 at 1.8 V. It covers 0.8 to 1.4 GHz in 16 bands. A start-up band search picks the band whose frequency at 0.9 V of control voltage is nearest the target, so that the PLL settles with its control voltage mid-range.
 
-The oscillator is a three-stage multiple-pass ring. Each stage takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS regenerative load beside diode loads, as in Section II of the multiple-pass ring VCO paper. The tail current of each stage is four times a reference current, which is the sum of a band current from a 4-bit binary-weighted DAC and a tuning current from a control-voltage-to-current converter (V2I). Both are referenced to a 20 uA bench current through a cascode bias mirror, which removes most of the process spread of a free-running ring.
+The oscillator is a three-stage multiple-pass ring. Each stage takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS regenerative load beside diode loads, as in Section II of the multiple-pass ring VCO paper. The tail current of each stage is four times a reference current, which is the sum of a band current from a 4-bit binary-weighted DAC and a tuning current from a control-voltage-to-current converter (V2I). Both are referenced to a 20 uA bench current through a cascode bias mirror, which removes most of the process spread of a free-running ring. A replica regulator drives the tails' common gate line so that the reference device carries the reference current at the tail voltage of a replica stage. The tails then follow the supply far less than a reference diode would let them, which cuts the supply pushing in the typical and fast corners from about 20 %/V to 5 %/V or less.
 
 ```
-IBIAS 20 uA -> bias_mirror --vbp/vbpc (RC filtered)--> band_dac, v2i
-                           --vbn--> cml2cmos and its two dummy input stages
+IBIAS 20 uA -> bias_mirror --vbp/vbpc (RC filtered)--> band_dac, v2i, tail_regulator
+                           --vbn--> cml2cmos and its two dummy input stages, tail_regulator
 VCTRL ---------------------------------> v2i ------+ tuning current
 BAND[3:0] (kit buffers) -------------> band_dac ---+ band current
-                                                   v
-        ring_core (drawn): tail_array with reference diode, 3 tails of 4 units, EN gate switch
+                                                   v tref
+        ring_core (drawn): tail_regulator: replica stage at a quarter tail unit, amplifier -> gate line
+                           tail_array: reference device on the gate line, 3 tails of 4 units, EN gate switch
                            3 x delay_cell, primary and auxiliary inputs
         stage 3 -> cml2cmos -> CLK_OUT -> tspc_div16 -> DIV_OUT
         stages 1, 2 -> dummy cml2cmos input stages
@@ -43,7 +44,7 @@ A search starts when RST_N is released with EN high, when EN rises, when BAND_OV
 
 ### Power-down
 
-PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate, and holds the band search in reset with CAL_BUSY, CAL_DONE and CAL_FAIL low. PD may rise and fall at any time. Falling acts as a power-up, so a search started by it waits out the bias settling in its 4 us initial wait.
+PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, which turns the tail regulator off and lets its weak pull-down hold the gate line at VSS, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate, and holds the band search in reset with CAL_BUSY, CAL_DONE and CAL_FAIL low. PD may rise and fall at any time. Falling acts as a power-up, so a search started by it waits out the bias settling in its 4 us initial wait.
 
 ## Using it
 
@@ -71,6 +72,7 @@ Run `make build` first, because every bench reads the built netlists and the dra
 | `make margin` | band 15 with 15 fF more on every ring node, at every corner |
 | `make crossings` | each block's shortest bench at the four crossing corners, from a configuration written into `build/crossings/` |
 | `make sweep` | ring core frequency against tail current at three corners, and its plot `doc/tail_sweep.png` |
+| `make pushing-tone` | band 8 at tt_025C_1v80 with a 10 mV supply tone at 1, 10 and 100 MHz, and the frequency deviation it gives (about 18 core-minutes), into `build/pushing_tone/` |
 | `make layout-png` | the picture of the drawn core, `doc/athring_ring_core.png` |
 | `.ci/run` | installs what CI needs and runs `make check` |
 
@@ -238,6 +240,24 @@ The bench `search` runs the band search's RTL in co-simulation against the VCO w
 | **whole IP** | **5.499 mW** |
 <!-- power end -->
 
+### Supply rejection
+
+<!-- pushing begin -->
+<!-- pushing end -->
+
+The pushing bench runs bands 0, 8 and 15 at VCTRL 0.9 V once at the corner's supply and once 50 mV toward 1.8 V (up from 1.8 V itself), each from the running-ring pattern, and reads the settled frequency of each run. The figure is the largest change of frequency per volt of supply, as a share of the frequency. Before the regulator the same step, taken inside one run of the VCO of commit a8c2fd5, gave 25.3, 26.3, 22.2 and 44.9 %/V at tt_025C_1v80, ss_100C_1v71, ff_000C_1v89 and ss_000C_1v71 (`signoff sim` on commit be1f47b).
+
+The regulator removes the tails' own supply dependence in the typical and fast corners, where the pushing left over comes from the band and tuning currents and the ring's junction capacitance. At the slow corners at 1.71 V, band 15's tail node runs at 0.18 to 0.28 V over a period, below the tail units' Vdsat, so the tails work in triode for part of each period and follow the supply whatever the gate line does. supply_pushing therefore stays open in `signoff/pending`, with the three attempts of the design failures (`doc/failures.md`).
+
+`make pushing-tone` puts 10 mV on the supply at 1, 10 and 100 MHz in band 8 at tt_025C_1v80 and fits the deviation of CLK_OUT's period-by-period frequency at the tone. On commit 200492e, before the regulator, the peak deviation was 2.66, 2.93 and 11.15 MHz (19.1, 21.1 and 80.2 %/V).
+
+<!-- tone begin -->
+<!-- tone end -->
+
+At 100 MHz the tone lies above the regulator's crossover, so the loop can't follow it, and the reference device's tref, held by the Miller capacitor, no longer tracks the tails.
+
+The model carries the supply as well: `python3 -m athring.model --corner C --target F --ripple-mv R` prints each calibrated band's frequency error after a supply change of R mV toward 1.8 V, linear between the model's tables at the corner's supply and 50 mV toward 1.8 V.
+
 ### Load margin
 
 Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node than the extracted core and the route estimates give. `make margin` on commit 99e6474 gives the table below. It was not rerun after the bias repair and power-down. The repaired mirror no longer reads the slow corners' currents low, so band 15 rose there (bands at ss_000C_1v71, 1.577 against 1.532 GHz, in a scratch run with the earlier bus), and the margin should be no smaller.
@@ -271,21 +291,23 @@ Start-up at ff_100C_1v71 in band 0 now has only 0.4 ns to spare, because the bia
 
 ### Drawn core
 
-`layout/athring_ring_core.tcl` draws the ring core in Magic from the kit's device generators. One delay stage is drawn by one procedure and placed three times. Each pair is split into halves placed A B B A, with the p and n sides mirrored and the MOS load caps beside each output. The 12 tail units and the reference diode share one common-centroid row (D A B C C B A R A B C C B A D, D a dummy), with the reservoir on its left and the EN switch on its right. The six stage outputs run as one bus of equal metal4 tracks, p and n of a stage side by side, in the order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield track.
+`layout/athring_ring_core.tcl` draws the ring core in Magic from the kit's device generators. One delay stage is drawn by one procedure and placed three times. Each pair is split into halves placed A B B A, with the p and n sides mirrored and the MOS load caps beside each output. The 12 tail units and the reference device share one common-centroid row (D A B C C B A R A B C C B A D, D a dummy), with the reservoir on its left and the EN switch on its right. The replica's tail unit is one finger of that row at its left end, beside a dummy finger, and its load and input device sit at the left end of the stages' load and pair rows. The regulator's amplifier, its pull-down and start-up sink, the replica's filter, the zero resistor and the Miller capacitor stand left of the tail row. The six stage outputs run as one bus of equal metal4 tracks, p and n of a stage side by side, in the order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield track.
 
 ![Drawn ring core](doc/athring_ring_core.png)
 
+The figures below are from `signoff extract` and the run named under Results.
+
 | Figure | Value |
 |---|---|
-| Size | 60.2 x 59.0 um (3553 um2), against a budget of 120 x 80 um |
-| Wiring capacitance in all | 497 fF |
+| Size | 96.1 x 64.6 um (6207 um2), against a budget of 120 x 80 um |
 | Ring nodes | 62.18 to 62.33 fF, n3 the lightest |
-| tref | 24.5 fF |
-| Tail nodes | 50.0 to 51.0 fF |
-| p and n of a stage to any net against its mirror (bus_symmetry) | up to 2.20 fF (p1 to vss 10.0 fF against n1 7.7 fF, n1 to p2 5.8 fF against p1 to n2 3.7 fF), against a 0.2 fF aim |
-| DRC (KLayout's deck and Magic's full rules), LVS | clean, match (49 devices, 10 ports) |
+| tref | 62.4 fF, most of it the riser to the Miller capacitor's top plate |
+| Gate line, amplifier output (aout) | 26.4 fF, 6.5 fF |
+| Tail nodes | 47.5 to 48.5 fF |
+| vbp, vbn, en | 6.3, 1.3 and 3.9 fF |
+| DRC (KLayout's deck and Magic's full rules), LVS | clean, match (14 ports) |
 
-Because the bus gives p and n of a stage different neighbours, their couplings to other nets differ by up to 2.2 fF, although their totals agree within 0.15 fF. A bus with a vss shield on both sides of every pair (vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch, with a table setting each net's strap and gate line per row) brought every difference within 0.217 fF, passed DRC, LVS and core_startup, and moved the duty mean by 0.04% or less at the four corners (48.69, 48.73, 48.32 and 48.99% at tt_025C_1v80, ss_100C_1v71, ff_000C_1v89 and ss_000C_1v71, against 48.71, 48.73, 48.36 and 49.00%, duty bench without mismatch, with the blocks as they then were). It also slowed start-up in band 0 at ff_100C_1v71 from 19.6 to 22.0 ns, past the 20 ns limit of the crossing's row, so the drawn core keeps the bus above, and bus_symmetry stands open in `signoff/pending`. The shielded bus is in the project's history (commit d0dcaf7) for when the start-up margin is restored.
+Because the bus gives p and n of a stage different neighbours, their couplings to other nets differ by up to 2.2 fF, although their totals agree within 0.15 fF. A bus with a vss shield on both sides of every pair (vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch, with a table setting each net's strap and gate line per row) brought every difference within 0.217 fF, passed DRC, LVS and core_startup, and moved the duty mean by 0.04% or less at the four corners. It also slowed start-up in band 0 at ff_100C_1v71 from 19.6 to 22.0 ns before the regulator, past the 20 ns limit of the crossing's row, so the drawn core keeps the bus above, and bus_symmetry stands open in `signoff/pending`. The regulator has since brought that start-up to 13.9 ns, and the shielded bus (commit d0dcaf7) is to be brought back and checked on its own.
 
 The ring nodes carry about three times the 20 fF estimated before drawing. The MOS load caps, which exist only to set the frequency, were cut to make room for it.
 
@@ -297,13 +319,30 @@ The ring nodes carry about three times the 20 fF estimated before drawing. The M
 
 `.ci/run` on a clean clone of commit 7a90541 with an empty HOME passed in 49 minutes 30 seconds of wall time and 188.5 core-minutes (11239 s of user and 73 s of system CPU time) on 8 cores. It ran at a lower priority beside `make search`, which held four cores throughout, so its wall time is longer than CI's own will be. `signoff/athring.toml` ended SIGNOFF OPEN with the six items of `signoff/pending` open, `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, all four planted faults were caught, and the 342 tests passed. The run before it, on commit c85333c with the shielded ring bus, took 48 minutes 29 seconds and 183 core-minutes beside `make search`, and failed only the fast-hot crossing's start-up. On a machine with 2 cores the same 188 core-minutes should take about 95 minutes (not run here), inside CI's 120 minutes. The costliest benches are the search's first trial on transistors (about 14 core-minutes), the wake runs with EN high (about 4 core-minutes a corner) and the duty and power trims. One ngspice run of the VCO with its divider and the extracted core costs about 0.5 core-seconds per simulated ns, and the benches step at most 10 ps.
 
+## Design notes
+
+### Tail regulator
+
+The plan offered two ways to stop the tails following the supply: a replica-biased loop on the tails' gate line, or a wide-swing cascode under every stage's tail. The loop is built, because band 15's tail node sits near 0.3 V at ss_000C_1v71 and a cascode's Vdsat there would cost band 15 its frequency, while the loop needs no headroom under the pairs.
+
+The band DAC and the V2I feed tref, now the drain of the reference device. A replica of one stage at a quarter of a tail unit (one finger of the tail row) makes V_rep, and a low-Vt PMOS pair compares tref with it and drives the gate line, so that the reference device carries the reference current at V_rep whatever VDD does. The replica's load is two and a half times a side's share of the stage's loads, which puts V_rep near the running ring's mean tail voltage rather than the balanced stage's. The points below are what you would not expect from the plan's sketch:
+
+- The replica path is positive feedback around the amplifier, because a higher gate line lowers V_rep. It reaches the amplifier through a 100 kOhm and 0.9 pF filter, since unfiltered it cancelled the loop's phase margin in band 0.
+- The Miller capacitor (0.8 pF) has about 4 kOhm in series. When EN rises the gate line dips as the tail gates take their charge, and with less resistance the dip reached tref, pulled it below V_rep and drove the amplifier the wrong way.
+- The amplifier's tail is 80 uA, twice band 0's reference current, so that it recharges the tail gates after EN rises.
+- With the gate line at 0 V the replica carries no current and V_rep floats above the pair's input range, so a 1.2 uA sink from vbn holds V_rep down and the regulator starts with IBIAS.
+- A weak pull-down holds the gate line at VSS while vbn is low (IBIAS absent or PD high).
+- The amplifier's output (aout) and the gate line leave the core as separate ports, joined by the VCO level, so that the regulator bench can break the loop at the one point that both the main and the replica path pass through.
+
+The regulator bench holds every stage at its DC point with 1 Ohm across p and n. The tails see only the ring's common mode, so the loop is measured as in the running ring, in seconds a run.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics and symbols, and `xschemrc`. `band_dac_cells.py` writes the band DAC, its unit and its base (`make schematics`). The other leaf cells are drawn |
 | `spice/` | hand-written levels above the leaves: athring_ring_core, athring_vco, athring, athring_tspc_div16, and the co-simulation harness of the band search |
-| `layout/` | the Magic Tcl script of the drawn ring core |
+| `layout/` | the Magic Tcl script of the drawn ring core, with its tail regulator |
 | `rtl/` | band search in SystemVerilog, and the behavioural view of the IP with its generated band grid |
 | `flow/` | OpenROAD flow settings, timing constraints of the band search, and the reader of its reports |
 | `benches/` | ngspice testbenches, their shared fixture, `post.py`, which turns their waveforms into figures, the model bench and its decks, the power bench with its OpenSTA script, the search benches with the probe that brings out the band search's count, and the logic bench's driver |
@@ -323,5 +362,6 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and i
 | `tests/faults/v2i_resistor_four_times.patch`: the V2I degeneration resistor four times too long | `signoff/athring.toml` | cal_targets, 9 and 11 of 21 targets placed at ss_000C_1v71 and tt_025C_1v80 in a run outside CI |
 | `tests/faults/logic_trial_compare_reversed.patch`: the band search keeps a trial whose count is at or above the target | `signoff/athring.toml` | logic_bench |
 | `tests/faults/layout_aux_unswapped.patch`: stage 3 of the drawn core reads its auxiliary inputs unswapped | `signoff/athring_ring_core.toml` | LVS |
+| `tests/faults/regulator_inputs_swapped.patch`: the tail regulator's amplifier with its inputs swapped, in the schematic and the drawn core alike, so LVS still matches | `signoff/athring.toml` | reg_error (806 mV at tt_025C_1v80 band 0 in a run outside CI), aimed at the regulator bench |
 
 The project is licensed under the Apache License 2.0 (`LICENSE`), as the PDK is.

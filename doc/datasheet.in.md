@@ -2,7 +2,7 @@
 
 athring is a self-calibrating differential ring VCO for the clock PLL of an accelerator die, in SKY130 at 1.8 V. It covers 0.8 to 1.4 GHz in 16 bands at every corner, with the ring core drawn and extracted. At start-up a band search in the reference domain picks the band whose frequency at 0.9 V of control voltage is nearest the target, so that the PLL settles with VCTRL between 0.7 and 1.1 V.
 
-The ring has three differential stages. Each takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS load beside its diode loads. Each stage's tail carries four times a reference current, the sum of a band current from a 4-bit DAC and a tuning current from a control-voltage-to-current converter, both referenced to a 20 uA bench current through a cascode bias mirror. A CML-to-CMOS buffer drives CLK_OUT, and a TSPC divide-by-16 prescaler drives DIV_OUT.
+The ring has three differential stages. Each takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS load beside its diode loads. Each stage's tail carries four times a reference current, the sum of a band current from a 4-bit DAC and a tuning current from a control-voltage-to-current converter, both referenced to a 20 uA bench current through a cascode bias mirror. A replica regulator drives the tails' gate line so that a reference device carries that current at a replica stage's tail voltage, which keeps the tails from following the supply. A CML-to-CMOS buffer drives CLK_OUT, and a TSPC divide-by-16 prescaler drives DIV_OUT.
 
 ## Ports
 
@@ -27,11 +27,15 @@ The ring has three differential stages. Each takes its primary input from the st
 
 A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles with BAND at 1000, for VCTRL and the filtered bias lines to settle. It then counts DIV_OUT for 32 reference cycles in each trial, so that a count is f x 80 ns against a target count of 2 x TARGET, runs four successive-approximation trials, and keeps the nearer of the two bracketing bands (the lower on a tie). EN falling aborts the search and returns BAND to 1000. A trial whose count does not return within 16 reference cycles aborts it with CAL_FAIL. You release VCTRL to the loop once CAL_DONE rises.
 
-PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate and holds the band search in reset, so CAL_BUSY, CAL_DONE and CAL_FAIL are low. PD falling restarts the IP as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts and ends with CAL_DONE.
+PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, which turns the tail regulator off and lets a weak pull-down hold the tails' gate line at VSS, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate and holds the band search in reset, so CAL_BUSY, CAL_DONE and CAL_FAIL are low. PD falling restarts the IP as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts and ends with CAL_DONE.
 
 ## Band search on transistors
 
 The row search_count runs the band search's RTL in co-simulation against the VCO with the extracted core from reset release through its first whole trial, with a 100 MHz reference and TARGET 12, which asks for the same 1.2 GHz as 25 MHz with TARGET 48. Its count must lie within one of the model's prediction for band 8 at 0.9 V. The whole search at 25 MHz at the four corners is `make search`, whose results are in the README.
+
+## Supply rejection
+
+The tails' common gate line is driven by an amplifier that holds the reference device's drain at the tail voltage of a replica stage, so the reference current sets the tail current at the tails' own drain voltage, whatever the supply. The loop's gain is probed by double injection at the amplifier's output with every stage held at its DC point, and its crossover lies at 30 to 110 MHz, well above a PLL's bandwidth. The rows supply_pushing, reg_phase_margin, reg_settle, tuning_lag and reg_error below hold it. supply_pushing is missed at the slow corners at 1.71 V, where band 15's tails work in triode for part of each period and follow the supply whatever the gate line does.
 
 ## Power
 
@@ -67,7 +71,7 @@ Every figure on this page comes from {run}, with the ring core simulated as its 
 
 ### Fast and hot at low supply
 
-`signoff/athring_crossings.toml` holds the start-up of band 0 at ff_100C_1v71, the crossing that once failed. It ended SIGNOFF {verdict athring_crossings}.
+`signoff/athring_crossings.toml` holds the start-up of band 0 at ff_100C_1v71, the crossing that once failed, with the 15 ns start-up aim and the regulator's error. It ended SIGNOFF {verdict athring_crossings}.
 
 {rows athring_crossings}
 

@@ -103,6 +103,38 @@ What is left is the ring's own 3.15 mW, the buffer's 0.77 mW and the logic. The 
 
 **Phase-noise estimate near -77 dBc/Hz, against the -88 dBc/Hz stretch goal.** The tail term dominates (-75.6 dBc/Hz at tt_025C_1v80 with the first filter, against -91.4 for the ring's own). Its largest source is the flicker noise of the tail array's reference diode (36 pA/rtHz of I_ref), then the bias mirror's filter resistor. The bias filter's pole was lowered from about 2 MHz to 0.5 MHz by four times the MIM capacitance (3.9 pF on each line), which gains 1.5 dB and slows the band and tuning currents' settling to 3.1 us at ss_100C_1v71. A pole of 0.25 MHz settles in 4.6 to 4.8 us, outside the search's 4 us wait, and even an ideal filter leaves about -78 dBc/Hz, because the diode and the tail units are past any filter. Reaching -88 needs about 19 times the gate area in the tail array's reference diode and units, which is a change to the drawn core.
 
+## Tail regulator
+
+Figures in this section are from `signoff sim` at the corner named, on the schematic core unless they say extracted, and the sizing trials ran on scratch copies of the cells.
+
+**Loop gain read negative at the amplifier's input.** The first loop probe broke the loop between tref and the amplifier's input and read a DC loop gain of -22 (27 dB with the wrong sign). The replica path closes a second loop through the amplifier alone (a higher gate line lowers V_rep), and its gain of about 2 times the amplifier's gain swamped the probe. The probe now breaks the loop at the amplifier's output, which both paths share, and reads 60 to 68 dB at band 0.
+
+**No phase margin in band 0.** With the loop broken in the right place, band 0 at 0.5 V showed -16 degrees at tt_025C_1v80. The replica path has its own integrator on the gate line and no second pole, so above about 20 MHz it outweighed the main path through the reference device. A 100 kOhm and 0.9 pF filter between the replica and the amplifier (a pole near 2 MHz) took the margin to 70 degrees or more at every corner.
+
+**Pull-down latched the regulator off.** The first pull-down took its cue from the amplifier's mirror node, which also falls whenever the amplifier slews up, so at band 0 and 0.5 V the pull-down held the gate line at 0.54 V against the amplifier. It now takes its cue from vbn, which only falls with IBIAS absent or PD high.
+
+**Regulation error of 8.7 mV.** A mirror of W=4 L=1 under the input pair sat at 0.87 V against a gate line of 0.73 to 0.85 V, and the drain mismatch set the offset. At W=12 L=2 the mirror sits at 0.78 V, and the error is at most 4.0 mV over bands 0 and 15 and the four corners.
+
+**Replica sat 75 to 140 mV below the running tails.** A replica of the balanced stage copies the tail voltage with both inputs at the common mode, while the running ring's tail rides on the higher input. The tails then ran above the reference device's Vds, and band 15 ran at 2.52 GHz at tt against 1.85 GHz before. The replica's load is widened to two and a half times a side's share (W=17.5), which puts V_rep within about 45 mV of the running ring's mean tail voltage in bands 0 and 15 at tt and ss_000C_1v71.
+
+**Regulator never started when IBIAS turned on.** With the gate line at 0 V the replica carries no current, V_rep floats near VDD, tref sits at VDD, and both inputs of the PMOS pair lie above its range, so the settling run held the gate line at 6 mV after 3 us. A 1.2 uA sink from vbn on the replica's output keeps V_rep low enough for the pair to conduct, and the gate line now settles within 0.9 to 2.1 us.
+
+**Tuning lag 10.2 degrees in band 15 at ss_000C_1v71.** The EN switch's resistance against the tail gates, which sit in deep triode in the held bench, added a pole near 30 MHz behind the gate line. The switch is now W=8 in two fingers, which gives 7.7 degrees (extracted).
+
+**Start-up slower with a kick capacitor.** A 0.18 pF capacitor from EN to the gate line, meant to supply the tail gates' charge when EN rises, loaded the kit gate that drives EN and delayed the tails by about 1.5 ns, so band 0 at ff_100C_1v71 took 16.9 ns against 15.2 ns without it. It was dropped.
+
+**No start-up in 40 ns in band 0 at ss_000C_1v71 (extracted).** When EN rises, the gate line shares its charge with the tail gates and falls by about 0.4 V. Through the 0.8 pF Miller capacitor with a 1.4 kOhm zero resistor, tref fell with it, below V_rep, so the amplifier pulled the gate line further down at its full 80 uA until the DAC's current had lifted tref again, and the ring started only near 20 ns and overshot. The zero resistor is now about 4 kOhm (W=1 L=11), which keeps the fast dip off tref and still leaves a phase margin of at least 65 degrees. Start-up is now at most 12.2 ns at the four corners and 13.9 ns at ff_100C_1v71 (extracted). 20 and 40 kOhm gave faster start-up, but the loop's crossover moved to 200 to 600 MHz with a gain margin under 8 dB.
+
+**Supply pushing missed at the slow corners.** The regulator cut the pushing in band 15 at tt_025C_1v80 from 19 %/V to 5.0 %/V, but band 15 at ss_100C_1v71 still reads 12.6 %/V and at ss_000C_1v71 28 to 54 %/V (extracted). There the tail node runs at 0.18 to 0.28 V over a period, below the tail units' Vdsat, so the tails work in triode for part of each period and their current follows the supply whatever the gate line does. Three attempts are recorded:
+1. The replica load at W=17.5, 21 and 28 (two and a half to four times a side's share): 4.97, 5.26 and 5.64 %/V in band 15 at tt. The best, W=17.5, is kept.
+2. Tail units and the reference device twice as wide (W=40 in eight fingers, the replica unit at W=10): 10.6 %/V at ss_100C_1v71 and 11.1 %/V in band 8 at ss_000C_1v71, where band 15 then gave only three rising edges in its 20 ns run. Rejected.
+3. The band DAC's unit 19% narrower (unit_w 5.0), to lift the tail node in band 15: 10.0 %/V at ss_100C_1v71 and 27.8 %/V at ss_000C_1v71 (extracted), and 4.8 %/V at tt. Rejected, because it barely moves the slow corners and costs band_high margin.
+What is left needs headroom under the pairs at 1.71 V and 0 C, for example a lower-threshold tail device or a stage whose tail node sits higher, which is a change to the delay cell.
+
+**Pushing bench never settled after a supply step.** A 50 mV step inside one run left the frequency drifting by 0.6 %/V over the next 300 ns, because the bias mirror's 0.3 us filters settle the small change of the reference branch's own voltage. The bench now runs each band at the corner's supply and at the stepped supply from the running-ring pattern, 20 ns each, which gives the settled figure at a quarter of the cost.
+
+**Phase noise.** The tail term now includes the regulator's amplifier and the reference device at its new operating point, and the estimate at tt_025C_1v80 is -75.8 dBc/Hz against -75.7 before. No attempt on the tail term's area was made with the regulator in place. Tail units twice as wide were tried for the pushing (recorded above) and rejected there, and the noise estimate was not run on them.
+
 ## Layout
 
 **Lone gate contacts broke metal1 minimum area.** The kit's generator puts a contact at both ends of every finger, and the unused ones were lone metal islands (met1.6). Gates are contacted only on the side that the gate line uses, where the generator allows it (L of at least 0.26 um, or one finger). Short multi-finger devices, whose contacts alternate, are strapped on both sides and linked.
@@ -124,6 +156,14 @@ What is left is the ring's own 3.15 mW, the buffer's 0.77 mW and the logic. The 
 **Layout not written whole.** `writeall` tried to write Magic's start-up cell, `(UNNAMED)`. The script deletes that cell first.
 
 **Ring bus gave p and n of a stage different neighbours.** The order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield left n1 to p2 at 5.77 fF against p1 to n2 at 3.66 fF, and p and n of a stage up to 2.2 fF apart. The bus now runs vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch. A 2.0 um pitch made the core taller and every ring node about 64.1 fF. With the shields, p and n still differed by 0.3 to 0.7 fF, because every row carried outp on its upper strap and the p-side inputs on its upper gate lines, the PMOS rows' long gate lines sat at the row edges, and the output spines crossed only one auxiliary gate line. A table in the script now sets the strap and gate line of each net in each row, both long PMOS gate lines run between the rows, and the spines start below the auxiliary pair. The worst difference is 0.217 fF against the 0.2 fF aim. Extending the bus past the end risers, mirroring single stages, ending the risers at the top shield, and all 48 pair orders and orientations on the bus gave 0.213 to 0.255 fF. The inner halves' gate links run beside the tail spine, which gives inp about 0.19 fF more to its stage's tail than inn. p now carries 0.53 to 0.60 fF more wiring than n in every stage, and the duty mean moved by 0.04% or less. That bus then slowed start-up in band 0 at ff_100C_1v71, the crossing with the least margin, from 19.6 to 22.0 ns against 20 ns (the crossings configuration, with the blocks as they are now), although the core alone started at 15.58 ns at ss_100C_1v71 against 15.44 ns. The ring there barely has loop gain to spare and settles slowly onto a 150 mV swing, so a few fF of extra wiring and p-n coupling on the ring nodes cost far more time than their share of the load. The core keeps its earlier bus until the start-up margin is restored, and the shielded bus stays in the project's history.
+
+**Regulator's gate line and pull-down node shorted to vss.** A vss strap ran across the pull-down's drain strip, and another crossed the pull-down bias device's via. Both sources now rise in metal1 to the ring, with the gate contacts on the bottom side.
+
+**Miller capacitor's plates shorted.** The kit's MIM generator puts the bottom plate's contact column on the right edge, where the tref wire crossed it. The capacitor is drawn without that column, its bottom plate is joined in metal3, and tref reaches the top plate from above.
+
+**Regulator's PMOS ring floated.** Its vdd riser landed on a ring corner, where the ring has no metal1 at 90% via coverage. The riser now sits clear of the corner and of the filter resistor's contacts, which it had shorted to vdd on the way.
+
+**Longer zero resistor hit its neighbours.** At L=12 the zero resistor's ends reached the vdd wiring above the Miller capacitor and the filter resistor below it. It is L=11, centred in the space between them.
 
 ## Measurements
 
