@@ -50,8 +50,8 @@ set pulldown_p_l 20
 set pulldown_bias_w 2
 set pulldown_w 0.42
 set pulldown_l 1
-set sink_w 0.42
-set sink_l 0.84
+set startup_w 0.42
+set startup_l 0.84
 
 # Ring bus taps of each stage: out p, out n, in p, in n, aux p, aux n
 set stages {
@@ -438,7 +438,7 @@ proc build {} {
     global replica_p_w replica_p_l replica_p_nf replica_n_w replica_n_l
     global amp_tail_w amp_tail_nf amp_in_w amp_in_nf amp_l mirror_w mirror_l
     global filter_cap_w filter_cap_l filter_res_w filter_res_l zero_res_w zero_res_l mim_size
-    global pulldown_p_w pulldown_p_l pulldown_bias_w pulldown_w pulldown_l sink_w sink_l
+    global pulldown_p_w pulldown_p_l pulldown_bias_w pulldown_w pulldown_l startup_w startup_l
 
     units internal
     snap internal
@@ -734,7 +734,7 @@ proc build {} {
     set mirror [device mirror nfet_01v8 $mirror_w $mirror_l 2 $x_mirror $y_an 0 $top]
     set bias_n [device pulldown_bias nfet_01v8 $pulldown_bias_w $pulldown_l 1 -38.5 $y_an 0 $bottom]
     set pulldown [device pulldown nfet_01v8 $pulldown_w $pulldown_l 1 -35.5 $y_an 0 $bottom]
-    set sink [device startup_sink nfet_01v8 $sink_w $sink_l 1 -40.55 $y_an 0 $bottom]
+    set startup [device startup nfet_01v8 $startup_w $startup_l 1 -40.55 $y_an 0 $top]
     set amp_fw [expr {$amp_in_w / double($amp_in_nf)}]
     set in_ref [device amp_ref pfet_01v8_lvt $amp_fw $amp_l $amp_in_nf \
         [expr {$x_mirror - $mirror_pitch}] $y_ap 0 $top]
@@ -757,7 +757,7 @@ proc build {} {
     via via1 -50.0 [expr {$y_an - 3.0}]
 
     # Pull-down sources up to the ring
-    foreach d [list $bias_n $pulldown $sink] {
+    foreach d [list $bias_n $pulldown] {
         vwire m1 [strip_x $d 0] $y_an 15.1 0.23
     }
 
@@ -808,11 +808,7 @@ proc build {} {
     # Pull-down: pdg from the bias pair to the pull-down gate
     gate_strap bottom [list $bias_n]
     via via1 [dict get $bias_n x] [pad_y $bias_n bottom]
-    gate_strap bottom [list $sink]
-    set x [dict get $sink x]
-    via via1 $x [pad_y $sink bottom]
-    rect m2 [expr {$x - 0.14}] [pad_y $bias_n bottom] [expr {$x + 0.14}] [pad_y $sink bottom]
-    hwire m2 [pad_y $bias_n bottom] $x [dict get $bias_n x] 0.28
+
     label_port vbn m2 [dict get $bias_n x] [pad_y $bias_n bottom]
     set x_pdg [strip_x $bias_n 1]
     set y_pdg [pad_y $pulldown bottom]
@@ -858,12 +854,24 @@ proc build {} {
     vwire m3 $x_vrepf $y_vrepf $y_vrepf_end
     via via2 $x_vrepf $y_vrepf
 
-    # Start-up sink drain over to vrep
-    set y_sink 12.0
-    via via1 [strip_x $sink 1] $y_sink
-    rect m1 [expr {[strip_x $sink 1] - 0.115}] $y_an [expr {[strip_x $sink 1] + 0.115}] $y_sink
-    hwire m2 $y_sink [strip_x $sink 1] $x_vrep
-    via via2 $x_vrep $y_sink
+    # Start-up device: amps down to its drain, source to the gate line, gate from tref
+    set x [strip_x $startup 1]
+    stack $x $y_an via2
+    vwire m3 $x $y_an $y_amps
+    via via2 $x $y_amps
+    set x [strip_x $startup 0]
+    set y_start 10.5
+    via via1 $x $y_an
+    rect m2 [expr {$x - 0.14}] $y_an [expr {$x + 0.14}] $y_start
+    hwire m2 $y_start $x $x_gline 0.28
+    via via2 $x_gline $y_start
+    gate_strap top [list $startup]
+    set x [dict get $startup x]
+    set y_gate 8.8
+    via via1 $x [pad_y $startup top]
+    rect m2 [expr {$x - 0.14}] [pad_y $startup top] [expr {$x + 0.14}] $y_gate
+    hwire m2 $y_gate $x $x_tref 0.28
+    via via2 $x_tref $y_gate
 
     # vrep from the replica pair and the replica unit to the filter
     set x [strip_x $pair 0]

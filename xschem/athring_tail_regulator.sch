@@ -37,17 +37,18 @@ C {lab_pin.sym} -720 -100 0 0 {name=l10 lab=gline}
 C {lab_pin.sym} -680 -70 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -680 -100 0 1 {name=l12 lab=vss}
 T {one finger of a tail unit: I_ref / 4} -640 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 -100 0 0 {name=MRS W=0.42 L=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -900 -100 0 0 {name=MSU W=0.42 L=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -880 -130 0 1 {name=l13 lab=vrep}
-C {lab_pin.sym} -920 -100 0 0 {name=l14 lab=vbn}
-C {lab_pin.sym} -880 -70 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} -880 -130 0 1 {name=l13 lab=amps}
+C {lab_pin.sym} -920 -100 0 0 {name=l14 lab=tref}
+C {lab_pin.sym} -880 -70 0 1 {name=l15 lab=gline}
 C {lab_pin.sym} -880 -100 0 1 {name=l16 lab=vss}
-T {1.2 uA from vbn: with the gate line at vss and no replica
-current, V_rep floats near VDD, above the pair's input range,
-and the regulator never starts} -1000 -30 0 0 0.3 0.3 {}
+T {start-up: with the gate line at 0 V, tref sits at VDD and the replica
+floats above the pair's input range, so neither input conducts. Gated by
+tref, this device then feeds the amplifier's tail current to the gate line.
+In regulation tref is below the gate line plus a threshold, so it is off} -1000 -30 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -700 80 0 0 {name=RF W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -700 50 0 1 {name=l17 lab=vrep}
 C {lab_pin.sym} -700 110 0 1 {name=l18 lab=vrepf}

@@ -260,7 +260,7 @@ The model carries the supply as well: `python3 -m athring.model --corner C --tar
 
 ### Load margin
 
-Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node than the extracted core and the route estimates give. `make margin` on commit 99e6474 gives the table below. It was not rerun after the bias repair and power-down. The repaired mirror no longer reads the slow corners' currents low, so band 15 rose there (bands at ss_000C_1v71, 1.577 against 1.532 GHz, in a scratch run with the earlier bus), and the margin should be no smaller.
+Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node than the extracted core and the route estimates give. `make margin` on commit 99e6474 gives the table below. It was not rerun after the bias repair, power-down or the tail regulator, and band_high under Results is the current figure at 1.3 V. The repaired mirror no longer reads the slow corners' currents low, so band 15 rose there (bands at ss_000C_1v71, 1.577 against 1.532 GHz, in a scratch run with the earlier bus), and the margin should be no smaller.
 
 | Corner | Band 15 at 1.3 V | With 15 fF more | Band 15 at 1.1 V | With 15 fF more |
 |---|---|---|---|---|
@@ -271,7 +271,7 @@ Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node tha
 
 ### Crossings
 
-The table below is from before the bias repair and power-down, and `make crossings` was not rerun on this design for lack of time. Of the new rows, the bias mirror's copy and headroom and the bias settling were run at the four crossings on a scratch configuration (copy within 0.11%, at least 64 mV, settling within 3.07 us), and the fast-hot start-up is held in CI by `signoff/athring_crossings.toml` (19.6 ns). `make crossings` now also carries the bias, power-down and input-load rows. Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on commit 99e6474 with the extracted core: slow-cold at high supply, fast-hot at low supply, and the passives against the transistors. Every row was met. With the core sizes of commit e2363a9, before the retune, start-up in band 0 at ff_100C_1v71 had no settled swing within the 40 ns record (about 36 ns), and every other row was met. That case was mended in the delay cell (see `doc/failures.md`), and it stays as the two rows of `signoff/athring_crossings.toml`, which CI runs at that corner alone.
+The table below is from before the bias repair, power-down and the tail regulator, and `make crossings` was not rerun on this design. With the regulator, the crossings configuration holds start-up at ff_100C_1v71 (13.9 ns in band 0, against a 15 ns aim) and the regulator's error there (run named under Results). Of the new rows, the bias mirror's copy and headroom and the bias settling were run at the four crossings on a scratch configuration (copy within 0.11%, at least 64 mV, settling within 3.07 us), and the fast-hot start-up is held in CI by `signoff/athring_crossings.toml` (19.6 ns). `make crossings` now also carries the bias, power-down and input-load rows. Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on commit 99e6474 with the extracted core: slow-cold at high supply, fast-hot at low supply, and the passives against the transistors. Every row was met. With the core sizes of commit e2363a9, before the retune, start-up in band 0 at ff_100C_1v71 had no settled swing within the 40 ns record (about 36 ns), and every other row was met. That case was mended in the delay cell (see `doc/failures.md`), and it stays as the two rows of `signoff/athring_crossings.toml`, which CI runs at that corner alone.
 
 | Row | ss_000C_1v89 | ff_100C_1v71 | ss_100C_1v71, low R and C | ff_000C_1v89, high R and C |
 |---|---|---|---|---|
