@@ -127,10 +127,23 @@ def edges_between(edges, start, stop):
 
 
 def divide_ratios(clock_edges, divided_edges):
-    """Input edges in each whole period of the divided clock."""
+    """Input periods in each whole period of the divided clock.
+
+    Each divided period is measured in the input's own mean period inside it,
+    since counting input edges reads one too many whenever a divided edge
+    lands within a few picoseconds after an input edge and the ring's
+    frequency is still moving.
+    """
     if len(divided_edges) < 2:
         raise MeasureError("no whole period of the divided clock")
-    return [edges_between(clock_edges, a, b) for a, b in zip(divided_edges[:-1], divided_edges[1:])]
+    clock_edges = np.asarray(clock_edges)
+    ratios = []
+    for start, stop in zip(divided_edges[:-1], divided_edges[1:]):
+        inside = clock_edges[(clock_edges >= start) & (clock_edges < stop)]
+        if len(inside) < 2:
+            raise MeasureError(f"fewer than two input edges between {start:.4g} and {stop:.4g} s")
+        ratios.append(int(round((stop - start) / float(np.mean(np.diff(inside))))))
+    return ratios
 
 
 def single_crossing(time, value, level, edge="rise"):

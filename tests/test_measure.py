@@ -127,6 +127,25 @@ def test_divide_ratio_of_a_known_divider():
     assert measure.divide_ratios(clock, divided[::2]) == [32, 32]
 
 
+def test_divide_ratio_with_a_divided_edge_just_after_an_input_edge():
+    # a divided period 40 ps longer than 16 input periods, its edges 8 ps after input edges
+    clock = np.arange(0, 60) * 0.59e-9
+    divided = np.array([5 * 0.59e-9 + 8e-12, 21 * 0.59e-9 + 48e-12, 37 * 0.59e-9 + 48e-12])
+    assert measure.divide_ratios(clock, divided) == [16, 16]
+
+
+def test_divide_ratio_of_a_divider_that_swallows_an_edge():
+    clock = np.arange(0, 60) * 1e-9 + 0.1e-9
+    divided = np.array([0.0, 17e-9, 33e-9])
+    assert measure.divide_ratios(clock, divided) == [17, 16]
+    assert measure.worst_ratio(measure.divide_ratios(clock, np.array([0.0, 16e-9, 33e-9])), 16) == 17
+
+
+def test_divide_ratio_without_input_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.divide_ratios(np.array([1e-9]), np.array([0.0, 16e-9]))
+
+
 def test_worst_ratio_in_both_orders():
     assert measure.worst_ratio([16, 15, 16], 16) == 15
     assert measure.worst_ratio([16, 16, 17], 16) == 17

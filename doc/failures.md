@@ -190,3 +190,6 @@ What is left needs headroom under the pairs at 1.71 V and 0 C, for example a low
 **Whole search at ss_000C_1v71 stopped on a time step.** `make search` on commit 295c057 stopped at 7.33 us, in the second trial, with a time step too small at the body junction of the band DAC's dump device, after the first trial had returned 97 counts against the model's 97.4. The dump device carries only the unselected units' current, which changes at each band step. The run was not repeated in the session, and the dump node's convergence is open.
 
 **BAND read on CAL_DONE's own edge.** BAND and CAL_DONE change on the same reference edge, so reading BAND where CAL_DONE crosses mid-supply could take the band before the final one. It is read a quarter of a reference period later.
+
+**Prescaler read 17 in band 15 at ss_000C_1v71.** With the regulator, band 15 runs at 1.69 GHz there, and the divider's delay put every DIV_OUT edge within 8 ps after a CLK_OUT edge. The first DIV_OUT period, 40 ps longer than 16 input periods while the ring settled from its pattern, then held 17 CLK_OUT edges, although the divider divided by 16. Each DIV_OUT period is now measured in the mean CLK_OUT period inside it and rounded, which reads 16, 16, 16 on the same record and still reads 17 for a divider that swallows an input edge.
+
