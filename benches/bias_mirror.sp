@@ -7,7 +7,7 @@ rbias vdd ibias_src 100meg
 vsense_bias ibias_src ibias 0
 
 * bias with power-down low, loaded as in the VCO: DAC at its largest code, V2I at mid control voltage
-xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc pb vdd 0 athring_bias_mirror
 vbit bit_src 0 {vdd}
 rbit bit_src bit 200
 xdac bit bit bit bit vbp vbpc tref vdd 0 athring_band_dac
@@ -16,7 +16,7 @@ rctrl vc_src vctrl 1k
 xv2i vctrl vbpc tref vdd 0 athring_v2i
 ven en 0 {vdd}
 xtail tref gline vdd vdd vdd en vdd 0 athring_tail_array
-xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
+xreg tref gline gline pb vbn vdd 0 athring_tail_regulator
 
 .control
 op

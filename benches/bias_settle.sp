@@ -7,7 +7,7 @@ rbias vdd ibias_src 100meg
 vsense_bias ibias_src ibias 0
 
 * bias, DAC at its largest code, V2I at mid control voltage
-xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc pb vdd 0 athring_bias_mirror
 vbit bit_src 0 {vdd}
 rbit bit_src bit 200
 xdac bit bit bit bit vbp vbpc dac_out vdd 0 athring_band_dac
@@ -20,7 +20,7 @@ vsense_dac dac_out tref 0
 vsense_v2i v2i_out tref 0
 ven en 0 {vdd}
 xtail tref gline vdd vdd vdd en vdd 0 athring_tail_array
-xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
+xreg tref gline gline pb vbn vdd 0 athring_tail_regulator
 
 * record twice the 4 us limit, so that the final value is read well after it
 .control

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias_src 20u
 rbias vdd ibias_src 100meg
 vsense_bias ibias_src ibias 0
-xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc pb vdd 0 athring_bias_mirror
 
 * ring node swing at 1.2 GHz, 0.4 V on each side about vdd - 0.6 V, p and n
 * in antiphase, through about a delay stage's output resistance

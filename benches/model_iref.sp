@@ -9,7 +9,7 @@ athring tail reference current against band and control voltage
 vdd vdd 0 {vdd + @SUPPLY_STEP@}
 ibias vdd ibias 20u
 rbias vdd ibias 100meg
-xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc pb vdd 0 athring_bias_mirror
 
 * band DAC and V2I, each sensed into the tail array's reference diode
 .include $ROOT/benches/bits.spice
@@ -27,7 +27,7 @@ vsense_v2i v2i_out tref 0
 ven en 0 {vdd}
 vtail tail 0 0.6
 xtail tref gline tail tail tail en vdd 0 athring_tail_array
-xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
+xreg tref gline gline pb vbn vdd 0 athring_tail_regulator
 
 .control
 save vsense_dac#branch vsense_v2i#branch tref

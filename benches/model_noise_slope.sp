@@ -13,10 +13,10 @@ rref vdd tref 100meg
 * bias mirror for the buffers' vbn
 ibias vdd ibias 20u
 rbias vdd ibias 100meg
-xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc pb vdd 0 athring_bias_mirror
 
 * drawn core with the VCO's buffer on stage 3 and dummies on stages 1 and 2
-xcore p1 n1 p2 n2 p3 n3 tref en vbp vbn gline gline vdd 0 athring_ring_core
+xcore p1 n1 p2 n2 p3 n3 tref en pb vbn gline gline vdd 0 athring_ring_core
 xbuf p3 n3 vbn 0 clk_out vdd 0 athring_cml2cmos
 xdummy1 p1 n1 vbn 0 vdd 0 athring_cml2cmos_input
 xdummy2 p2 n2 vbn 0 vdd 0 athring_cml2cmos_input

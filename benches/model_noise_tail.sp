@@ -8,7 +8,7 @@ athring tail current noise at the 1.2 GHz operating point
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 rbias vdd ibias 100meg
-xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc pb vdd 0 athring_bias_mirror
 
 * band DAC and V2I, sensed together into the tail array's reference diode
 .include $ROOT/benches/bits.spice
@@ -26,7 +26,7 @@ ven en 0 {vdd}
 vtail tail_level 0 0.6
 vsense_tail tail_level tails 0
 xtail tref gline tails tails tails en vdd 0 athring_tail_array
-xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
+xreg tref gline gline pb vbn vdd 0 athring_tail_regulator
 
 * route estimate of the VCO
 @ROUTES@

@@ -11,7 +11,7 @@ vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.21u 0)
 rpd pd_src pd 200
 
 * bias, DAC at its largest code, V2I at mid control voltage
-xbias ibias pd vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias pd vbn vbp vbpc pb vdd 0 athring_bias_mirror
 vbit bit_src 0 {vdd}
 rbit bit_src bit 200
 xdac bit bit bit bit vbp vbpc dac_out vdd 0 athring_band_dac
@@ -24,7 +24,7 @@ vsense_dac dac_out tref 0
 vsense_v2i v2i_out tref 0
 ven en 0 0
 xtail tref gline vdd vdd vdd en vdd 0 athring_tail_array
-xreg tref gline gline vbp vbn vdd 0 athring_tail_regulator
+xreg tref gline gline pb vbn vdd 0 athring_tail_regulator
 
 * record twice the 4 us limit, so that the final value is read well after it
 .control

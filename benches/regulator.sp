@@ -22,13 +22,13 @@ vpd pd_src 0 0
 rpd pd_src pd 200
 
 * bias and tail reference currents
-xbias ibias pd vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias pd vbn vbp vbpc pb vdd 0 athring_bias_mirror
 xdac b0 b1 b2 b3 vbp vbpc tref vdd 0 athring_band_dac
 xv2i vctrl vbpc tref vdd 0 athring_v2i
 
 * core, its gate line opened between the amplifier and the line for the probe
 xgate pd en 0 0 vdd vdd core_en sky130_fd_sc_hd__and2b_1
-xcore p1 n1 p2 n2 p3 n3 tref core_en vbp vbn aout gline vdd 0 athring_ring_core
+xcore p1 n1 p2 n2 p3 n3 tref core_en pb vbn aout gline vdd 0 athring_ring_core
 vprobe aout gline dc 0 ac 0
 iinj 0 gline dc 0 ac 0
 

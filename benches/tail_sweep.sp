@@ -8,12 +8,12 @@ ven en 0 {vdd}
 iref vdd tref 50u
 rref vdd tref 100meg
 
-xcore p1 n1 p2 n2 p3 n3 tref en vbp vbn gline gline vdd 0 athring_ring_core
+xcore p1 n1 p2 n2 p3 n3 tref en pb vbn gline gline vdd 0 athring_ring_core
 
 * bias for the buffer input stages, which load every stage as in the VCO
 ibias vdd ibias 20u
 rbias vdd ibias 100meg
-xbias ibias 0 vbn vbp vbpc vdd 0 athring_bias_mirror
+xbias ibias 0 vbn vbp vbpc pb vdd 0 athring_bias_mirror
 xload1 p1 n1 vbn 0 vdd 0 athring_cml2cmos_input
 xload2 p2 n2 vbn 0 vdd 0 athring_cml2cmos_input
 xload3 p3 n3 vbn 0 vdd 0 athring_cml2cmos_input

@@ -3,13 +3,13 @@
 .subckt athring_vco vctrl b0 b1 b2 b3 en pd ibias clk_out vdd vss
 
 * bias and tail reference currents
-xbias ibias pd vbn vbp vbpc vdd vss athring_bias_mirror
+xbias ibias pd vbn vbp vbpc pb vdd vss athring_bias_mirror
 xdac b0 b1 b2 b3 vbp vbpc tref vdd vss athring_band_dac
 xv2i vctrl vbpc tref vdd vss athring_v2i
 
 * ring, its tails clamped by EN low or PD high, its gate line driven by the regulator
 xgate pd en vss vss vdd vdd core_en sky130_fd_sc_hd__and2b_1
-xcore p1 n1 p2 n2 p3 n3 tref core_en vbp vbn gline gline vdd vss athring_ring_core
+xcore p1 n1 p2 n2 p3 n3 tref core_en pb vbn gline gline vdd vss athring_ring_core
 
 * output buffer on stage 3, matching dummies on stages 1 and 2
 xbuf p3 n3 vbn pd clk_out vdd vss athring_cml2cmos

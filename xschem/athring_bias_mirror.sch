@@ -113,6 +113,10 @@ C {ipin.sym} -720 -400 0 0 {name=p_pd lab=pd}
 C {opin.sym} 1540 -20 0 0 {name=p_vbn lab=vbn}
 C {opin.sym} 1540 -220 0 0 {name=p_vbp lab=vbp}
 C {opin.sym} 1540 -100 0 0 {name=p_vbpc lab=vbpc}
+C {opin.sym} 1540 60 0 0 {name=p_pb lab=pb}
+T {pb, the reference branch's own gate line before its filter: the tail regulator's
+amplifier takes its tail from it, so that the regulator wakes with the mirror
+and not 0.3 us later with the filtered lines} 1200 120 0 0 0.3 0.3 {}
 C {iopin.sym} -720 -560 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -720 40 0 1 {name=p_vss lab=vss}
 T {Power-down: IBIAS parked at vss, bias lines to their off rails} -720 160 0 0 0.3 0.3 {}

@@ -73,8 +73,9 @@ C {lab_pin.sym} 120 -450 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 80 -420 0 0 {name=l25 lab=vbp}
 C {lab_pin.sym} 120 -390 0 1 {name=l26 lab=amps}
 C {lab_pin.sym} 120 -420 0 1 {name=l27 lab=vdd}
-T {four vbp units, 80 uA: sources twice
-band 0's I_ref while the gate line slews} 160 -450 0 0 0.3 0.3 {}
+T {four units of the bias mirror's unfiltered PMOS line (pb at the
+VCO level), 80 uA: sources twice band 0's I_ref while the gate
+line slews, and wakes with the mirror, ahead of the filtered lines} 160 -450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -260 0 0 {name=MA1 W=16 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -5,7 +5,8 @@ athring is a self-calibrating differential ring VCO for the clock PLL of an acce
 The oscillator is a three-stage multiple-pass ring. Each stage takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS regenerative load beside diode loads, as in Section II of the multiple-pass ring VCO paper. The tail current of each stage is four times a reference current, which is the sum of a band current from a 4-bit binary-weighted DAC and a tuning current from a control-voltage-to-current converter (V2I). Both are referenced to a 20 uA bench current through a cascode bias mirror, which removes most of the process spread of a free-running ring. A replica regulator drives the tails' common gate line so that the reference device carries the reference current at the tail voltage of a replica stage. The tails then follow the supply far less than a reference diode would let them, which cuts the supply pushing in the typical and fast corners from about 20 %/V to 5 %/V or less.
 
 ```
-IBIAS 20 uA -> bias_mirror --vbp/vbpc (RC filtered)--> band_dac, v2i, tail_regulator
+IBIAS 20 uA -> bias_mirror --vbp/vbpc (RC filtered)--> band_dac, v2i
+                           --pb (unfiltered)--> tail_regulator
                            --vbn--> cml2cmos and its two dummy input stages, tail_regulator
 VCTRL ---------------------------------> v2i ------+ tuning current
 BAND[3:0] (kit buffers) -------------> band_dac ---+ band current
@@ -329,8 +330,8 @@ The band DAC and the V2I feed tref, now the drain of the reference device. A rep
 
 - The replica path is positive feedback around the amplifier, because a higher gate line lowers V_rep. It reaches the amplifier through a 100 kOhm and 0.9 pF filter, since unfiltered it cancelled the loop's phase margin in band 0.
 - The Miller capacitor (0.8 pF) has about 4 kOhm in series. When EN rises the gate line dips as the tail gates take their charge, and with less resistance the dip reached tref, pulled it below V_rep and drove the amplifier the wrong way.
-- The amplifier's tail is 80 uA, twice band 0's reference current, so that it recharges the tail gates after EN rises.
-- With the gate line at 0 V the replica carries no current and V_rep floats above the pair's input range, so a 1.2 uA sink from vbn holds V_rep down and the regulator starts with IBIAS.
+- The amplifier's tail is 80 uA, twice band 0's reference current, so that it recharges the tail gates after EN rises. It mirrors the bias mirror's PMOS gate line ahead of its filter (pb), because from the filtered line the regulator woke about 0.3 us after PD fell, too late for CLK_OUT to toggle within 500 ns.
+- With the gate line at 0 V, tref sits at VDD and the replica, carrying no current, floats above the pair's input range, so neither input conducts. A small NMOS gated by tref then passes the amplifier's tail current to the gate line. In regulation tref stays below the gate line plus a threshold, so the device is off.
 - A weak pull-down holds the gate line at VSS while vbn is low (IBIAS absent or PD high).
 - The amplifier's output (aout) and the gate line leave the core as separate ports, joined by the VCO level, so that the regulator bench can break the loop at the one point that both the main and the replica path pass through.
 

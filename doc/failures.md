@@ -117,7 +117,9 @@ Figures in this section are from `signoff sim` at the corner named, on the schem
 
 **Replica sat 75 to 140 mV below the running tails.** A replica of the balanced stage copies the tail voltage with both inputs at the common mode, while the running ring's tail rides on the higher input. The tails then ran above the reference device's Vds, and band 15 ran at 2.52 GHz at tt against 1.85 GHz before. The replica's load is widened to two and a half times a side's share (W=17.5), which puts V_rep within about 45 mV of the running ring's mean tail voltage in bands 0 and 15 at tt and ss_000C_1v71.
 
-**Regulator never started when IBIAS turned on.** With the gate line at 0 V the replica carries no current, V_rep floats near VDD, tref sits at VDD, and both inputs of the PMOS pair lie above its range, so the settling run held the gate line at 6 mV after 3 us. A 1.2 uA sink from vbn on the replica's output keeps V_rep low enough for the pair to conduct, and the gate line now settles within 0.9 to 2.1 us.
+**Regulator never started when IBIAS turned on.** With the gate line at 0 V the replica carries no current, V_rep floats near VDD, tref sits at VDD, and both inputs of the PMOS pair lie above its range, so the settling run held the gate line at 6 mV after 3 us. A 1.2 uA sink from vbn on the replica's output first kept V_rep low enough for the pair to conduct (gate line settled within 0.9 to 2.1 us), but it had to discharge the replica filter's 0.9 pF, and with the pair's body at VDD the input range still ended near 0.9 V, so after PD fell the gate line stayed below 0.14 V for 550 ns and pd_wake_clock gave no clock at any corner. A sink of about 8 uA did no better. The sink is replaced by a small NMOS from the amplifier's tail node to the gate line, gated by tref: it conducts only while tref sits well above the gate line, which happens only when the loop has not started.
+
+**Regulator woke 0.3 us after PD fell.** The amplifier's tail mirrored the filtered vbp line, which PD parks at VDD and which returns through the 0.3 us filter, so the tail current, and with it the gate line, came too late for CLK_OUT to toggle within 500 ns. The amplifier's tail now mirrors the bias mirror's reference branch ahead of its filter (pb).
 
 **Tuning lag 10.2 degrees in band 15 at ss_000C_1v71.** The EN switch's resistance against the tail gates, which sit in deep triode in the held bench, added a pole near 30 MHz behind the gate line. The switch is now W=8 in two fingers, which gives 7.7 degrees (extracted).
 
