@@ -308,9 +308,10 @@ are met by the regulator as built and drawn with the core.
        0.3 V in band 15 at ss_000C_1v71).
      - high
      - A low-Vt PMOS pair with a long NMOS mirror, so that the mirror sits
-       mid-range and the systematic offset stays small. A 1.2 uA sink on the
-       replica keeps V_rep inside the pair's range when the gate line starts
-       from 0 V.
+       mid-range and the systematic offset stays small. When the gate line
+       starts from 0 V, tref sits at VDD and the replica above the pair's
+       range, so a small NMOS gated by tref passes the amplifier's tail
+       current to the gate line until the loop takes over.
      - project row reg_error at bands 0 and 15, every corner, and at the
        fast-hot crossing (reg_error_fast_hot)
    * - T4

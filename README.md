@@ -255,7 +255,7 @@ The regulator removes the tails' own supply dependence in the typical and fast c
 <!-- tone begin -->
 <!-- tone end -->
 
-At 100 MHz the tone lies above the regulator's crossover, so the loop can't follow it, and the reference device's tref, held by the Miller capacitor, no longer tracks the tails.
+At 100 MHz the tone lies near or above the regulator's crossover (30 to 120 MHz), where the loop no longer holds the tails' current, and the deviation is no smaller than before the regulator.
 
 The model carries the supply as well: `python3 -m athring.model --corner C --target F --ripple-mv R` prints each calibrated band's frequency error after a supply change of R mV toward 1.8 V, linear between the model's tables at the corner's supply and 50 mV toward 1.8 V.
 
@@ -292,7 +292,7 @@ Start-up at ff_100C_1v71 in band 0 now has only 0.4 ns to spare, because the bia
 
 ### Drawn core
 
-`layout/athring_ring_core.tcl` draws the ring core in Magic from the kit's device generators. One delay stage is drawn by one procedure and placed three times. Each pair is split into halves placed A B B A, with the p and n sides mirrored and the MOS load caps beside each output. The 12 tail units and the reference device share one common-centroid row (D A B C C B A R A B C C B A D, D a dummy), with the reservoir on its left and the EN switch on its right. The replica's tail unit is one finger of that row at its left end, beside a dummy finger, and its load and input device sit at the left end of the stages' load and pair rows. The regulator's amplifier, its pull-down and start-up sink, the replica's filter, the zero resistor and the Miller capacitor stand left of the tail row. The six stage outputs run as one bus of equal metal4 tracks, p and n of a stage side by side, in the order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield track.
+`layout/athring_ring_core.tcl` draws the ring core in Magic from the kit's device generators. One delay stage is drawn by one procedure and placed three times. Each pair is split into halves placed A B B A, with the p and n sides mirrored and the MOS load caps beside each output. The 12 tail units and the reference device share one common-centroid row (D A B C C B A R A B C C B A D, D a dummy), with the reservoir on its left and the EN switch on its right. The replica's tail unit is one finger of that row at its left end, beside a dummy finger, and its load and input device sit at the left end of the stages' load and pair rows. The regulator's amplifier, its pull-down and start-up device, the replica's filter, the zero resistor and the Miller capacitor stand left of the tail row. The six stage outputs run as one bus of equal metal4 tracks, p and n of a stage side by side, in the order p1 n1 p2 n2 p3 n3 between a vss and a vdd shield track.
 
 ![Drawn ring core](doc/athring_ring_core.png)
 
@@ -302,10 +302,10 @@ The figures below are from `signoff extract` and the run named under Results.
 |---|---|
 | Size | 96.1 x 64.6 um (6207 um2), against a budget of 120 x 80 um |
 | Ring nodes | 62.18 to 62.33 fF, n3 the lightest |
-| tref | 62.4 fF, most of it the riser to the Miller capacitor's top plate |
-| Gate line, amplifier output (aout) | 26.4 fF, 6.5 fF |
+| tref | 64.2 fF, most of it the riser to the Miller capacitor's top plate |
+| Gate line, amplifier output (aout) | 28.0 fF, 6.5 fF |
 | Tail nodes | 47.5 to 48.5 fF |
-| vbp, vbn, en | 6.3, 1.3 and 3.9 fF |
+| vbp (the bias mirror's pb at the VCO level), vbn, en | 6.3, 0.7 and 3.9 fF |
 | DRC (KLayout's deck and Magic's full rules), LVS | clean, match (14 ports) |
 
 Because the bus gives p and n of a stage different neighbours, their couplings to other nets differ by up to 2.2 fF, although their totals agree within 0.15 fF. A bus with a vss shield on both sides of every pair (vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch, with a table setting each net's strap and gate line per row) brought every difference within 0.217 fF, passed DRC, LVS and core_startup, and moved the duty mean by 0.04% or less at the four corners. It also slowed start-up in band 0 at ff_100C_1v71 from 19.6 to 22.0 ns before the regulator, past the 20 ns limit of the crossing's row, so the drawn core keeps the bus above, and bus_symmetry stands open in `signoff/pending`. The regulator has since brought that start-up to 13.9 ns, and the shielded bus (commit d0dcaf7) is to be brought back and checked on its own.
