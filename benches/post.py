@@ -465,17 +465,23 @@ def regulator(folder, vdd):
 
     # settling after the bench current turns on
     try:
-        time, (bench, gline) = measure.read_wrdata(folder / "settle.txt", 2)
-        if not bench[-1] > 0:
-            raise measure.MeasureError(f"bench current ends at {bench[-1]:.4g} A, not on")
-        switched_on = measure.single_crossing(time, bench, bench[-1] / 2, "rise")
-        seconds = measure.settle_time(time, gline, switched_on, moved=True)
+        seconds = regulator_settle(folder)
     except measure.MeasureError as error:
         print(f"no settling time: {error}")
     else:
-        print(f"bench current {bench[-1] * 1e6:.4f} uA, on at {switched_on * 1e6:.4g} us, "
-              f"gate line ends at {gline[-1]:.4g} V")
         print(f"settle_us = {seconds * 1e6:.4g}")
+
+
+def regulator_settle(folder):
+    """Time from the bench current turning on until the gate line stays within 1%, in s."""
+    time, (bench, gline) = measure.read_wrdata(folder / "settle.txt", 2)
+    if not bench[-1] > 0:
+        raise measure.MeasureError(f"bench current ends at {bench[-1]:.4g} A, not on")
+    switched_on = measure.single_crossing(time, bench, bench[-1] / 2, "rise")
+    seconds = measure.settle_time(time, gline, switched_on, moved=True)
+    print(f"bench current {bench[-1] * 1e6:.4f} uA, on at {switched_on * 1e6:.4g} us, "
+          f"gate line ends at {gline[-1]:.4g} V")
+    return seconds
 
 
 BENCHES = {

@@ -1,9 +1,13 @@
-athring tail regulator loop, tuning lag, regulation error and settling
+athring tail regulator loop, tuning lag, regulation and settling
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 
 * The VCO's blocks as athring_vco places them, with the amplifier's output
 * and the gate line joined through the loop probe. 1 Ohm across p and n of
 * every stage holds the ring at its DC point: the tails see only the ring's
 * common mode, which the resistors leave where it is.
+.param band=@BAND@
 .param bandcode={band} vc_loop={0.5 + 0.8 * band / 15} loop_run=0 vc=0.9 acvc=0 bias_off=20u
 .include $ROOT/benches/bits.spice
 
@@ -51,16 +55,16 @@ rhold2 p2 n2 1
 rhold3 p3 n3 1
 
 .control
-* regulation error at both ends of the control range
+* tref against the replica at both ends of the control range
 let worst = 0
 foreach control 0.5 1.3
   alterparam vc=$control
   reset
   op
-  let error = 1000 * (v(tref) - v(xcore.xreg.vrep))
-  echo "VCTRL $control V: tref $&v(tref) V, replica $&v(xcore.xreg.vrep) V, gate line $&v(gline) V, error $&error mV"
-  if abs(error) > worst
-    let worst = abs(error)
+  let offset = 1000 * (v(tref) - v(xcore.xreg_vrep))
+  echo "VCTRL $control V: tref $&v(tref) V, replica $&v(xcore.xreg_vrep) V, gate line $&v(gline) V, tref less replica $&offset mV"
+  if abs(offset) > worst
+    let worst = abs(offset)
   end
   destroy all
 end
@@ -88,7 +92,7 @@ alterparam vc=0.9
 alterparam acvc=1
 reset
 ac dec 20 1k 1g
-let tuning = v(xcore.xtail.tgate) / v(vctrl)
+let tuning = v(xcore.xtail_tgate) / v(vctrl)
 wrdata tuning.txt tuning
 destroy all
 

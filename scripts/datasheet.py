@@ -71,7 +71,7 @@ BENCHES = {
     "logic": ("benches/logic.py", "the band search in Icarus, its sequences and reset test"),
     "flow": ("flow/run.sh", "the band search through the OpenROAD flow"),
     "core_startup": ("benches/core_startup.sp", "start-up of the drawn core alone, bands 0 and 15"),
-    "regulator": ("benches/regulator.sp", "the tail regulator's loop gain, tuning lag, error and settling, "
+    "regulator": ("benches/regulator.py", "the tail regulator's loop gain, tuning lag, error and settling, "
                   "with the ring held at its DC point"),
     "pushing": ("benches/pushing.sp", "bands 0, 8 and 15 at 0.9 V, at the corner's supply and 50 mV "
                 "toward 1.8 V"),

@@ -250,10 +250,13 @@ The pushing bench runs bands 0, 8 and 15 at VCTRL 0.9 V once at the corner's sup
 
 The regulator removes the tails' own supply dependence in the typical and fast corners, where the pushing left over comes from the band and tuning currents and the ring's junction capacitance. At the slow corners at 1.71 V, band 15's tail node runs at 0.18 to 0.28 V over a period, below the tail units' Vdsat, so the tails work in triode for part of each period and follow the supply whatever the gate line does. supply_pushing therefore stays open in `signoff/pending`, with the three attempts of the design failures (`doc/failures.md`).
 
-`make pushing-tone` puts 10 mV on the supply at 1, 10 and 100 MHz in band 8 at tt_025C_1v80 and fits the deviation of CLK_OUT's period-by-period frequency at the tone. On commit 200492e, before the regulator, the peak deviation was 2.66, 2.93 and 11.15 MHz (19.1, 21.1 and 80.2 %/V).
+`make pushing-tone` puts 10 mV on the supply at 1, 10 and 100 MHz in band 8 at tt_025C_1v80 and fits the deviation of CLK_OUT's period-by-period frequency at the tone. Before the regulator the run was on commit 200492e, and with it on commit 5ed4464, with the core extracted in both.
 
-<!-- tone begin -->
-<!-- tone end -->
+| Tone | Before the regulator | With the regulator |
+|---|---|---|
+| 1 MHz | 2.661 MHz (19.1 %/V) | 0.512 MHz (3.6 %/V) |
+| 10 MHz | 2.931 MHz (21.1 %/V) | 0.870 MHz (6.1 %/V) |
+| 100 MHz | 11.15 MHz (80.2 %/V) | 12.74 MHz (89.0 %/V) |
 
 At 100 MHz the tone lies near or above the regulator's crossover (30 to 120 MHz), where the loop no longer holds the tails' current, and the deviation is no smaller than before the regulator.
 

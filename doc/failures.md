@@ -195,3 +195,5 @@ What is left needs headroom under the pairs at 1.71 V and 0 C, for example a low
 
 **Prescaler read 17 in band 15 at ss_000C_1v71.** With the regulator, band 15 runs at 1.69 GHz there, and the divider's delay put every DIV_OUT edge within 8 ps after a CLK_OUT edge. The first DIV_OUT period, 40 ps longer than 16 input periods while the ring settled from its pattern, then held 17 CLK_OUT edges, although the divider divided by 16. Each DIV_OUT period is now measured in the mean CLK_OUT period inside it and rounded, which reads 16, 16, 16 on the same record and still reads 17 for a divider that swallows an input edge.
 
+**Settling row gave no value in CI.** reg_settle has no band of its own, so signoff ran the regulator deck once without the band parameter, and the deck, which needs it, stopped. The bench is now a command (`benches/regulator.py`) that runs the deck for the row's band, or for bands 0 and 15 where no band is given, and gives the slower settling for the row.
+
