@@ -27,10 +27,11 @@ rpd pd_src pd 200
 xdut vctrl b0 b1 b2 b3 en pd ibias clk_out div_out vdd 0 athring
 cdiv div_out 0 12f
 
-* 550 ns after PD falls, the 500 ns limit and a few periods beyond it
+* 450 ns after PD falls, which holds every corner's wake (at most 317 ns) and a
+* few periods beyond it; a wake later than the record fails
 .control
 save pd clk_out div_out xdut.xvco.p3 xdut.xvco.n3
-tran 10p 570n 0 10p
+tran 10p 470n 0 10p
 wrdata wake_clock.txt v(pd) v(clk_out) v(div_out) v(xdut.xvco.p3) v(xdut.xvco.n3)
 .endc
 

@@ -12,10 +12,10 @@ athring with its band search from reset
 vref ref_src 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
 rref ref_src ref_clk 1k
 
-* reset released at 20 ns with the override on, override dropped at 270 ns
+* reset released at 20 ns with the override on, override dropped at 220 ns
 vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_src rst_n 1k
-vovr ovr_src 0 pwl(0 {vdd} 270n {vdd} 270.1n 0)
+vovr ovr_src 0 pwl(0 {vdd} 220n {vdd} 220.1n 0)
 rovr ovr_src band_ovr 1k
 
 * override band 0111 and target 48 (1.2 GHz)
@@ -42,7 +42,7 @@ cfail cal_fail 0 5f
 
 .control
 save clk_out div_out b3
-tran 10p 500n
+tran 10p 440n
 wrdata top.txt v(clk_out) v(div_out) v(b3)
 .endc
 

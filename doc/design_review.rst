@@ -276,7 +276,7 @@ are met by the regulator as built and drawn with the core.
        and moved the duty mean by 0.04% or less, so the skew was not what
        set it. It also slowed start-up in band 0 at ff_100C_1v71 from 19.6
        to 22.0 ns, past 20 ns, so the core keeps its bus. The tail
-       regulator has since brought that start-up to 13.9 ns (T4), and the
+       regulator has since brought that start-up to 14.1 ns (T4), and the
        shielded bus waits to be brought back and checked on its own.
        bus_symmetry stands open at 2.18 fF
      - project row bus_symmetry from the extracted core; duty at every
@@ -321,7 +321,7 @@ are met by the regulator as built and drawn with the core.
      - The amplifier's tail is 80 uA, twice band 0's I_ref. The zero
        resistor keeps the gate line's dip off tref, where through the Miller
        capacitor it had turned the amplifier the wrong way. Start-up is at
-       most 12.2 ns at the four corners and 13.9 ns at ff_100C_1v71
+       most 12.3 ns at the four corners and 14.1 ns at ff_100C_1v71
      - startup, core_startup, the fast-hot crossing's rows, and the project
        rows startup_aim and startup_aim_fast_hot (at most 15 ns)
    * - T5
@@ -391,7 +391,7 @@ as the last column says. None is built yet.
      - high
      - Each ring node's route and input-stage wiring at most 5 fF, unless
        start-up is first at most 15 ns at every crossing. The regulator has
-       brought it to 13.9 ns at ff_100C_1v71 (startup_aim_fast_hot).
+       brought it to 14.1 ns at ff_100C_1v71 (startup_aim_fast_hot).
      - vco_startup on the extracted macro, when the VCO is drawn
    * - M2
      - The model and the power bench lose their route loads when the

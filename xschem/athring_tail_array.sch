@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {Tail array} -800 -220 0 0 0.5 0.5 {}
-T {reference diode and tail units: W=20 L=0.25 each. The width leaves the tail in saturation
+T {reference device and tail units: W=20 L=0.25 each. The width leaves the tail in saturation
 at band 15 and ss_000C_1v71, where W=10 lost 5% of frequency; L=0.18 lost 8% to channel-
 length modulation} 560 -160 0 0 0.3 0.3 {}
-T {each stage tail is 4 separate units of the diode's size, drawn common-centroid} 560 -70 0 0 0.3 0.3 {}
+T {each stage tail is 4 separate units of the reference device's size, drawn common-centroid} 560 -70 0 0 0.3 0.3 {}
 T {reference device MD: drain on tref, gate on the gate line, which the tail regulator drives so that MD
 carries the band and tuning current at the replica's tail voltage} -800 -360 0 0 0.3 0.3 {}
 T {EN low: the transmission gate MS, MSP opens and MC clamps the tail gates to vss, so every tail is

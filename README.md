@@ -275,7 +275,7 @@ Band 15 at 1.3 V must still reach 1.4 GHz with 15 fF more on every ring node tha
 
 ### Crossings
 
-The table below is from before the bias repair, power-down and the tail regulator, and `make crossings` was not rerun on this design. With the regulator, the crossings configuration holds start-up at ff_100C_1v71 (13.9 ns in band 0, against a 15 ns aim) and the regulator's error there (run named under Results). Of the new rows, the bias mirror's copy and headroom and the bias settling were run at the four crossings on a scratch configuration (copy within 0.11%, at least 64 mV, settling within 3.07 us), and the fast-hot start-up is held in CI by `signoff/athring_crossings.toml` (19.6 ns). `make crossings` now also carries the bias, power-down and input-load rows. Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on commit 99e6474 with the extracted core: slow-cold at high supply, fast-hot at low supply, and the passives against the transistors. Every row was met. With the core sizes of commit e2363a9, before the retune, start-up in band 0 at ff_100C_1v71 had no settled swing within the 40 ns record (about 36 ns), and every other row was met. That case was mended in the delay cell (see `doc/failures.md`), and it stays as the two rows of `signoff/athring_crossings.toml`, which CI runs at that corner alone.
+The table below is from before the bias repair, power-down and the tail regulator, and `make crossings` was not rerun on this design. With the regulator, the crossings configuration holds start-up at ff_100C_1v71 (14.1 ns in band 0, against a 15 ns aim) and the regulator's error there (run named under Results). Of the new rows, the bias mirror's copy and headroom and the bias settling were run at the four crossings on a scratch configuration (copy within 0.11%, at least 64 mV, settling within 3.07 us), and the fast-hot start-up is held in CI by `signoff/athring_crossings.toml` (19.6 ns). `make crossings` now also carries the bias, power-down and input-load rows. Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, by `make crossings` on commit 99e6474 with the extracted core: slow-cold at high supply, fast-hot at low supply, and the passives against the transistors. Every row was met. With the core sizes of commit e2363a9, before the retune, start-up in band 0 at ff_100C_1v71 had no settled swing within the 40 ns record (about 36 ns), and every other row was met. That case was mended in the delay cell (see `doc/failures.md`), and it stays as the two rows of `signoff/athring_crossings.toml`, which CI runs at that corner alone.
 
 | Row | ss_000C_1v89 | ff_100C_1v71 | ss_100C_1v71, low R and C | ff_000C_1v89, high R and C |
 |---|---|---|---|---|
@@ -311,7 +311,7 @@ The figures below are from `signoff extract` and the run named under Results.
 | vbp (the bias mirror's pb at the VCO level), vbn, en | 6.3, 0.7 and 3.9 fF |
 | DRC (KLayout's deck and Magic's full rules), LVS | clean, match (14 ports) |
 
-Because the bus gives p and n of a stage different neighbours, their couplings to other nets differ by up to 2.2 fF, although their totals agree within 0.15 fF. A bus with a vss shield on both sides of every pair (vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch, with a table setting each net's strap and gate line per row) brought every difference within 0.217 fF, passed DRC, LVS and core_startup, and moved the duty mean by 0.04% or less at the four corners. It also slowed start-up in band 0 at ff_100C_1v71 from 19.6 to 22.0 ns before the regulator, past the 20 ns limit of the crossing's row, so the drawn core keeps the bus above, and bus_symmetry stands open in `signoff/pending`. The regulator has since brought that start-up to 13.9 ns, and the shielded bus (commit d0dcaf7) is to be brought back and checked on its own.
+Because the bus gives p and n of a stage different neighbours, their couplings to other nets differ by up to 2.2 fF, although their totals agree within 0.15 fF. A bus with a vss shield on both sides of every pair (vss p1 n1 vss p2 n2 vss p3 n3 vss at a 1.3 um pitch, with a table setting each net's strap and gate line per row) brought every difference within 0.217 fF, passed DRC, LVS and core_startup, and moved the duty mean by 0.04% or less at the four corners. It also slowed start-up in band 0 at ff_100C_1v71 from 19.6 to 22.0 ns before the regulator, past the 20 ns limit of the crossing's row, so the drawn core keeps the bus above, and bus_symmetry stands open in `signoff/pending`. The regulator has since brought that start-up to 14.1 ns, and the shielded bus (commit d0dcaf7) is to be brought back and checked on its own.
 
 The ring nodes carry about three times the 20 fF estimated before drawing. The MOS load caps, which exist only to set the frequency, were cut to make room for it.
 
