@@ -298,7 +298,7 @@ are met by the regulator as built and drawn with the core.
      - The V2I current reaches the tails through the regulator's loop, so a
        closed-loop bandwidth below 1 MHz puts a pole inside the PLL's loop.
      - high
-     - The loop crosses over at 30 to 110 MHz. The EN switch is twice as wide,
+     - The loop crosses over at 41 to 117 MHz. The EN switch is twice as wide,
        because its resistance against the tail gates added 3 degrees in band
        15 at ss_000C_1v71.
      - project row tuning_lag at bands 0 and 15, every corner (bench

@@ -442,7 +442,7 @@ def make_plots():
 # Power split
 
 BLOCK_NAMES = {
-    "core": "ring core (three stages and their tails)",
+    "core": "ring core (three stages, their tails and the tail regulator)",
     "bias": "bias mirror",
     "dac": "band DAC, with its dump",
     "v2i": "V2I",

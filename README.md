@@ -2,7 +2,7 @@
 
 athring is a self-calibrating differential ring VCO for the clock PLL of an accelerator die, in SKY130 at 1.8 V. It covers 0.8 to 1.4 GHz in 16 bands. A start-up band search picks the band whose frequency at 0.9 V of control voltage is nearest the target, so that the PLL settles with its control voltage mid-range.
 
-The oscillator is a three-stage multiple-pass ring. Each stage takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS regenerative load beside diode loads, as in Section II of the multiple-pass ring VCO paper. The tail current of each stage is four times a reference current, which is the sum of a band current from a 4-bit binary-weighted DAC and a tuning current from a control-voltage-to-current converter (V2I). Both are referenced to a 20 uA bench current through a cascode bias mirror, which removes most of the process spread of a free-running ring. A replica regulator drives the tails' common gate line so that the reference device carries the reference current at the tail voltage of a replica stage. The tails then follow the supply far less than a reference diode would let them, which cuts the supply pushing in the typical and fast corners from about 20 %/V to 5 %/V or less.
+The oscillator is a three-stage multiple-pass ring. Each stage takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS regenerative load beside diode loads, as in Section II of the multiple-pass ring VCO paper. The tail current of each stage is four times a reference current, which is the sum of a band current from a 4-bit binary-weighted DAC and a tuning current from a control-voltage-to-current converter (V2I). Both are referenced to a 20 uA bench current through a cascode bias mirror, which removes most of the process spread of a free-running ring. A replica regulator drives the tails' common gate line so that the reference device carries the reference current at the tail voltage of a replica stage. The tails then follow the supply far less than a reference diode would let them, which cuts the supply pushing from about 20 %/V to 6 %/V or less in the typical and fast corners.
 
 ```
 IBIAS 20 uA -> bias_mirror --vbp/vbpc (RC filtered)--> band_dac, v2i
@@ -84,25 +84,27 @@ The plots are drawn with Debian's Python and matplotlib, which `make` installs w
 <!-- benches begin -->
 | Bench | Deck | What it measures | Rows | Time at tt |
 |---|---|---|---|---|
-| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 683 s |
-| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 350 s |
-| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 82 s |
-| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_time_fast_hot, startup_latch_fast_hot | 121 s |
-| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 109 s |
-| power | `benches/power.py` | the same run with each block's supply split, plus the band search after CAL_DONE from its gate netlist | power, power_aim | 117 s |
-| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 549 s |
-| search | `benches/search.sp` | the band search's first trial on transistors, with a 100 MHz reference | search_count | 1199 s |
-| input_load | `benches/input_load.sp` | input load of the buffer and of a dummy at 1.2 GHz | dummy_load | 3 s |
+| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 416 s |
+| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 222 s |
+| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 73 s |
+| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_aim, startup_time_fast_hot, startup_latch_fast_hot, startup_aim_fast_hot | 91 s |
+| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 76 s |
+| power | `benches/power.py` | the same run with each block's supply split, plus the band search after CAL_DONE from its gate netlist | power, power_aim | 77 s |
+| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 286 s |
+| search | `benches/search.sp` | the band search's first trial on transistors, with a 100 MHz reference | search_count | 994 s |
+| input_load | `benches/input_load.sp` | input load of the buffer and of a dummy at 1.2 GHz | dummy_load | 2 s |
 | bus | `scripts/bus_couplings.py` | p and n couplings of each stage in the extracted core | bus_symmetry | 0 s |
 | bias_mirror | `benches/bias_mirror.sp` | the bias mirror's copy and headroom at its operating point | bias_copy, bias_headroom | 1 s |
-| pd_current | `benches/pd_current.sp` | supply current with PD high, REF_CLK running into the band search | pd_current | 98 s |
-| pd_wake | `benches/pd_wake.sp` | band and tuning current after PD falls, EN low | pd_wake | 3 s |
-| pd_wake_clock | `benches/pd_wake_clock.sp` | CLK_OUT after PD falls with EN high | pd_wake_clock, pd_wake_latch | 315 s |
-| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 3 s |
-| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 235 s |
-| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 8 s |
-| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 272 s |
-| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 33 s |
+| pd_current | `benches/pd_current.sp` | supply current with PD high, REF_CLK running into the band search | pd_current | 50 s |
+| pd_wake | `benches/pd_wake.sp` | band and tuning current after PD falls, EN low | pd_wake | 2 s |
+| pd_wake_clock | `benches/pd_wake_clock.sp` | CLK_OUT after PD falls with EN high | pd_wake_clock, pd_wake_latch | 168 s |
+| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 2 s |
+| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 273 s |
+| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 5 s |
+| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 158 s |
+| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 92 s |
+| regulator | `benches/regulator.py` | the tail regulator's loop gain, tuning lag, error and settling, with the ring held at its DC point | reg_phase_margin, reg_settle, tuning_lag, reg_error, reg_error_fast_hot | 39 s |
+| pushing | `benches/pushing.sp` | bands 0, 8 and 15 at 0.9 V, at the corner's supply and 50 mV toward 1.8 V | supply_pushing | 75 s |
 <!-- benches end -->
 
 The drawn core, while you work on it:
@@ -130,78 +132,83 @@ It prints every band that the search can pick over the count phases, each with i
 ## Results
 
 <!-- results begin -->
-Figures from the make check run on commit 7a90541, which ran signoff run on each configuration.
+Figures from the .ci/run on a clean clone of commit ab1ea62.
 
 `signoff/athring.toml` ended SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Source | State |
 |---|---|---|---|---|---|
-| band_low | at most 0.8 GHz | 0.655 GHz | ff_000C_1v89 | extracted core | met |
-| band_high | at least 1.4 GHz | 1.549 GHz | ss_100C_1v71 | extracted core | met |
-| band_overlap | at least 10 % | 62.61 % | ss_100C_1v71 | extracted core | met |
-| band_monotonic | at least 0 % | 2.386 % | ss_000C_1v71 | extracted core | met |
-| band_monotonic_mismatch | at least 0 % | 2.464 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | 0.2929 GHz/V | ff_000C_1v89 | extracted core | met |
-| startup_time | at most 20 ns | 14.26 ns | ss_100C_1v71 band=0 | extracted core | met |
+| band_low | at most 0.8 GHz | 0.61 GHz | ff_000C_1v89 | extracted core | met |
+| band_high | at least 1.4 GHz | 1.627 GHz | ss_100C_1v71 | extracted core | met |
+| band_overlap | at least 10 % | 62.9 % | ss_100C_1v71 | extracted core | met |
+| band_monotonic | at least 0 % | 2.156 % | ss_000C_1v71 | extracted core | met |
+| band_monotonic_mismatch | at least 0 % | 2.568 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | 0.3145 GHz/V | ff_000C_1v89 | extracted core | met |
+| startup_time | at most 20 ns | 12.28 ns | ss_000C_1v71 band=0 | extracted core | met |
 | startup_latch | at most 0 | 0 | tt_025C_1v80 band=0 | extracted core | met |
 | cal_targets | at least 21 | 21 | tt_025C_1v80 | model | met |
-| cal_vctrl_low | at least 0.7 V | 0.7664 V | ss_100C_1v71 | model | met |
-| cal_vctrl_high | at most 1.1 V | 1.059 V | ss_000C_1v71 | model | met |
+| cal_vctrl_low | at least 0.7 V | 0.759 V | ss_000C_1v71 | model | met |
+| cal_vctrl_high | at most 1.1 V | 1.045 V | ss_000C_1v71 | model | met |
 | cal_time | at most 20 us | 12.4 us | ff_000C_1v89 | model | met |
-| model_fit | at most 3 % | 0.06476 % | ss_000C_1v71 | model against transistors | met |
-| phase_noise | at most -88 dBc/Hz | -75.74 dBc/Hz | ff_000C_1v89 | model | missed (stretch, gates nothing) |
-| duty | 45 to 55 % | 49.91 to 50.63 % | ss_000C_1v71 | extracted core | met |
-| duty_mismatch | 45 to 55 % | 47.12 to 51.73 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
-| power | at most 6 mW | 5.499 mW | tt_025C_1v80 | extracted core, and the logic's gate netlist | met |
+| model_fit | at most 3 % | 0.06348 % | ss_000C_1v71 | model against transistors | met |
+| phase_noise | at most -88 dBc/Hz | -74.73 dBc/Hz | ff_000C_1v89 | model | missed (stretch, gates nothing) |
+| duty | 45 to 55 % | 49.91 to 50.58 % | ss_000C_1v71 | extracted core | met |
+| duty_mismatch | 45 to 55 % | 48.38 to 52.05 % | tt_025C_1v80, 3sigma of 12 samples | extracted core | met |
+| power | at most 6 mW | 5.707 mW | tt_025C_1v80 | extracted core, and the logic's gate netlist | met |
 | main_typical | 16 | 16 | tt_025C_1v80 | extracted core | met |
 | main | 16 | 16 | tt_025C_1v80 | extracted core | met |
-| main_band | at least 0 % | 4.641 % | ff_000C_1v89 | extracted core | met |
+| main_band | at least 0 % | 4.856 % | ff_000C_1v89 | extracted core | met |
 | logic_bench | at most 0 | 0 | tt_025C_1v80 | RTL in Icarus | met |
 | logic_reset | at most 0 | 0 | tt_025C_1v80 | RTL in Icarus | met |
 | flow_setup | at least 0 ns | 1.175 ns | tt_025C_1v80 | routed logic | met |
 | flow_hold | at least 0 ns | 0.1455 ns | tt_025C_1v80 | routed logic | met |
 | flow_route | at most 0 | 0 | tt_025C_1v80 | routed logic | met |
 | flow_derate | at least 5 % | 5 % | tt_025C_1v80 | routed logic | met |
-| supply_pushing | at most 5 %/V | none |  | schematic | missed, listed in signoff/pending |
-| reg_phase_margin | at least 60 deg | none |  | schematic | missed, listed in signoff/pending |
-| reg_settle | at most 4 us | none |  | schematic | missed, listed in signoff/pending |
+| supply_pushing | at most 5 %/V | 42.94 %/V | ss_000C_1v71 | extracted core | missed, listed in signoff/pending |
+| reg_phase_margin | at least 60 deg | 84.75 deg | ff_000C_1v89 band=0 | extracted core, ring held at its DC point | met |
+| reg_settle | at most 4 us | 2.072 us | ss_100C_1v71 | extracted core, ring held at its DC point | met |
 | search_count | at most 1 counts | 0.2086 counts | tt_025C_1v80 | extracted core, RTL in co-simulation | met |
 | prescaler_band15 | 16 | 16 | tt_025C_1v80 | extracted core | met |
-| power_aim | at most 5 mW | 5.499 mW | tt_025C_1v80 | extracted core, and the logic's gate netlist | missed, listed in signoff/pending |
-| duty_sigma | at most 0.7 % | 0.7677 % | tt_025C_1v80, sigma of 12 samples | extracted core | missed, listed in signoff/pending |
+| power_aim | at most 5 mW | 5.707 mW | tt_025C_1v80 | extracted core, and the logic's gate netlist | missed, listed in signoff/pending |
+| duty_sigma | at most 0.7 % | 0.6129 % | tt_025C_1v80, sigma of 12 samples | extracted core | met |
 | dummy_load | at most 0.5 fF | 0.4506 fF | tt_025C_1v80 | schematic | met |
-| bias_settle | at most 4 us | 3.11 us | ss_100C_1v71 | schematic | met |
-| bus_symmetry | at most 0.2 fF | 2.197 fF | tt_025C_1v80 | extracted core layout | missed, listed in signoff/pending |
+| bias_settle | at most 4 us | 3.102 us | ss_100C_1v71 | schematic | met |
+| bus_symmetry | at most 0.2 fF | 2.181 fF | tt_025C_1v80 | extracted core layout | missed, listed in signoff/pending |
+| startup_aim | at most 15 ns | 12.28 ns | ss_000C_1v71 band=0 | extracted core | met |
+| tuning_lag | at most 10 deg | 7.622 deg | ss_000C_1v71 band=15 | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | 3.898 mV | ss_000C_1v71 band=15 | extracted core, ring held at its DC point | met |
 | bias_copy | at most 1 % | 0.13 % | ss_000C_1v71 | schematic | met |
 | bias_headroom | at least 50 mV | 81.82 mV | ff_000C_1v89 | schematic | met |
-| pd_current | at most 10 uA | 0.1073 uA | ss_100C_1v71 | extracted core, RTL in co-simulation | met |
-| pd_wake | at most 4 us | 3.53 us | ss_100C_1v71 | schematic | met |
-| pd_wake_clock | at most 500 ns | 340 ns | ss_000C_1v71 | extracted core | met |
+| pd_current | at most 10 uA | 0.1082 uA | ss_100C_1v71 | extracted core, RTL in co-simulation | met |
+| pd_wake | at most 4 us | 3.538 us | ss_100C_1v71 | schematic | met |
+| pd_wake_clock | at most 500 ns | 316.5 ns | ss_000C_1v71 | extracted core | met |
 | pd_wake_latch | at most 0 | 0 | tt_025C_1v80 | extracted core | met |
 
 `signoff/athring_ring_core.toml` ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where | Source | State |
 |---|---|---|---|---|---|
-| core_startup | at most 20 ns | 15.44 ns | ss_100C_1v71 band=0 | extracted core alone | met |
+| core_startup | at most 20 ns | 12.8 ns | ff_000C_1v89 band=0 | extracted core alone | met |
 
 `signoff/athring_crossings.toml` ended SIGNOFF PASS.
 
 | Row | Limit | Figure | Where | Source | State |
 |---|---|---|---|---|---|
-| startup_time_fast_hot | at most 20 ns | 19.6 ns | ff_100C_1v71 band=0 | extracted core | met |
+| startup_time_fast_hot | at most 20 ns | 14.12 ns | ff_100C_1v71 band=0 | extracted core | met |
 | startup_latch_fast_hot | at most 0 | 0 | ff_100C_1v71 band=0 | extracted core | met |
+| startup_aim_fast_hot | at most 15 ns | 14.12 ns | ff_100C_1v71 band=0 | extracted core | met |
+| reg_error_fast_hot | at most 5 mV | 2.357 mV | ff_100C_1v71 band=15 | extracted core, ring held at its DC point | met |
 <!-- results end -->
 
-The ring core is its extracted layout (capacitance only) in every transistor bench and in the model's block simulations, and the other blocks are schematics with junction areas and the estimated loads of their routes (5 fF on each ring node, 10 fF on tref, 20 fF on CLK_OUT). signoff labels such a figure "schematic", because some cells of the bench have no layout. The netlist of the bands run at tt_025C_1v80 of that run was read: it holds the flat extracted `athring_ring_core`, 241 devices and 76 wiring capacitors, and no schematic delay cell. The model's DC sweep feeds the schematic tail array, which it lists beside the core for its reference diode.
+The ring core is its extracted layout (capacitance only) in every transistor bench and in the model's block simulations, and the other blocks are schematics with junction areas and the estimated loads of their routes (5 fF on each ring node, 10 fF on tref, 20 fF on CLK_OUT). signoff labels such a figure "schematic", because some cells of the bench have no layout. The netlist of the bands run at tt_025C_1v80 of that run was read: it holds the flat extracted `athring_ring_core`, 274 devices and 164 wiring capacitors, and no schematic delay cell. The model's DC sweep feeds the schematic tail array and tail regulator, which it lists beside the core for its reference device.
 
 The rows below need a word beyond their figure, all from the same run:
 
-- **Duty spread.** The duty_mismatch row holds (47.1 to 51.7% at 3 sigma), but its sigma of 0.77% misses the 0.7% aim of the project row duty_sigma, which stands in `signoff/pending`. The same seeds read 0.7 to 1.5% as the extracted core or the corner changes (duty bench at the four corners with the shielded bus, outside CI), so the 12 samples bound the spread only loosely. The buffer's second inverters are skewed to centre the duty near 50% (49.9% at tt_025C_1v80) after the bias repair moved it down. The trials and what is left are in the design failures (`doc/failures.md`).
-- **Calibration.** Every one of the 21 targets is placed at every corner over every count phase, with the final VCTRL within 0.766 to 1.059 V. That is inside the specification's 0.7 to 1.1 V, but 9 mV over the 0.75 to 1.05 V design aim at ss_000C_1v71, because the repaired bias mirror no longer reads the slow corners' currents low. CAL_DONE rises within 12.4 us of reset release.
-- **Phase noise.** The estimate is -75.7 to -79.1 dBc/Hz at 1 MHz from 1.2 GHz over the corners, against the -88 dBc/Hz stretch goal, which gates nothing. The ring's own term is -90 to -93 dBc/Hz, and the tail term dominates, mostly flicker noise of the tail array's reference diode, which no bias filter reaches.
-- **Power.** The whole IP draws 5.50 mW at 1.2 GHz at tt_025C_1v80, the transistors and the band search after CAL_DONE (table below). That meets the 6 mW limit and misses the 5.0 mW aim of the project row power_aim after three recorded attempts.
-- **Power-down.** With PD high the transistors draw 0.027 to 0.107 uA over the corners (pd_current, read 1 us after PD rises with REF_CLK running into the band search in co-simulation, which draws no supply). The band search's gate netlist adds about 4.9 uA at tt_025C_1v80 (OpenSTA, mostly the reference clock gate's own clock input), about 5 uA in all against 10 uA. That share is not simulated at the other corners. After PD falls the band and tuning currents settle within 3.53 us, and CLK_OUT toggles rail to rail within 340 ns.
+- **Duty spread.** Duty reads 49.9 to 50.6% over the corners, and 48.4 to 52.1% at 3 sigma over the 12 mismatch samples, whose sigma of 0.61% now meets the 0.7% aim of the project row duty_sigma. The same seeds read 0.7 to 1.5% as the extracted core or the corner changed before, so the 12 samples bound the spread only loosely. The trials are in the design failures (`doc/failures.md`).
+- **Calibration.** Every one of the 21 targets is placed at every corner over every count phase, with the final VCTRL within 0.759 to 1.045 V, inside the 0.75 to 1.05 V design aim. CAL_DONE rises within 12.4 us of reset release.
+- **Phase noise.** The estimate is -74.7 to -77.5 dBc/Hz at 1 MHz from 1.2 GHz over the corners, against the -88 dBc/Hz stretch goal, which gates nothing. The ring's own term is -90 to -93 dBc/Hz, and the tail term dominates. At tt_025C_1v80 the tails' noise referred to I_ref is 44.6 pA/rtHz, of which the tail array's own devices give 39.9, the bias mirror 18.7 and the regulator's amplifier and replica 3.7 (in power). The regulator's loop, crossing over at 41 to 117 MHz, does not filter it at 1 MHz.
+- **Power.** The whole IP draws 5.71 mW at 1.2 GHz at tt_025C_1v80, the transistors and the band search after CAL_DONE (table below), 0.21 mW more than before the tail regulator. That meets the 6 mW limit and misses the 5.0 mW aim of the project row power_aim.
+- **Power-down.** With PD high the transistors draw 0.030 to 0.108 uA over the corners (pd_current, read 1 us after PD rises with REF_CLK running into the band search in co-simulation, which draws no supply). The band search's gate netlist adds about 4.9 uA at tt_025C_1v80 (OpenSTA, mostly the reference clock gate's own clock input), about 5 uA in all against 10 uA. That share is not simulated at the other corners. After PD falls the band and tuning currents settle within 3.54 us, and CLK_OUT toggles rail to rail within 317 ns.
 - **Bias mirror.** The copy is within 0.13% of IBIAS with at least 81 mV of Vds above Vdsat on every mirror device at the four corners (bias_mirror bench). At the four crossings, run once on a scratch configuration outside CI, it held within 0.11% with at least 64 mV.
 - **Logic timing.** The flow's slack is taken at its own Liberty corners, ss_100C_1v60 and ff_n40C_1v95, although signoff files the rows under tt_025C_1v80.
 
@@ -227,28 +234,47 @@ The bench `search` runs the band search's RTL in co-simulation against the VCO w
 <!-- power begin -->
 | Block | Power at 1.2 GHz, tt_025C_1v80 |
 |---|---|
-| ring core (three stages and their tails) | 3.164 mW |
-| CML-to-CMOS buffer | 0.768 mW |
+| ring core (three stages, their tails and the tail regulator) | 3.386 mW |
+| CML-to-CMOS buffer | 0.769 mW |
 | band DAC, with its dump | 0.503 mW |
 | dummy input stage on stage 1 | 0.351 mW |
 | dummy input stage on stage 2 | 0.351 mW |
-| V2I | 0.090 mW |
 | TSPC divide-by-16 | 0.088 mW |
+| V2I | 0.076 mW |
 | bias mirror | 0.036 mW |
 | kit gate of EN and PD | 0.000 mW |
-| transistors in all, with the bench current | 5.388 mW |
+| transistors in all, with the bench current | 5.596 mW |
 | band search after CAL_DONE (gate netlist, OpenSTA at the tt Liberty) | 0.112 mW |
-| **whole IP** | **5.499 mW** |
+| **whole IP** | **5.707 mW** |
 <!-- power end -->
 
 ### Supply rejection
 
-<!-- pushing begin -->
-<!-- pushing end -->
+The tables below are from the run named under Results, with the core extracted. Each pushing figure is the change of frequency per volt, as a share of the frequency at the corner's supply, from the run at that supply to the run 50 mV toward 1.8 V.
 
-The pushing bench runs bands 0, 8 and 15 at VCTRL 0.9 V once at the corner's supply and once 50 mV toward 1.8 V (up from 1.8 V itself), each from the running-ring pattern, and reads the settled frequency of each run. The figure is the largest change of frequency per volt of supply, as a share of the frequency. Before the regulator the same step, taken inside one run of the VCO of commit a8c2fd5, gave 25.3, 26.3, 22.2 and 44.9 %/V at tt_025C_1v80, ss_100C_1v71, ff_000C_1v89 and ss_000C_1v71 (`signoff sim` on commit be1f47b).
+| Corner | Band 0 | Band 8 | Band 15 | Before the regulator (bands 0, 8, 15) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 0.7168 to 0.7184 GHz, +4.6 %/V | 1.4316 to 1.4341 GHz, +3.4 %/V | 1.8424 to 1.8479 GHz, +6.0 %/V | +25.3, +18.9, +19.4 %/V |
+| ss_100C_1v71 | 0.5969 to 0.5984 GHz, +4.9 %/V | 1.2195 to 1.2230 GHz, +5.8 %/V | 1.5653 to 1.5764 GHz, +14.2 %/V | +23.1, +20.8, +26.3 %/V |
+| ff_000C_1v89 | 0.8868 to 0.8863 GHz, +1.1 %/V | 1.6863 to 1.6848 GHz, +1.8 %/V | 2.1549 to 2.1521 GHz, +2.6 %/V | +22.1, +16.7, +15.8 %/V |
+| ss_000C_1v71 | 0.6329 to 0.6347 GHz, +5.6 %/V | 1.3112 to 1.3190 GHz, +11.9 %/V | 1.6359 to 1.6711 GHz, +42.9 %/V | +31.4, +28.8, +44.9 %/V |
 
-The regulator removes the tails' own supply dependence in the typical and fast corners, where the pushing left over comes from the band and tuning currents and the ring's junction capacitance. At the slow corners at 1.71 V, band 15's tail node runs at 0.18 to 0.28 V over a period, below the tail units' Vdsat, so the tails work in triode for part of each period and follow the supply whatever the gate line does. supply_pushing therefore stays open in `signoff/pending`, with the three attempts of the design failures (`doc/failures.md`).
+The regulator's loop, from its bench with every stage held at its DC point, at VCTRL 0.5 V in band 0 and 1.3 V in band 15 (tuning lag at 0.9 V, error the larger of 0.5 and 1.3 V, settling from IBIAS turning on):
+
+| Corner | Band | Phase margin | Gain margin | Crossover | Tuning lag at 2.5 MHz | Error | Settling |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0 | 91.7 deg | 22.5 dB | 51.3 MHz | 1.49 deg | 1.57 mV | 1.17 us |
+| tt_025C_1v80 | 15 | 119.6 deg | 19.1 dB | 92.4 MHz | 3.04 deg | 2.04 mV | 1.56 us |
+| ss_100C_1v71 | 0 | 95.7 deg | 23.8 dB | 41.4 MHz | 1.67 deg | 2.09 mV | 1.61 us |
+| ss_100C_1v71 | 15 | 123.8 deg | 16.2 dB | 65.0 MHz | 4.20 deg | 3.79 mV | 2.07 us |
+| ff_000C_1v89 | 0 | 84.8 deg | 21.5 dB | 51.4 MHz | 1.39 deg | 1.33 mV | 0.88 us |
+| ff_000C_1v89 | 15 | 112.9 deg | 21.9 dB | 89.7 MHz | 2.66 deg | 1.65 mV | 1.20 us |
+| ss_000C_1v71 | 0 | 101.4 deg | 23.3 dB | 62.4 MHz | 1.81 deg | 1.55 mV | 1.37 us |
+| ss_000C_1v71 | 15 | 131.0 deg | 11.3 dB | 117.1 MHz | 7.62 deg | 3.90 mV | 1.86 us |
+
+The pushing bench runs bands 0, 8 and 15 at VCTRL 0.9 V once at the corner's supply and once 50 mV toward 1.8 V (up from 1.8 V itself), each from the running-ring pattern, and reads the settled frequency of each run. The figure is the largest change of frequency per volt of supply, as a share of the frequency. The figures before the regulator come from the same step taken inside one run of the VCO of commit a8c2fd5 (`signoff sim` on commit be1f47b).
+
+The regulator removes most of the tails' own supply dependence in the typical and fast corners, where 1 to 6 %/V is left, which the row's 5 %/V still misses in band 15 at tt_025C_1v80. At the slow corners at 1.71 V, band 15's tail node runs at 0.18 to 0.28 V over a period, below the tail units' Vdsat, so the tails work in triode for part of each period and follow the supply whatever the gate line does. supply_pushing therefore stays open in `signoff/pending`, with the three attempts of the design failures (`doc/failures.md`).
 
 `make pushing-tone` puts 10 mV on the supply at 1, 10 and 100 MHz in band 8 at tt_025C_1v80 and fits the deviation of CLK_OUT's period-by-period frequency at the tone. Before the regulator the run was on commit 200492e, and with it on commit 5ed4464, with the core extracted in both.
 
@@ -258,7 +284,7 @@ The regulator removes the tails' own supply dependence in the typical and fast c
 | 10 MHz | 2.931 MHz (21.1 %/V) | 0.870 MHz (6.1 %/V) |
 | 100 MHz | 11.15 MHz (80.2 %/V) | 12.74 MHz (89.0 %/V) |
 
-At 100 MHz the tone lies near or above the regulator's crossover (30 to 120 MHz), where the loop no longer holds the tails' current, and the deviation is no smaller than before the regulator.
+At 100 MHz the tone lies near or above the regulator's crossover (41 to 117 MHz), where the loop no longer holds the tails' current, and the deviation is no smaller than before the regulator.
 
 The model carries the supply as well: `python3 -m athring.model --corner C --target F --ripple-mv R` prints each calibrated band's frequency error after a supply change of R mV toward 1.8 V, linear between the model's tables at the corner's supply and 50 mV toward 1.8 V.
 
@@ -321,7 +347,9 @@ The ring nodes carry about three times the 20 fF estimated before drawing. The M
 
 ### Cost
 
-`.ci/run` on a clean clone of commit 7a90541 with an empty HOME passed in 49 minutes 30 seconds of wall time and 188.5 core-minutes (11239 s of user and 73 s of system CPU time) on 8 cores. It ran at a lower priority beside `make search`, which held four cores throughout, so its wall time is longer than CI's own will be. `signoff/athring.toml` ended SIGNOFF OPEN with the six items of `signoff/pending` open, `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, all four planted faults were caught, and the 342 tests passed. The run before it, on commit c85333c with the shielded ring bus, took 48 minutes 29 seconds and 183 core-minutes beside `make search`, and failed only the fast-hot crossing's start-up. On a machine with 2 cores the same 188 core-minutes should take about 95 minutes (not run here), inside CI's 120 minutes. The costliest benches are the search's first trial on transistors (about 14 core-minutes), the wake runs with EN high (about 4 core-minutes a corner) and the duty and power trims. One ngspice run of the VCO with its divider and the extracted core costs about 0.5 core-seconds per simulated ns, and the benches step at most 10 ps.
+`.ci/run` on a clean clone of commit ab1ea62 with an empty HOME passed in 45 minutes 10 seconds of wall time and 215.9 core-minutes (12869 s of user and 85 s of system CPU time) on 8 cores, with nothing else running. `signoff/athring.toml` ended SIGNOFF OPEN with the three items of `signoff/pending` open, `signoff/athring_crossings.toml` and `signoff/athring_ring_core.toml` ended SIGNOFF PASS, all five planted faults were caught, and the 394 tests passed. That is over CI's aims of 30 minutes and 200 core-minutes. On a machine with 2 cores it should take about 110 minutes (not run here), close to CI's 120. The run before it, on commit 6ef633b, took 43 minutes 38 seconds and 216.6 core-minutes and failed only reg_settle, whose run without a band stopped on the missing parameter. Shorter band records, a shorter wake record and an earlier override in the top bench saved only a few core-minutes between the two.
+
+The costliest benches, as the sum of their runs' wall times in that run, are band_steps with its 12 mismatch samples (54 core-minutes), bands (27), duty with its samples (22), top (19), the model (17, and 17 more for the V2I fault, which reruns it at every corner), the search's first trial on transistors (17, one thread of 16.6 minutes) and pd_wake_clock (11). One ngspice run of the VCO with its divider and the extracted core costs about 0.5 core-seconds per simulated ns, and the benches step at most 10 ps.
 
 ## Design notes
 
@@ -366,6 +394,6 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and i
 | `tests/faults/v2i_resistor_four_times.patch`: the V2I degeneration resistor four times too long | `signoff/athring.toml` | cal_targets, 9 and 11 of 21 targets placed at ss_000C_1v71 and tt_025C_1v80 in a run outside CI |
 | `tests/faults/logic_trial_compare_reversed.patch`: the band search keeps a trial whose count is at or above the target | `signoff/athring.toml` | logic_bench |
 | `tests/faults/layout_aux_unswapped.patch`: stage 3 of the drawn core reads its auxiliary inputs unswapped | `signoff/athring_ring_core.toml` | LVS |
-| `tests/faults/regulator_inputs_swapped.patch`: the tail regulator's amplifier with its inputs swapped, in the schematic and the drawn core alike, so LVS still matches | `signoff/athring.toml` | reg_error (806 mV at tt_025C_1v80 band 0 in a run outside CI), aimed at the regulator bench |
+| `tests/faults/regulator_inputs_swapped.patch`: the tail regulator's amplifier with its inputs swapped, in the schematic and the drawn core alike, so LVS still matches | `signoff/athring.toml` | reg_error (721 and 725 mV at tt_025C_1v80 in bands 0 and 15, in a run outside CI), aimed at the regulator bench |
 
 The project is licensed under the Apache License 2.0 (`LICENSE`), as the PDK is.

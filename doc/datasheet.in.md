@@ -35,7 +35,7 @@ The row search_count runs the band search's RTL in co-simulation against the VCO
 
 ## Supply rejection
 
-The tails' common gate line is driven by an amplifier that holds the reference device's drain at the tail voltage of a replica stage, so the reference current sets the tail current at the tails' own drain voltage, whatever the supply. The loop's gain is probed by double injection at the amplifier's output with every stage held at its DC point, and its crossover lies at 30 to 110 MHz, well above a PLL's bandwidth. The rows supply_pushing, reg_phase_margin, reg_settle, tuning_lag and reg_error below hold it. supply_pushing is missed at the slow corners at 1.71 V, where band 15's tails work in triode for part of each period and follow the supply whatever the gate line does.
+The tails' common gate line is driven by an amplifier that holds the reference device's drain at the tail voltage of a replica stage, so the reference current sets the tail current at the tails' own drain voltage, whatever the supply. The loop's gain is probed by double injection at the amplifier's output with every stage held at its DC point, and its crossover lies at 41 to 117 MHz, well above a PLL's bandwidth. The rows supply_pushing, reg_phase_margin, reg_settle, tuning_lag and reg_error below hold it. supply_pushing is missed at the slow corners at 1.71 V, where band 15's tails work in triode for part of each period and follow the supply whatever the gate line does.
 
 ## Power
 

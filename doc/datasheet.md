@@ -3,7 +3,7 @@
 
 athring is a self-calibrating differential ring VCO for the clock PLL of an accelerator die, in SKY130 at 1.8 V. It covers 0.8 to 1.4 GHz in 16 bands at every corner, with the ring core drawn and extracted. At start-up a band search in the reference domain picks the band whose frequency at 0.9 V of control voltage is nearest the target, so that the PLL settles with VCTRL between 0.7 and 1.1 V.
 
-The ring has three differential stages. Each takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS load beside its diode loads. Each stage's tail carries four times a reference current, the sum of a band current from a 4-bit DAC and a tuning current from a control-voltage-to-current converter, both referenced to a 20 uA bench current through a cascode bias mirror. A CML-to-CMOS buffer drives CLK_OUT, and a TSPC divide-by-16 prescaler drives DIV_OUT.
+The ring has three differential stages. Each takes its primary input from the stage before it and an auxiliary, inverted input from the stage before that, and has a cross-coupled PMOS load beside its diode loads. Each stage's tail carries four times a reference current, the sum of a band current from a 4-bit DAC and a tuning current from a control-voltage-to-current converter, both referenced to a 20 uA bench current through a cascode bias mirror. A replica regulator drives the tails' gate line so that a reference device carries that current at a replica stage's tail voltage, which keeps the tails from following the supply. A CML-to-CMOS buffer drives CLK_OUT, and a TSPC divide-by-16 prescaler drives DIV_OUT.
 
 ## Ports
 
@@ -28,11 +28,15 @@ The ring has three differential stages. Each takes its primary input from the st
 
 A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles with BAND at 1000, for VCTRL and the filtered bias lines to settle. It then counts DIV_OUT for 32 reference cycles in each trial, so that a count is f x 80 ns against a target count of 2 x TARGET, runs four successive-approximation trials, and keeps the nearer of the two bracketing bands (the lower on a tie). EN falling aborts the search and returns BAND to 1000. A trial whose count does not return within 16 reference cycles aborts it with CAL_FAIL. You release VCTRL to the loop once CAL_DONE rises.
 
-PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate and holds the band search in reset, so CAL_BUSY, CAL_DONE and CAL_FAIL are low. PD falling restarts the IP as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts and ends with CAL_DONE.
+PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, which turns the tail regulator off and lets a weak pull-down hold the tails' gate line at VSS, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate and holds the band search in reset, so CAL_BUSY, CAL_DONE and CAL_FAIL are low. PD falling restarts the IP as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts and ends with CAL_DONE.
 
 ## Band search on transistors
 
 The row search_count runs the band search's RTL in co-simulation against the VCO with the extracted core from reset release through its first whole trial, with a 100 MHz reference and TARGET 12, which asks for the same 1.2 GHz as 25 MHz with TARGET 48. Its count must lie within one of the model's prediction for band 8 at 0.9 V. The whole search at 25 MHz at the four corners is `make search`, whose results are in the README.
+
+## Supply rejection
+
+The tails' common gate line is driven by an amplifier that holds the reference device's drain at the tail voltage of a replica stage, so the reference current sets the tail current at the tails' own drain voltage, whatever the supply. The loop's gain is probed by double injection at the amplifier's output with every stage held at its DC point, and its crossover lies at 41 to 117 MHz, well above a PLL's bandwidth. The rows supply_pushing, reg_phase_margin, reg_settle, tuning_lag and reg_error below hold it. supply_pushing is missed at the slow corners at 1.71 V, where band 15's tails work in triode for part of each period and follow the supply whatever the gate line does.
 
 ## Power
 
@@ -40,22 +44,22 @@ The whole IP's supply power at 1.2 GHz, split by block through an ammeter on eac
 
 | Block | Power at 1.2 GHz, tt_025C_1v80 |
 |---|---|
-| ring core (three stages and their tails) | 3.164 mW |
-| CML-to-CMOS buffer | 0.768 mW |
+| ring core (three stages, their tails and the tail regulator) | 3.386 mW |
+| CML-to-CMOS buffer | 0.769 mW |
 | band DAC, with its dump | 0.503 mW |
 | dummy input stage on stage 1 | 0.351 mW |
 | dummy input stage on stage 2 | 0.351 mW |
-| V2I | 0.090 mW |
 | TSPC divide-by-16 | 0.088 mW |
+| V2I | 0.076 mW |
 | bias mirror | 0.036 mW |
 | kit gate of EN and PD | 0.000 mW |
-| transistors in all, with the bench current | 5.388 mW |
+| transistors in all, with the bench current | 5.596 mW |
 | band search after CAL_DONE (gate netlist, OpenSTA at the tt Liberty) | 0.112 mW |
-| **whole IP** | **5.499 mW** |
+| **whole IP** | **5.707 mW** |
 
 ## Results
 
-Every figure on this page comes from the make check run on commit 7a90541, which ran signoff run on each configuration, with the ring core simulated as its extracted layout (capacitance only) inside the VCO at every corner, mismatch samples included. The source column says what each figure rests on:
+Every figure on this page comes from the .ci/run on a clean clone of commit ab1ea62, with the ring core simulated as its extracted layout (capacitance only) inside the VCO at every corner, mismatch samples included. The source column says what each figure rests on:
 
 | Source | Meaning |
 |---|---|
@@ -73,36 +77,36 @@ Every figure on this page comes from the make check run on commit 7a90541, which
 
 | Row | Limit | Where | Figure | Source | State |
 |---|---|---|---|---|---|
-| band_low | at most 0.8 GHz | tt_025C_1v80 | 0.5246 GHz | extracted core | met |
-| band_low | at most 0.8 GHz | ss_100C_1v71 | 0.4511 GHz | extracted core | met |
-| band_low | at most 0.8 GHz | ff_000C_1v89 | 0.655 GHz | extracted core | met |
-| band_low | at most 0.8 GHz | ss_000C_1v71 | 0.4337 GHz | extracted core | met |
-| band_high | at least 1.4 GHz | tt_025C_1v80 | 1.857 GHz | extracted core | met |
-| band_high | at least 1.4 GHz | ss_100C_1v71 | 1.549 GHz | extracted core | met |
-| band_high | at least 1.4 GHz | ff_000C_1v89 | 2.239 GHz | extracted core | met |
-| band_high | at least 1.4 GHz | ss_000C_1v71 | 1.576 GHz | extracted core | met |
-| band_overlap | at least 10 % | tt_025C_1v80 | 67.21 % | extracted core | met |
-| band_overlap | at least 10 % | ss_100C_1v71 | 62.61 % | extracted core | met |
-| band_overlap | at least 10 % | ff_000C_1v89 | 70.93 % | extracted core | met |
-| band_overlap | at least 10 % | ss_000C_1v71 | 64.16 % | extracted core | met |
-| band_monotonic | at least 0 % | tt_025C_1v80 | 2.76 % | extracted core | met |
-| band_monotonic | at least 0 % | ss_100C_1v71 | 2.656 % | extracted core | met |
-| band_monotonic | at least 0 % | ff_000C_1v89 | 2.682 % | extracted core | met |
-| band_monotonic | at least 0 % | ss_000C_1v71 | 2.386 % | extracted core | met |
-| band_monotonic_mismatch | at least 0 % | tt_025C_1v80, 3sigma of 12 samples, mean - 3 sigma | 2.464 % | extracted core | met |
-| band_monotonic_mismatch | at least 0 % | tt_025C_1v80, 3sigma of 12 samples, mean + 3 sigma | 2.966 % | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | tt_025C_1v80 | 0.2136 GHz/V | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | ss_100C_1v71 | 0.1448 GHz/V | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | ff_000C_1v89 | 0.2929 GHz/V | extracted core | met |
-| kvco_band15 | at most 1.2 GHz/V | ss_000C_1v71 | 0.1374 GHz/V | extracted core | met |
-| startup_time | at most 20 ns | tt_025C_1v80 band=0 | 13.12 ns | extracted core | met |
-| startup_time | at most 20 ns | tt_025C_1v80 band=15 | 3.525 ns | extracted core | met |
-| startup_time | at most 20 ns | ss_100C_1v71 band=0 | 14.26 ns | extracted core | met |
-| startup_time | at most 20 ns | ss_100C_1v71 band=15 | 4.544 ns | extracted core | met |
-| startup_time | at most 20 ns | ff_000C_1v89 band=0 | 12.92 ns | extracted core | met |
-| startup_time | at most 20 ns | ff_000C_1v89 band=15 | 3.198 ns | extracted core | met |
-| startup_time | at most 20 ns | ss_000C_1v71 band=0 | 14.17 ns | extracted core | met |
-| startup_time | at most 20 ns | ss_000C_1v71 band=15 | 8.578 ns | extracted core | met |
+| band_low | at most 0.8 GHz | tt_025C_1v80 | 0.5124 GHz | extracted core | met |
+| band_low | at most 0.8 GHz | ss_100C_1v71 | 0.4465 GHz | extracted core | met |
+| band_low | at most 0.8 GHz | ff_000C_1v89 | 0.61 GHz | extracted core | met |
+| band_low | at most 0.8 GHz | ss_000C_1v71 | 0.4588 GHz | extracted core | met |
+| band_high | at least 1.4 GHz | tt_025C_1v80 | 1.935 GHz | extracted core | met |
+| band_high | at least 1.4 GHz | ss_100C_1v71 | 1.627 GHz | extracted core | met |
+| band_high | at least 1.4 GHz | ff_000C_1v89 | 2.28 GHz | extracted core | met |
+| band_high | at least 1.4 GHz | ss_000C_1v71 | 1.687 GHz | extracted core | met |
+| band_overlap | at least 10 % | tt_025C_1v80 | 67.51 % | extracted core | met |
+| band_overlap | at least 10 % | ss_100C_1v71 | 62.9 % | extracted core | met |
+| band_overlap | at least 10 % | ff_000C_1v89 | 71.37 % | extracted core | met |
+| band_overlap | at least 10 % | ss_000C_1v71 | 63.96 % | extracted core | met |
+| band_monotonic | at least 0 % | tt_025C_1v80 | 2.87 % | extracted core | met |
+| band_monotonic | at least 0 % | ss_100C_1v71 | 2.743 % | extracted core | met |
+| band_monotonic | at least 0 % | ff_000C_1v89 | 2.838 % | extracted core | met |
+| band_monotonic | at least 0 % | ss_000C_1v71 | 2.156 % | extracted core | met |
+| band_monotonic_mismatch | at least 0 % | tt_025C_1v80, 3sigma of 12 samples, mean - 3 sigma | 2.568 % | extracted core | met |
+| band_monotonic_mismatch | at least 0 % | tt_025C_1v80, 3sigma of 12 samples, mean + 3 sigma | 3.084 % | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | tt_025C_1v80 | 0.2312 GHz/V | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | ss_100C_1v71 | 0.156 GHz/V | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | ff_000C_1v89 | 0.3145 GHz/V | extracted core | met |
+| kvco_band15 | at most 1.2 GHz/V | ss_000C_1v71 | 0.1329 GHz/V | extracted core | met |
+| startup_time | at most 20 ns | tt_025C_1v80 band=0 | 10.87 ns | extracted core | met |
+| startup_time | at most 20 ns | tt_025C_1v80 band=15 | 3.243 ns | extracted core | met |
+| startup_time | at most 20 ns | ss_100C_1v71 band=0 | 11.38 ns | extracted core | met |
+| startup_time | at most 20 ns | ss_100C_1v71 band=15 | 3.898 ns | extracted core | met |
+| startup_time | at most 20 ns | ff_000C_1v89 band=0 | 11.27 ns | extracted core | met |
+| startup_time | at most 20 ns | ff_000C_1v89 band=15 | 3.213 ns | extracted core | met |
+| startup_time | at most 20 ns | ss_000C_1v71 band=0 | 12.28 ns | extracted core | met |
+| startup_time | at most 20 ns | ss_000C_1v71 band=15 | 6.595 ns | extracted core | met |
 | startup_latch | at most 0 | tt_025C_1v80 band=0 | 0 | extracted core | met |
 | startup_latch | at most 0 | tt_025C_1v80 band=15 | 0 | extracted core | met |
 | startup_latch | at most 0 | ss_100C_1v71 band=0 | 0 | extracted core | met |
@@ -115,70 +119,107 @@ Every figure on this page comes from the make check run on commit 7a90541, which
 | cal_targets | at least 21 | ss_100C_1v71 | 21 | model | met |
 | cal_targets | at least 21 | ff_000C_1v89 | 21 | model | met |
 | cal_targets | at least 21 | ss_000C_1v71 | 21 | model | met |
-| cal_vctrl_low | at least 0.7 V | tt_025C_1v80 | 0.7937 V | model | met |
-| cal_vctrl_low | at least 0.7 V | ss_100C_1v71 | 0.7664 V | model | met |
-| cal_vctrl_low | at least 0.7 V | ff_000C_1v89 | 0.7939 V | model | met |
-| cal_vctrl_low | at least 0.7 V | ss_000C_1v71 | 0.7919 V | model | met |
-| cal_vctrl_high | at most 1.1 V | tt_025C_1v80 | 1.033 V | model | met |
-| cal_vctrl_high | at most 1.1 V | ss_100C_1v71 | 1.054 V | model | met |
-| cal_vctrl_high | at most 1.1 V | ff_000C_1v89 | 0.9866 V | model | met |
-| cal_vctrl_high | at most 1.1 V | ss_000C_1v71 | 1.059 V | model | met |
+| cal_vctrl_low | at least 0.7 V | tt_025C_1v80 | 0.7774 V | model | met |
+| cal_vctrl_low | at least 0.7 V | ss_100C_1v71 | 0.7608 V | model | met |
+| cal_vctrl_low | at least 0.7 V | ff_000C_1v89 | 0.8016 V | model | met |
+| cal_vctrl_low | at least 0.7 V | ss_000C_1v71 | 0.759 V | model | met |
+| cal_vctrl_high | at most 1.1 V | tt_025C_1v80 | 1.016 V | model | met |
+| cal_vctrl_high | at most 1.1 V | ss_100C_1v71 | 1.034 V | model | met |
+| cal_vctrl_high | at most 1.1 V | ff_000C_1v89 | 1.006 V | model | met |
+| cal_vctrl_high | at most 1.1 V | ss_000C_1v71 | 1.045 V | model | met |
 | cal_time | at most 20 us | tt_025C_1v80 | 10.8 us | model | met |
 | cal_time | at most 20 us | ss_100C_1v71 | 10.84 us | model | met |
 | cal_time | at most 20 us | ff_000C_1v89 | 12.4 us | model | met |
-| cal_time | at most 20 us | ss_000C_1v71 | 10.84 us | model | met |
-| model_fit | at most 3 % | tt_025C_1v80 | 0.03861 % | model against transistors | met |
-| model_fit | at most 3 % | ss_100C_1v71 | 0.03909 % | model against transistors | met |
-| model_fit | at most 3 % | ff_000C_1v89 | 0.04412 % | model against transistors | met |
-| model_fit | at most 3 % | ss_000C_1v71 | 0.06476 % | model against transistors | met |
-| phase_noise | at most -88 dBc/Hz | tt_025C_1v80 | -76.79 dBc/Hz | model | missed (stretch, gates nothing) |
-| phase_noise | at most -88 dBc/Hz | ss_100C_1v71 | -79.09 dBc/Hz | model | missed (stretch, gates nothing) |
-| phase_noise | at most -88 dBc/Hz | ff_000C_1v89 | -75.74 dBc/Hz | model | missed (stretch, gates nothing) |
-| phase_noise | at most -88 dBc/Hz | ss_000C_1v71 | -77.29 dBc/Hz | model | missed (stretch, gates nothing) |
+| cal_time | at most 20 us | ss_000C_1v71 | 10.8 us | model | met |
+| model_fit | at most 3 % | tt_025C_1v80 | 0.03193 % | model against transistors | met |
+| model_fit | at most 3 % | ss_100C_1v71 | 0.02435 % | model against transistors | met |
+| model_fit | at most 3 % | ff_000C_1v89 | 0.001036 % | model against transistors | met |
+| model_fit | at most 3 % | ss_000C_1v71 | 0.06348 % | model against transistors | met |
+| phase_noise | at most -88 dBc/Hz | tt_025C_1v80 | -75.71 dBc/Hz | model | missed (stretch, gates nothing) |
+| phase_noise | at most -88 dBc/Hz | ss_100C_1v71 | -77.48 dBc/Hz | model | missed (stretch, gates nothing) |
+| phase_noise | at most -88 dBc/Hz | ff_000C_1v89 | -74.73 dBc/Hz | model | missed (stretch, gates nothing) |
+| phase_noise | at most -88 dBc/Hz | ss_000C_1v71 | -76.26 dBc/Hz | model | missed (stretch, gates nothing) |
 | duty | 45 to 55 % | tt_025C_1v80 | 49.91 % | extracted core | met |
-| duty | 45 to 55 % | ss_100C_1v71 | 50.09 % | extracted core | met |
+| duty | 45 to 55 % | ss_100C_1v71 | 50.1 % | extracted core | met |
 | duty | 45 to 55 % | ff_000C_1v89 | 50.07 % | extracted core | met |
-| duty | 45 to 55 % | ss_000C_1v71 | 50.63 % | extracted core | met |
-| duty_mismatch | 45 to 55 % | tt_025C_1v80, 3sigma of 12 samples, mean - 3 sigma | 47.12 % | extracted core | met |
-| duty_mismatch | 45 to 55 % | tt_025C_1v80, 3sigma of 12 samples, mean + 3 sigma | 51.73 % | extracted core | met |
-| power | at most 6 mW | tt_025C_1v80 | 5.499 mW | extracted core, and the logic's gate netlist | met |
+| duty | 45 to 55 % | ss_000C_1v71 | 50.58 % | extracted core | met |
+| duty_mismatch | 45 to 55 % | tt_025C_1v80, 3sigma of 12 samples, mean - 3 sigma | 48.38 % | extracted core | met |
+| duty_mismatch | 45 to 55 % | tt_025C_1v80, 3sigma of 12 samples, mean + 3 sigma | 52.05 % | extracted core | met |
+| power | at most 6 mW | tt_025C_1v80 | 5.707 mW | extracted core, and the logic's gate netlist | met |
 | main_typical | 16 | tt_025C_1v80 | 16 | extracted core | met |
 | main | 16 | tt_025C_1v80 | 16 | extracted core | met |
 | main | 16 | ss_100C_1v71 | 16 | extracted core | met |
 | main | 16 | ff_000C_1v89 | 16 | extracted core | met |
 | main | 16 | ss_000C_1v71 | 16 | extracted core | met |
-| main_band | at least 0 % | tt_025C_1v80 | 4.97 % | extracted core | met |
-| main_band | at least 0 % | ss_100C_1v71 | 5.044 % | extracted core | met |
-| main_band | at least 0 % | ff_000C_1v89 | 4.641 % | extracted core | met |
-| main_band | at least 0 % | ss_000C_1v71 | 5.09 % | extracted core | met |
+| main_band | at least 0 % | tt_025C_1v80 | 5.082 % | extracted core | met |
+| main_band | at least 0 % | ss_100C_1v71 | 5.163 % | extracted core | met |
+| main_band | at least 0 % | ff_000C_1v89 | 4.856 % | extracted core | met |
+| main_band | at least 0 % | ss_000C_1v71 | 4.946 % | extracted core | met |
 | logic_bench | at most 0 | tt_025C_1v80 | 0 | RTL in Icarus | met |
 | logic_reset | at most 0 | tt_025C_1v80 | 0 | RTL in Icarus | met |
 | flow_setup | at least 0 ns | tt_025C_1v80 | 1.175 ns | routed logic | met |
 | flow_hold | at least 0 ns | tt_025C_1v80 | 0.1455 ns | routed logic | met |
 | flow_route | at most 0 | tt_025C_1v80 | 0 | routed logic | met |
 | flow_derate | at least 5 % | tt_025C_1v80 | 5 % | routed logic | met |
-| supply_pushing | at most 5 %/V | | none | schematic | missed, listed in signoff/pending |
-| reg_phase_margin | at least 60 deg | | none | schematic | missed, listed in signoff/pending |
-| reg_settle | at most 4 us | | none | schematic | missed, listed in signoff/pending |
+| supply_pushing | at most 5 %/V | tt_025C_1v80 | 5.996 %/V | extracted core | missed, listed in signoff/pending |
+| supply_pushing | at most 5 %/V | ss_100C_1v71 | 14.16 %/V | extracted core | missed, listed in signoff/pending |
+| supply_pushing | at most 5 %/V | ff_000C_1v89 | 2.605 %/V | extracted core | missed, listed in signoff/pending |
+| supply_pushing | at most 5 %/V | ss_000C_1v71 | 42.94 %/V | extracted core | missed, listed in signoff/pending |
+| reg_phase_margin | at least 60 deg | tt_025C_1v80 band=0 | 91.74 deg | extracted core, ring held at its DC point | met |
+| reg_phase_margin | at least 60 deg | tt_025C_1v80 band=15 | 119.6 deg | extracted core, ring held at its DC point | met |
+| reg_phase_margin | at least 60 deg | ss_100C_1v71 band=0 | 95.74 deg | extracted core, ring held at its DC point | met |
+| reg_phase_margin | at least 60 deg | ss_100C_1v71 band=15 | 123.8 deg | extracted core, ring held at its DC point | met |
+| reg_phase_margin | at least 60 deg | ff_000C_1v89 band=0 | 84.75 deg | extracted core, ring held at its DC point | met |
+| reg_phase_margin | at least 60 deg | ff_000C_1v89 band=15 | 112.9 deg | extracted core, ring held at its DC point | met |
+| reg_phase_margin | at least 60 deg | ss_000C_1v71 band=0 | 101.4 deg | extracted core, ring held at its DC point | met |
+| reg_phase_margin | at least 60 deg | ss_000C_1v71 band=15 | 131 deg | extracted core, ring held at its DC point | met |
+| reg_settle | at most 4 us | tt_025C_1v80 | 1.557 us | extracted core, ring held at its DC point | met |
+| reg_settle | at most 4 us | ss_100C_1v71 | 2.072 us | extracted core, ring held at its DC point | met |
+| reg_settle | at most 4 us | ff_000C_1v89 | 1.203 us | extracted core, ring held at its DC point | met |
+| reg_settle | at most 4 us | ss_000C_1v71 | 1.865 us | extracted core, ring held at its DC point | met |
 | search_count | at most 1 counts | tt_025C_1v80 | 0.2086 counts | extracted core, RTL in co-simulation | met |
 | prescaler_band15 | 16 | tt_025C_1v80 | 16 | extracted core | met |
 | prescaler_band15 | 16 | ss_100C_1v71 | 16 | extracted core | met |
 | prescaler_band15 | 16 | ff_000C_1v89 | 16 | extracted core | met |
 | prescaler_band15 | 16 | ss_000C_1v71 | 16 | extracted core | met |
-| power_aim | at most 5 mW | tt_025C_1v80 | 5.499 mW | extracted core, and the logic's gate netlist | missed, listed in signoff/pending |
-| duty_sigma | at most 0.7 % | tt_025C_1v80, sigma of 12 samples | 0.7677 % | extracted core | missed, listed in signoff/pending |
+| power_aim | at most 5 mW | tt_025C_1v80 | 5.707 mW | extracted core, and the logic's gate netlist | missed, listed in signoff/pending |
+| duty_sigma | at most 0.7 % | tt_025C_1v80, sigma of 12 samples | 0.6129 % | extracted core | met |
 | dummy_load | at most 0.5 fF | tt_025C_1v80 | 0.4506 fF | schematic | met |
 | dummy_load | at most 0.5 fF | ss_100C_1v71 | 0.1157 fF | schematic | met |
 | dummy_load | at most 0.5 fF | ff_000C_1v89 | 0.3305 fF | schematic | met |
 | dummy_load | at most 0.5 fF | ss_000C_1v71 | 0.4131 fF | schematic | met |
-| bias_settle | at most 4 us | tt_025C_1v80 | 2.45 us | schematic | met |
-| bias_settle | at most 4 us | ss_100C_1v71 | 3.11 us | schematic | met |
-| bias_settle | at most 4 us | ff_000C_1v89 | 1.942 us | schematic | met |
-| bias_settle | at most 4 us | ss_000C_1v71 | 2.911 us | schematic | met |
-| bus_symmetry | at most 0.2 fF | tt_025C_1v80 | 2.197 fF | extracted core layout | missed, listed in signoff/pending |
-| bus_symmetry | at most 0.2 fF | ss_100C_1v71 | 2.197 fF | extracted core layout | missed, listed in signoff/pending |
-| bus_symmetry | at most 0.2 fF | ff_000C_1v89 | 2.197 fF | extracted core layout | missed, listed in signoff/pending |
-| bus_symmetry | at most 0.2 fF | ss_000C_1v71 | 2.197 fF | extracted core layout | missed, listed in signoff/pending |
+| bias_settle | at most 4 us | tt_025C_1v80 | 2.454 us | schematic | met |
+| bias_settle | at most 4 us | ss_100C_1v71 | 3.102 us | schematic | met |
+| bias_settle | at most 4 us | ff_000C_1v89 | 1.948 us | schematic | met |
+| bias_settle | at most 4 us | ss_000C_1v71 | 2.909 us | schematic | met |
+| bus_symmetry | at most 0.2 fF | tt_025C_1v80 | 2.181 fF | extracted core layout | missed, listed in signoff/pending |
+| bus_symmetry | at most 0.2 fF | ss_100C_1v71 | 2.181 fF | extracted core layout | missed, listed in signoff/pending |
+| bus_symmetry | at most 0.2 fF | ff_000C_1v89 | 2.181 fF | extracted core layout | missed, listed in signoff/pending |
+| bus_symmetry | at most 0.2 fF | ss_000C_1v71 | 2.181 fF | extracted core layout | missed, listed in signoff/pending |
+| startup_aim | at most 15 ns | tt_025C_1v80 band=0 | 10.87 ns | extracted core | met |
+| startup_aim | at most 15 ns | tt_025C_1v80 band=15 | 3.243 ns | extracted core | met |
+| startup_aim | at most 15 ns | ss_100C_1v71 band=0 | 11.38 ns | extracted core | met |
+| startup_aim | at most 15 ns | ss_100C_1v71 band=15 | 3.898 ns | extracted core | met |
+| startup_aim | at most 15 ns | ff_000C_1v89 band=0 | 11.27 ns | extracted core | met |
+| startup_aim | at most 15 ns | ff_000C_1v89 band=15 | 3.213 ns | extracted core | met |
+| startup_aim | at most 15 ns | ss_000C_1v71 band=0 | 12.28 ns | extracted core | met |
+| startup_aim | at most 15 ns | ss_000C_1v71 band=15 | 6.595 ns | extracted core | met |
+| tuning_lag | at most 10 deg | tt_025C_1v80 band=0 | 1.494 deg | extracted core, ring held at its DC point | met |
+| tuning_lag | at most 10 deg | tt_025C_1v80 band=15 | 3.041 deg | extracted core, ring held at its DC point | met |
+| tuning_lag | at most 10 deg | ss_100C_1v71 band=0 | 1.667 deg | extracted core, ring held at its DC point | met |
+| tuning_lag | at most 10 deg | ss_100C_1v71 band=15 | 4.195 deg | extracted core, ring held at its DC point | met |
+| tuning_lag | at most 10 deg | ff_000C_1v89 band=0 | 1.391 deg | extracted core, ring held at its DC point | met |
+| tuning_lag | at most 10 deg | ff_000C_1v89 band=15 | 2.663 deg | extracted core, ring held at its DC point | met |
+| tuning_lag | at most 10 deg | ss_000C_1v71 band=0 | 1.806 deg | extracted core, ring held at its DC point | met |
+| tuning_lag | at most 10 deg | ss_000C_1v71 band=15 | 7.622 deg | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | tt_025C_1v80 band=0 | 1.574 mV | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | tt_025C_1v80 band=15 | 2.044 mV | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | ss_100C_1v71 band=0 | 2.085 mV | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | ss_100C_1v71 band=15 | 3.791 mV | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | ff_000C_1v89 band=0 | 1.329 mV | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | ff_000C_1v89 band=15 | 1.647 mV | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | ss_000C_1v71 band=0 | 1.546 mV | extracted core, ring held at its DC point | met |
+| reg_error | at most 5 mV | ss_000C_1v71 band=15 | 3.898 mV | extracted core, ring held at its DC point | met |
 | bias_copy | at most 1 % | tt_025C_1v80 | 0.07008 % | schematic | met |
 | bias_copy | at most 1 % | ss_100C_1v71 | 0.07338 % | schematic | met |
 | bias_copy | at most 1 % | ff_000C_1v89 | 0.04719 % | schematic | met |
@@ -187,18 +228,18 @@ Every figure on this page comes from the make check run on commit 7a90541, which
 | bias_headroom | at least 50 mV | ss_100C_1v71 | 107.8 mV | schematic | met |
 | bias_headroom | at least 50 mV | ff_000C_1v89 | 81.82 mV | schematic | met |
 | bias_headroom | at least 50 mV | ss_000C_1v71 | 84.9 mV | schematic | met |
-| pd_current | at most 10 uA | tt_025C_1v80 | 0.03151 uA | extracted core, RTL in co-simulation | met |
-| pd_current | at most 10 uA | ss_100C_1v71 | 0.1073 uA | extracted core, RTL in co-simulation | met |
-| pd_current | at most 10 uA | ff_000C_1v89 | 0.05545 uA | extracted core, RTL in co-simulation | met |
-| pd_current | at most 10 uA | ss_000C_1v71 | 0.02726 uA | extracted core, RTL in co-simulation | met |
-| pd_wake | at most 4 us | tt_025C_1v80 | 2.872 us | schematic | met |
-| pd_wake | at most 4 us | ss_100C_1v71 | 3.53 us | schematic | met |
-| pd_wake | at most 4 us | ff_000C_1v89 | 2.314 us | schematic | met |
-| pd_wake | at most 4 us | ss_000C_1v71 | 3.438 us | schematic | met |
-| pd_wake_clock | at most 500 ns | tt_025C_1v80 | 235.2 ns | extracted core | met |
-| pd_wake_clock | at most 500 ns | ss_100C_1v71 | 252.5 ns | extracted core | met |
-| pd_wake_clock | at most 500 ns | ff_000C_1v89 | 188.3 ns | extracted core | met |
-| pd_wake_clock | at most 500 ns | ss_000C_1v71 | 340 ns | extracted core | met |
+| pd_current | at most 10 uA | tt_025C_1v80 | 0.03209 uA | extracted core, RTL in co-simulation | met |
+| pd_current | at most 10 uA | ss_100C_1v71 | 0.1082 uA | extracted core, RTL in co-simulation | met |
+| pd_current | at most 10 uA | ff_000C_1v89 | 0.05465 uA | extracted core, RTL in co-simulation | met |
+| pd_current | at most 10 uA | ss_000C_1v71 | 0.02956 uA | extracted core, RTL in co-simulation | met |
+| pd_wake | at most 4 us | tt_025C_1v80 | 2.879 us | schematic | met |
+| pd_wake | at most 4 us | ss_100C_1v71 | 3.538 us | schematic | met |
+| pd_wake | at most 4 us | ff_000C_1v89 | 2.329 us | schematic | met |
+| pd_wake | at most 4 us | ss_000C_1v71 | 3.449 us | schematic | met |
+| pd_wake_clock | at most 500 ns | tt_025C_1v80 | 240 ns | extracted core | met |
+| pd_wake_clock | at most 500 ns | ss_100C_1v71 | 262.9 ns | extracted core | met |
+| pd_wake_clock | at most 500 ns | ff_000C_1v89 | 244 ns | extracted core | met |
+| pd_wake_clock | at most 500 ns | ss_000C_1v71 | 316.5 ns | extracted core | met |
 | pd_wake_latch | at most 0 | tt_025C_1v80 | 0 | extracted core | met |
 | pd_wake_latch | at most 0 | ss_100C_1v71 | 0 | extracted core | met |
 | pd_wake_latch | at most 0 | ff_000C_1v89 | 0 | extracted core | met |
@@ -210,25 +251,29 @@ Every figure on this page comes from the make check run on commit 7a90541, which
 
 | Row | Limit | Where | Figure | Source | State |
 |---|---|---|---|---|---|
-| core_startup | at most 20 ns | tt_025C_1v80 band=0 | 14.21 ns | extracted core alone | met |
-| core_startup | at most 20 ns | tt_025C_1v80 band=15 | 3.29 ns | extracted core alone | met |
-| core_startup | at most 20 ns | ss_100C_1v71 band=0 | 15.44 ns | extracted core alone | met |
-| core_startup | at most 20 ns | ss_100C_1v71 band=15 | 4.23 ns | extracted core alone | met |
-| core_startup | at most 20 ns | ff_000C_1v89 band=0 | 14.38 ns | extracted core alone | met |
-| core_startup | at most 20 ns | ff_000C_1v89 band=15 | 2.847 ns | extracted core alone | met |
-| core_startup | at most 20 ns | ss_000C_1v71 band=0 | 14.49 ns | extracted core alone | met |
-| core_startup | at most 20 ns | ss_000C_1v71 band=15 | 9.641 ns | extracted core alone | met |
+| core_startup | at most 20 ns | tt_025C_1v80 band=0 | 11.84 ns | extracted core alone | met |
+| core_startup | at most 20 ns | tt_025C_1v80 band=15 | 2.752 ns | extracted core alone | met |
+| core_startup | at most 20 ns | ss_100C_1v71 band=0 | 12.14 ns | extracted core alone | met |
+| core_startup | at most 20 ns | ss_100C_1v71 band=15 | 3.371 ns | extracted core alone | met |
+| core_startup | at most 20 ns | ff_000C_1v89 band=0 | 12.8 ns | extracted core alone | met |
+| core_startup | at most 20 ns | ff_000C_1v89 band=15 | 2.69 ns | extracted core alone | met |
+| core_startup | at most 20 ns | ss_000C_1v71 band=0 | 12.71 ns | extracted core alone | met |
+| core_startup | at most 20 ns | ss_000C_1v71 band=15 | 7.706 ns | extracted core alone | met |
 
 ### Fast and hot at low supply
 
-`signoff/athring_crossings.toml` holds the start-up of band 0 at ff_100C_1v71, the crossing that once failed. It ended SIGNOFF PASS.
+`signoff/athring_crossings.toml` holds the start-up of band 0 at ff_100C_1v71, the crossing that once failed, with the 15 ns start-up aim and the regulator's error. It ended SIGNOFF PASS.
 
 | Row | Limit | Where | Figure | Source | State |
 |---|---|---|---|---|---|
-| startup_time_fast_hot | at most 20 ns | ff_100C_1v71 band=0 | 19.6 ns | extracted core | met |
-| startup_time_fast_hot | at most 20 ns | ff_100C_1v71 band=15 | 4.07 ns | extracted core | met |
+| startup_time_fast_hot | at most 20 ns | ff_100C_1v71 band=0 | 14.12 ns | extracted core | met |
+| startup_time_fast_hot | at most 20 ns | ff_100C_1v71 band=15 | 3.885 ns | extracted core | met |
 | startup_latch_fast_hot | at most 0 | ff_100C_1v71 band=0 | 0 | extracted core | met |
 | startup_latch_fast_hot | at most 0 | ff_100C_1v71 band=15 | 0 | extracted core | met |
+| startup_aim_fast_hot | at most 15 ns | ff_100C_1v71 band=0 | 14.12 ns | extracted core | met |
+| startup_aim_fast_hot | at most 15 ns | ff_100C_1v71 band=15 | 3.885 ns | extracted core | met |
+| reg_error_fast_hot | at most 5 mV | ff_100C_1v71 band=0 | 1.563 mV | extracted core, ring held at its DC point | met |
+| reg_error_fast_hot | at most 5 mV | ff_100C_1v71 band=15 | 2.357 mV | extracted core, ring held at its DC point | met |
 
 ## Curves
 
@@ -264,24 +309,26 @@ The drawn ring core.
 
 | Bench | Deck | What it measures | Rows | Time at tt |
 |---|---|---|---|---|
-| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 683 s |
-| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 350 s |
-| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 82 s |
-| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_time_fast_hot, startup_latch_fast_hot | 121 s |
-| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 109 s |
-| power | `benches/power.py` | the same run with each block's supply split, plus the band search after CAL_DONE from its gate netlist | power, power_aim | 117 s |
-| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 549 s |
-| search | `benches/search.sp` | the band search's first trial on transistors, with a 100 MHz reference | search_count | 1199 s |
-| input_load | `benches/input_load.sp` | input load of the buffer and of a dummy at 1.2 GHz | dummy_load | 3 s |
+| bands | `benches/bands.sp` | 16 bands at 0.5 and 1.3 V, and the prescaler in band 15 | band_low, band_high, band_overlap, prescaler_band15 | 416 s |
+| band_steps | `benches/band_steps.sp` | 16 bands at 0.9 V | band_monotonic, band_monotonic_mismatch | 222 s |
+| kvco | `benches/kvco.sp` | band 15 from 0.5 to 1.3 V by 0.2 V | kvco_band15 | 73 s |
+| startup | `benches/startup.sp` | start-up by EN from equal outputs 1 mV apart, bands 0 and 15 | startup_time, startup_latch, startup_aim, startup_time_fast_hot, startup_latch_fast_hot, startup_aim_fast_hot | 91 s |
+| duty | `benches/clock_1g2.sp` | band search and VCTRL trim to 1.2 GHz, then CLK_OUT duty | duty, duty_mismatch, duty_sigma | 76 s |
+| power | `benches/power.py` | the same run with each block's supply split, plus the band search after CAL_DONE from its gate netlist | power, power_aim | 77 s |
+| top | `benches/top.sp` | the whole IP with the band search in co-simulation | main_typical, main, main_band | 286 s |
+| search | `benches/search.sp` | the band search's first trial on transistors, with a 100 MHz reference | search_count | 994 s |
+| input_load | `benches/input_load.sp` | input load of the buffer and of a dummy at 1.2 GHz | dummy_load | 2 s |
 | bus | `scripts/bus_couplings.py` | p and n couplings of each stage in the extracted core | bus_symmetry | 0 s |
 | bias_mirror | `benches/bias_mirror.sp` | the bias mirror's copy and headroom at its operating point | bias_copy, bias_headroom | 1 s |
-| pd_current | `benches/pd_current.sp` | supply current with PD high, REF_CLK running into the band search | pd_current | 98 s |
-| pd_wake | `benches/pd_wake.sp` | band and tuning current after PD falls, EN low | pd_wake | 3 s |
-| pd_wake_clock | `benches/pd_wake_clock.sp` | CLK_OUT after PD falls with EN high | pd_wake_clock, pd_wake_latch | 315 s |
-| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 3 s |
-| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 235 s |
-| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 8 s |
-| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 272 s |
-| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 33 s |
+| pd_current | `benches/pd_current.sp` | supply current with PD high, REF_CLK running into the band search | pd_current | 50 s |
+| pd_wake | `benches/pd_wake.sp` | band and tuning current after PD falls, EN low | pd_wake | 2 s |
+| pd_wake_clock | `benches/pd_wake_clock.sp` | CLK_OUT after PD falls with EN high | pd_wake_clock, pd_wake_latch | 168 s |
+| bias_settle | `benches/bias_settle.sp` | band and tuning current after IBIAS turns on | bias_settle | 2 s |
+| model | `benches/model.py` | block tables, the model, the calibration on 21 targets, the model fit | cal_targets, cal_vctrl_low, cal_vctrl_high, cal_time, model_fit, phase_noise | 273 s |
+| logic | `benches/logic.py` | the band search in Icarus, its sequences and reset test | logic_bench, logic_reset | 5 s |
+| flow | `flow/run.sh` | the band search through the OpenROAD flow | flow_setup, flow_hold, flow_route, flow_derate | 158 s |
+| core_startup | `benches/core_startup.sp` | start-up of the drawn core alone, bands 0 and 15 | core_startup | 92 s |
+| regulator | `benches/regulator.py` | the tail regulator's loop gain, tuning lag, error and settling, with the ring held at its DC point | reg_phase_margin, reg_settle, tuning_lag, reg_error, reg_error_fast_hot | 39 s |
+| pushing | `benches/pushing.sp` | bands 0, 8 and 15 at 0.9 V, at the corner's supply and 50 mV toward 1.8 V | supply_pushing | 75 s |
 
 The time is the wall time of the bench's runs at tt_025C_1v80 in that run, taken from the file times of each run's folder, with up to eight runs sharing the machine.

@@ -127,7 +127,7 @@ Figures in this section are from `signoff sim` at the corner named, on the schem
 
 **No start-up in 40 ns in band 0 at ss_000C_1v71 (extracted).** When EN rises, the gate line shares its charge with the tail gates and falls by about 0.4 V. Through the 0.8 pF Miller capacitor with a 1.4 kOhm zero resistor, tref fell with it, below V_rep, so the amplifier pulled the gate line further down at its full 80 uA until the DAC's current had lifted tref again, and the ring started only near 20 ns and overshot. The zero resistor is now about 4 kOhm (W=1 L=11), which keeps the fast dip off tref and still leaves a phase margin of at least 65 degrees. Start-up is now at most 12.2 ns at the four corners and 13.9 ns at ff_100C_1v71 (extracted). 20 and 40 kOhm gave faster start-up, but the loop's crossover moved to 200 to 600 MHz with a gain margin under 8 dB.
 
-**Supply pushing missed at the slow corners.** The regulator cut the pushing in band 15 at tt_025C_1v80 from 19 %/V to 5.0 %/V, but band 15 at ss_100C_1v71 still reads 12.6 %/V and at ss_000C_1v71 28 to 54 %/V (extracted). There the tail node runs at 0.18 to 0.28 V over a period, below the tail units' Vdsat, so the tails work in triode for part of each period and their current follows the supply whatever the gate line does. Three attempts are recorded:
+**Supply pushing missed at the slow corners.** The regulator cut the pushing in band 15 at tt_025C_1v80 from 19 %/V to 5.0 %/V on the schematic core and 6.0 %/V extracted, but band 15 at ss_100C_1v71 still reads 12.6 to 14.2 %/V and at ss_000C_1v71 28 to 54 %/V (extracted, 42.9 %/V in the run named in the README). There the tail node runs at 0.18 to 0.28 V over a period, below the tail units' Vdsat, so the tails work in triode for part of each period and their current follows the supply whatever the gate line does. Three attempts are recorded:
 1. The replica load at W=17.5, 21 and 28 (two and a half to four times a side's share): 4.97, 5.26 and 5.64 %/V in band 15 at tt. The best, W=17.5, is kept.
 2. Tail units and the reference device twice as wide (W=40 in eight fingers, the replica unit at W=10): 10.6 %/V at ss_100C_1v71 and 11.1 %/V in band 8 at ss_000C_1v71, where band 15 then gave only three rising edges in its 20 ns run. Rejected.
 3. The band DAC's unit 19% narrower (unit_w 5.0), to lift the tail node in band 15: 10.0 %/V at ss_100C_1v71 and 27.8 %/V at ss_000C_1v71 (extracted), and 4.8 %/V at tt. Rejected, because it barely moves the slow corners and costs band_high margin.
