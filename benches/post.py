@@ -437,8 +437,8 @@ TUNING_AT = 2.5e6
 
 def regulator(folder, vdd):
     # Each group prints its figures or says why it has none, and the run goes
-    # on, so that the deck's own reg_error_mv still counts when the loop
-    # gives no margin. A row whose figure is missing fails as not measured.
+    # on, so that the reg_error_mv printed beside them still counts when the
+    # loop gives no margin. A row whose figure is missing fails as not measured.
     try:
         frequency, (tv, ti) = measure.read_ac(folder / "loop.txt", 2)
         gain = measure.double_injection_gain(tv, ti)

@@ -116,8 +116,8 @@ T {Miller capacitor, gate line to tref} 700 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -420 0 0 {name=CM model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 -450 0 1 {name=l44 lab=tref}
 C {lab_pin.sym} 760 -390 0 1 {name=l45 lab=zm}
-T {0.8 pF: crossover 45 to 110 MHz, phase margin
-at least 85 degrees on the schematic} 820 -450 0 0 0.3 0.3 {}
+T {0.8 pF: crossover 41 to 117 MHz, phase margin
+at least 84 degrees on the extracted core} 820 -450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 760 -260 0 0 {name=RZ W=1 L=11 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 760 -290 0 1 {name=l46 lab=zm}
 C {lab_pin.sym} 760 -230 0 1 {name=l47 lab=gline}
@@ -153,6 +153,7 @@ C {lab_pin.sym} 780 350 0 1 {name=l57 lab=gline}
 C {lab_pin.sym} 740 380 0 0 {name=l58 lab=pdg}
 C {lab_pin.sym} 780 410 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 780 380 0 1 {name=l60 lab=vss}
+T {minimum width: it only holds the line's charge} 820 370 0 0 0.3 0.3 {}
 C {iopin.sym} -1000 240 0 1 {name=p_tref lab=tref}
 C {opin.sym} -1000 280 0 1 {name=p_aout lab=aout}
 C {iopin.sym} -1000 320 0 1 {name=p_gline lab=gline}
