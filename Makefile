@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Debian's interpreter, where the plots find Debian's matplotlib
 PLOT_PYTHON ?= /usr/bin/python3
 
-.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim search test check crossings sweep logic logic-tables datasheet clean
+.PHONY: all build netlists core layout layout-png rtl margin plot-tools sim search test check crossings sweep logic logic-tables grid-check datasheet clean
 
 all: build
 
@@ -87,7 +87,8 @@ schematics-check:
 	done
 
 # everything CI runs; the configurations run side by side, each into its own
-# log, which is printed whole once all have finished
+# log, which is printed whole once all have finished, and the behavioural
+# view's grid is then held to the model run that they made
 check: schematics-check build test
 	@mkdir -p build/check; pids=""; \
 	for config in $(CONFIGS); do \
@@ -97,6 +98,7 @@ check: schematics-check build test
 	done; \
 	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; \
+	$(MAKE) --no-print-directory grid-check || failed=1; \
 	exit $$failed
 
 # each block's shortest bench at the crossing corners, outside CI
@@ -133,12 +135,21 @@ logic:
 	$(PYTHON) benches/logic.py --out build/logic
 
 # band tables of the logic bench and the behavioural view, from the Python
-# model, or from the band_steps runs in build/ with LOGIC_SOURCE=runs
+# model, or from the band_steps runs in build/ with LOGIC_SOURCE=runs;
+# RUN_NAME names the model run in the grid's header
 LOGIC_SOURCE ?= model
+logic-tables: export RUN_NAME := $(RUN_NAME)
 logic-tables:
+	@test "$(LOGIC_SOURCE)" != model || test -n "$$RUN_NAME" || \
+	  { echo "name the model run: make logic-tables RUN_NAME='...'" >&2; exit 1; }
 	$(PYTHON) scripts/logic_tables.py corners --source $(LOGIC_SOURCE)
-	$(PYTHON) scripts/logic_tables.py grid --source $(LOGIC_SOURCE)
+	$(PYTHON) scripts/logic_tables.py grid --source $(LOGIC_SOURCE) --run-name "$$RUN_NAME"
 	$(PYTHON) scripts/logic_tables.py edges
+
+# the behavioural view's grid against the model run at tt_025C_1v80 that
+# signoff run left in build/signoff/athring
+grid-check:
+	$(PYTHON) scripts/logic_tables.py check-grid --model-runs build/signoff/athring/spec/model
 
 # band search through the OpenROAD flow, into build/flow
 .PHONY: flow

@@ -93,3 +93,86 @@ def test_committed_edge_tables_match_their_generator():
     for name, (_, freqs) in logic_tables.edge_tables().items():
         committed = logic.read_table(ROOT / "tests" / "cases" / "logic" / f"{name}.csv")
         assert committed == pytest.approx(freqs, abs=1e-9)
+
+
+def model_grid(offset=0.0):
+    return {vctrl: [0.5 + 0.1 * band + 0.3 * (vctrl - 0.9) + offset for band in range(16)] for vctrl in (0.5, 0.9, 1.3)}
+
+
+def include_text(grid):
+    return logic_tables.grid_include({vctrl: [float(f"{f:.6f}") for f in freqs] for vctrl, freqs in grid.items()},
+                                     "made here", "a model run")
+
+
+def test_grid_include_read_back():
+    grid = logic_tables.parse_grid_include(include_text(model_grid()))
+    assert sorted(grid) == [0.5, 0.9, 1.3]
+    assert grid[1.3][0] == pytest.approx(0.62) and grid[0.5][15] == pytest.approx(1.88)
+
+
+def test_grid_include_names_its_run():
+    assert "// Model run: a model run" in include_text(model_grid())
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("grid_ghz[7][1] = ", "grid_ghz[7][1] = fast"),
+    lambda text: text.replace("  grid_ghz[15][2] = 2.12;\n", ""),
+    lambda text: text.replace("grid_ghz[3][0] =", "grid_ghz[3][0][1] ="),
+    lambda text: text + "  grid_vctrl[1] = 0.900;\n",
+    lambda text: text.replace("GRID_POINTS = 3;", "GRID_POINTS = 4;"),
+    lambda text: text.replace("localparam int GRID_POINTS = 3;", ""),
+    lambda text: text.replace("grid_ghz[9][1] = 1.4;", "grid_ghz[9][1] = 1.4"),
+    lambda text: "",
+])
+def test_bad_grid_include_fails(change):
+    text = include_text(model_grid())
+    assert "grid_ghz[15][2] = 2.12;" in text and "grid_ghz[9][1] = 1.4;" in text
+    with pytest.raises(logic_tables.TableError):
+        logic_tables.parse_grid_include(change(text))
+
+
+def test_grid_within_its_rounding_matches():
+    model = model_grid(1.23456e-6)
+    committed = logic_tables.parse_grid_include(include_text(model))
+    assert logic_tables.grid_differences(committed, model) == []
+
+
+def test_grid_off_by_more_than_its_rounding_differs():
+    model = model_grid()
+    committed = logic_tables.parse_grid_include(include_text(model))
+    # two units in the sixth figure of 1.4 GHz
+    model[0.9][9] += 2e-5
+    assert [(band, vctrl) for band, vctrl, _, _ in logic_tables.grid_differences(committed, model)] == [(9, 0.9)]
+
+
+def test_stale_grid_worst_point_in_either_order():
+    model = model_grid()
+    for low, high in ((3, 12), (12, 3)):
+        committed = {vctrl: list(freqs) for vctrl, freqs in model.items()}
+        committed[0.9][low] *= 0.99
+        committed[0.9][high] *= 1.03
+        differences = logic_tables.grid_differences(committed, model)
+        assert [point[0] for point in differences] == [high, low]
+        assert differences[0][2] / differences[0][3] == pytest.approx(1.03)
+
+
+def test_grid_lower_than_model_differs():
+    model = model_grid()
+    committed = {vctrl: [f / 2 for f in freqs] for vctrl, freqs in model.items()}
+    assert len(logic_tables.grid_differences(committed, model)) == 3 * 16
+
+
+def test_grid_at_other_voltages_fails():
+    model = model_grid()
+    committed = {vctrl + 0.05: freqs for vctrl, freqs in model.items()}
+    with pytest.raises(logic_tables.TableError):
+        logic_tables.grid_differences(committed, model)
+
+
+def test_rounding_follows_the_sixth_figure():
+    assert logic_tables.rounding_ghz(1.38957) == pytest.approx(5e-6)
+    assert logic_tables.rounding_ghz(0.524104) == pytest.approx(5e-7)
+
+
+def test_grid_check_without_a_model_run_fails(tmp_path):
+    assert logic_tables.main(["check-grid", "--model-runs", str(tmp_path)]) == 1

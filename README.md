@@ -63,10 +63,11 @@ Run `make build` first, because every bench reads the built netlists and the dra
 | `make build` | netlists the leaf cells, assembles the ring core's schematic, draws the ring core in Magic (`build/layout/athring_ring_core.gds`), compiles the band search for co-simulation and synthesises its gate netlist for the power bench |
 | `make sim` | runs the whole circuit with its logic at tt_025C_1v80: the band search's first trial on transistors (about 15 minutes), then the override and the hand-over to band 1000, printing their figures |
 | `make search` | the whole band search on transistors at 25 MHz for TARGET 48, from reset to CAL_DONE, at the four corners in parallel (about 2 hours, one core each), into `build/search/` |
-| `make check` | builds from source, runs the tests and the schematic writer's check, then `signoff run` on each configuration in `signoff/` |
+| `make check` | builds from source, runs the tests and the schematic writer's check, then `signoff run` on each configuration in `signoff/`, then `make grid-check` |
 | `make model` | the model bench at the four corners |
 | `make logic` | the band search in Icarus against the behavioural VCO, with the reset test and the behavioural view |
-| `make logic-tables` | remakes the logic bench's band tables and the behavioural view's grid from the model runs under `build/signoff` |
+| `make logic-tables RUN_NAME='...'` | remakes the logic bench's band tables and the behavioural view's grid from the model runs under `build/signoff`, naming the model run in the grid's header |
+| `make grid-check` | compares the behavioural view's grid with the model run at tt_025C_1v80 in `build/signoff/athring`, and fails where they differ by more than the grid's rounding |
 | `make flow` | the band search through the OpenROAD flow to a routed layout, in `build/flow` |
 | `make schematics` | rewrites the band DAC's three schematics from `xschem/band_dac_cells.py`; `make schematics-check` fails if the committed ones differ |
 | `make datasheet RUN_NAME='...'` | writes `doc/datasheet.md`, its plots in `doc/plots/`, and the README's results and bench tables, from the runs under `build/signoff` |
@@ -127,7 +128,7 @@ It prints every band that the search can pick over the count phases, each with i
 
 ### Behavioural view
 
-`rtl/athring_behavioural.sv` is a simulation model of the whole IP for your PLL testbench, and is never synthesised. Module `athring` has the IP's ports except VDD and VSS. IBIAS (in amperes) and VCTRL are real inputs. The bias is taken as settled 3.2 us after IBIAS rises above 10 uA with PD low. The ring runs while EN is high and the bias is settled, and starts 20 ns after both hold. PD high stops the ring with CLK_OUT and DIV_OUT low and holds the band search in reset. CLK_OUT follows the band grid of `rtl/athring_behavioural_grid.svh`, interpolated linearly in VCTRL, and DIV_OUT is CLK_OUT divided by 16. When EN falls, CLK_OUT stays low and DIV_OUT keeps its level. The band search inside is the synthesised RTL. Its two clock gates are kit cells (sky130_fd_sc_hd__dlclkp_1), so compile it with the kit's functional models and your own testbench: `iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -I rtl -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v rtl/athring_behavioural.sv rtl/athring_band_search.sv`. The grid is that of tt_025C_1v80, from `python3 -m athring.model --corner tt_025C_1v80 --grid`.
+`rtl/athring_behavioural.sv` is a simulation model of the whole IP for your PLL testbench, and is never synthesised. Module `athring` has the IP's ports except VDD and VSS. IBIAS (in amperes) and VCTRL are real inputs. The bias is taken as settled 3.2 us after IBIAS rises above 10 uA with PD low. The ring runs while EN is high and the bias is settled, and starts 20 ns after both hold. PD high stops the ring with CLK_OUT and DIV_OUT low and holds the band search in reset. CLK_OUT follows the band grid of `rtl/athring_behavioural_grid.svh`, interpolated linearly in VCTRL, and DIV_OUT is CLK_OUT divided by 16. When EN falls, CLK_OUT stays low and DIV_OUT keeps its level. The band search inside is the synthesised RTL. Its two clock gates are kit cells (sky130_fd_sc_hd__dlclkp_1), so compile it with the kit's functional models and your own testbench: `iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -I rtl -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v rtl/athring_behavioural.sv rtl/athring_band_search.sv`. The grid is the model's at tt_025C_1v80, from `python3 -m athring.model --corner tt_025C_1v80 --grid`, and its header names the model run. `make check` fails if it differs from the model run that `signoff run` makes at that corner by more than its rounding.
 
 ## Results
 
