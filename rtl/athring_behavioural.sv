@@ -71,8 +71,9 @@ module athring (
 
   // Ring and output buffer. The ring runs while EN is high and the bias has
   // settled, and starts within the start-up limit of 20 ns. Stopped by EN, it
-  // leaves CLK_OUT low and the divider where it was. An unknown BAND, before
-  // the first reset, holds it still.
+  // leaves CLK_OUT high or low, at the level of its last edge, and the divider
+  // where it was. PD holds CLK_OUT low. An unknown BAND, before the first
+  // reset, holds the ring still.
   logic running;
   real  next_ns;
 
@@ -94,9 +95,11 @@ module athring (
           if (running) CLK_OUT = ~CLK_OUT;
         end
       end
-      CLK_OUT = 1'b0;
     end
   end
+
+  always @(PD)
+    if (PD === 1'b1) CLK_OUT = 1'b0;
 
   // Divide by 16, held low under PD
   int edges = 0;

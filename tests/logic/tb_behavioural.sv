@@ -185,12 +185,19 @@ module tb_behavioural;
     $display("PD: ring restarted %.1f ns after PD fell, band %0d after %0d more cycles", wake_ns, band,
              cycle - from);
 
-    // Stop the ring
-    en = 1'b0;
+    // Stop the ring while CLK_OUT is high
+    @(posedge clk_out);
+    #0.05 en = 1'b0;
     #10;
     edges_before = clock_edges;
     #200;
-    check(clock_edges == edges_before && clk_out == 1'b0, "CLK_OUT still running with EN low");
+    check(clock_edges == edges_before, "CLK_OUT still running with EN low");
+    check(clk_out === 1'b1, "CLK_OUT did not stay high after EN fell with CLK_OUT high");
+
+    // Power down with the ring stopped high
+    pd = 1'b1;
+    #1;
+    check(clk_out === 1'b0, "CLK_OUT not low under PD after the ring stopped high");
 
     $display("summary checks=%0d failed=%0d unknowns=%0d", checks, failed, unknowns);
     $finish;

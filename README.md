@@ -30,7 +30,7 @@ Every cell name carries the prefix `athring_` (athring_delay_cell and so on), so
 | IBIAS | input | 20 uA bench current into the bias mirror. The band and tuning currents settle within 1% in 3.2 us of IBIAS turning on, inside the search's 4 us initial wait, so IBIAS and EN may rise together. Removing IBIAS alone does not power the IP down: use PD |
 | PD | input | High powers the whole IP down to leakage, whatever the other inputs do (see Power-down below). Falling acts as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts |
 | VCTRL | input | Control voltage, 0.5 to 1.3 V, from the PLL loop filter |
-| EN | input | High releases the tails. Low stops the ring with its outputs equal, while bias, DAC and V2I stay settled |
+| EN | input | High releases the tails. Low stops the ring with its outputs equal, while bias, DAC and V2I stay settled. CLK_OUT then stops high or low, depending on the ring's last state, and DIV_OUT keeps its level. Use PD where CLK_OUT must stop low |
 | RST_N | input | Asynchronous assert, synchronised release |
 | REF_CLK | input | 25 MHz reference |
 | TARGET[5:0] | input | Target frequency in reference multiples, f = TARGET x 25 MHz (34 to 54 for 0.85 to 1.35 GHz) |
@@ -128,7 +128,7 @@ It prints every band that the search can pick over the count phases, each with i
 
 ### Behavioural view
 
-`rtl/athring_behavioural.sv` is a simulation model of the whole IP for your PLL testbench, and is never synthesised. Module `athring` has the IP's ports except VDD and VSS. IBIAS (in amperes) and VCTRL are real inputs. The bias is taken as settled 3.2 us after IBIAS rises above 10 uA with PD low. The ring runs while EN is high and the bias is settled, and starts 20 ns after both hold. PD high stops the ring with CLK_OUT and DIV_OUT low and holds the band search in reset. CLK_OUT follows the band grid of `rtl/athring_behavioural_grid.svh`, interpolated linearly in VCTRL, and DIV_OUT is CLK_OUT divided by 16. When EN falls, CLK_OUT stays low and DIV_OUT keeps its level. The band search inside is the synthesised RTL. Its two clock gates are kit cells (sky130_fd_sc_hd__dlclkp_1), so compile it with the kit's functional models and your own testbench: `iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -I rtl -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v rtl/athring_behavioural.sv rtl/athring_band_search.sv`. The grid is the model's at tt_025C_1v80, from `python3 -m athring.model --corner tt_025C_1v80 --grid`, and its header names the model run. `make check` fails if it differs from the model run that `signoff run` makes at that corner by more than its rounding.
+`rtl/athring_behavioural.sv` is a simulation model of the whole IP for your PLL testbench, and is never synthesised. Module `athring` has the IP's ports except VDD and VSS. IBIAS (in amperes) and VCTRL are real inputs. The bias is taken as settled 3.2 us after IBIAS rises above 10 uA with PD low. The ring runs while EN is high and the bias is settled, and starts 20 ns after both hold. PD high stops the ring with CLK_OUT and DIV_OUT low and holds the band search in reset. CLK_OUT follows the band grid of `rtl/athring_behavioural_grid.svh`, interpolated linearly in VCTRL, and DIV_OUT is CLK_OUT divided by 16. When EN falls, CLK_OUT stops at the level of its last edge, high or low, and DIV_OUT keeps its level. The band search inside is the synthesised RTL. Its two clock gates are kit cells (sky130_fd_sc_hd__dlclkp_1), so compile it with the kit's functional models and your own testbench: `iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -I rtl -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v -l $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v rtl/athring_behavioural.sv rtl/athring_band_search.sv`. The grid is the model's at tt_025C_1v80, from `python3 -m athring.model --corner tt_025C_1v80 --grid`, and its header names the model run. `make check` fails if it differs from the model run that `signoff run` makes at that corner by more than its rounding.
 
 ## Results
 

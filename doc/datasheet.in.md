@@ -12,7 +12,7 @@ The ring has three differential stages. Each takes its primary input from the st
 | IBIAS | input | 20 uA bench current into the bias mirror |
 | PD | input | High powers the whole IP down to leakage, whatever the other inputs do. Falling acts as a power-up |
 | VCTRL | input | Control voltage, 0.5 to 1.3 V, from the loop filter |
-| EN | input | High releases the tails. Low stops the ring with its outputs equal, while the bias, DAC and V2I stay settled |
+| EN | input | High releases the tails. Low stops the ring with its outputs equal, while the bias, DAC and V2I stay settled. CLK_OUT then stops high or low, depending on the ring's last state, and DIV_OUT keeps its level. Use PD where CLK_OUT must stop low |
 | RST_N | input | Asynchronous assert, synchronised release |
 | REF_CLK | input | 25 MHz reference |
 | TARGET[5:0] | input | Target frequency in reference multiples, f = TARGET x 25 MHz (34 to 54 for 0.85 to 1.35 GHz) |
