@@ -425,3 +425,9 @@ as the last column says. None is built yet.
      - medium
      - Grid remade from the current model run, which its header names.
      - ``make grid-check`` at the end of ``make check``
+   * - V2
+     - A band searched at ss_000C_1v71 can need VCTRL above 1.3 V when hot,
+       and one searched hot can miss its target when cold.
+     - medium
+     - Documents ask for a new search after a large temperature change.
+     - README and datasheet

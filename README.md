@@ -41,7 +41,7 @@ Every cell name carries the prefix `athring_` (athring_delay_cell and so on), so
 | CAL_BUSY | output | Search running. The PLL must hold VCTRL at 0.9 V while it is high, within 10 mV of 0.9 V from 4 us after it rises |
 | CAL_DONE, CAL_FAIL | output | Search finished, or stopped because no count returned |
 
-A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles (4 us) with BAND at 1000, for VCTRL and the filtered bias lines to settle, then runs four successive-approximation trials of 32 reference cycles each and counts the bracketing bands where needed. It keeps the band whose count is nearest 2 x TARGET, and raises CAL_DONE within 12.4 us of reset release at every corner (the model's worst over every count phase). The RTL's own bound, with every reply at its 16-cycle limit, is 355 reference cycles (14.2 us). Release VCTRL to the loop once CAL_DONE rises. Outside a search the counter domain's clock is stopped at a kit clock gate, so after CAL_DONE only the reference domain toggles.
+A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles (4 us) with BAND at 1000, for VCTRL and the filtered bias lines to settle, then runs four successive-approximation trials of 32 reference cycles each and counts the bracketing bands where needed. It keeps the band whose count is nearest 2 x TARGET, and raises CAL_DONE within 12.4 us of reset release at every corner (the model's worst over every count phase). The RTL's own bound, with every reply at its 16-cycle limit, is 355 reference cycles (14.2 us). Release VCTRL to the loop once CAL_DONE rises. The band is chosen for the temperature and supply at the time of the search, and holds until the next search. The bands move with temperature: band 8 at 0.9 V runs at 1.311 GHz at ss_000C_1v71 and at 1.220 GHz at ss_100C_1v71, about 7% apart (pushing bench, in the .ci/run on commit ab1ea62). At the slow corners a band chosen cold can therefore need VCTRL above 1.3 V once the die is hot, and a band chosen hot can stay above its target once the die is cold, whatever VCTRL does. Start a new search (EN low, then high) after a large change of temperature, such as the die's warming from a cold start to full load. Outside a search the counter domain's clock is stopped at a kit clock gate, so after CAL_DONE only the reference domain toggles.
 
 ### Power-down
 

@@ -25,7 +25,7 @@ The ring has three differential stages. Each takes its primary input from the st
 
 ## Operation
 
-A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles with BAND at 1000, for VCTRL and the filtered bias lines to settle. It then counts DIV_OUT for 32 reference cycles in each trial, so that a count is f x 80 ns against a target count of 2 x TARGET, runs four successive-approximation trials, and keeps the nearer of the two bracketing bands (the lower on a tie). EN falling aborts the search and returns BAND to 1000. A trial whose count does not return within 16 reference cycles aborts it with CAL_FAIL. You release VCTRL to the loop once CAL_DONE rises.
+A search starts when RST_N is released with EN high, when EN rises, when BAND_OVR falls, or when TARGET changes. It waits 100 reference cycles with BAND at 1000, for VCTRL and the filtered bias lines to settle. It then counts DIV_OUT for 32 reference cycles in each trial, so that a count is f x 80 ns against a target count of 2 x TARGET, runs four successive-approximation trials, and keeps the nearer of the two bracketing bands (the lower on a tie). EN falling aborts the search and returns BAND to 1000. A trial whose count does not return within 16 reference cycles aborts it with CAL_FAIL. You release VCTRL to the loop once CAL_DONE rises. The band is chosen for the temperature and supply at the time of the search, and holds until the next search. At the slow corners a band chosen cold can need VCTRL above 1.3 V once the die is hot, and a band chosen hot can stay above its target once the die is cold, whatever VCTRL does. Start a new search (EN low, then high) after a large change of temperature, such as the die's warming from a cold start to full load.
 
 PD high opens the bench current's path inside the bias mirror and sinks IBIAS to VSS, pulls every bias line to its off rail, which turns the tail regulator off and lets a weak pull-down hold the tails' gate line at VSS, clamps the tails as EN low does, opens the feedback of the buffer's and dummies' self-biased inverters with their inputs parked at a rail, holds the divider with CLK_OUT and DIV_OUT low, stops REF_CLK at a kit clock gate and holds the band search in reset, so CAL_BUSY, CAL_DONE and CAL_FAIL are low. PD falling restarts the IP as a power-up: the bias settles within the search's 4 us initial wait, and with EN high a search starts and ends with CAL_DONE.
 
