@@ -421,7 +421,7 @@ as the last column says. None is built yet.
      - the monitor's rows, with the modes
    * - V1
      - The behavioural view's band grid predated the bias repair and the
-       tail regulator, 2 to 4% off the model.
+       tail regulator, up to 4% off the model.
      - medium
      - Grid remade from the current model run, which its header names.
      - ``make grid-check`` at the end of ``make check``

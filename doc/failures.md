@@ -91,6 +91,8 @@ What is left is the ring's own 3.15 mW, the buffer's 0.77 mW and the logic. The 
 
 **Behavioural view's grid older than the design.** The grid was last made from the model before the bias repair and the tail regulator, and nothing compared the committed grid with the current model, because model_fit holds only the Python model to the transistors. Against the model run at tt_025C_1v80 on commit fb14e55 every one of its 336 points was off by more than its rounding: band 8 at 0.9 V read 2.9% low, band 15 at 1.3 V 4.0% low and band 0 at 0.5 V 2.1% high, and for 5 of the 21 targets the band nearest the target at 0.9 V was not the model's. The grid is now made from that run, and `make check` ends with `make grid-check`, which fails where the grid and the model run of `signoff run` differ by more than the grid's rounding.
 
+**Behavioural view stopped CLK_OUT low when EN fell.** The view cleared CLK_OUT whenever the ring stopped, but with EN low the transistors leave it at whichever level the ring's last state gives, high or low by corner. The view now keeps the level of its last edge, and PD alone clears it. Its testbench lets EN fall with CLK_OUT high and then raises PD, and failed on the old view.
+
 **PD pulse shorter than a reference cycle.** The reference clock gate and the reset both take PD at once, so a pulse of any length resets the search, and the release is synchronised on the next two edges. The logic bench's sequence for it first waited for a count window after the search had already ended; it now starts its own search.
 
 **Logic power on transistors too slow.** The band search's gate netlist (503 kit cells) ran at about 3.5 core-seconds per simulated ns in ngspice, so a search to CAL_DONE would cost over an hour. The power bench takes the logic from the same gate netlist in OpenSTA at the tt Liberty, with activity from Icarus. Yosys first mapped some gates to the kit's low-power isolation cells, which the stock flow does not use; they are excluded.
